@@ -1,0 +1,26 @@
+* sc_biasgen
+.subckt sc_biasgen iref vbp vcp vcl vcn vdd vss
+* REFERENCE DIODE
+xn0 iref iref vss vss sg13_hv_nmos w=4u l=2u ng=1         ; 10 uA at gm/ID 6 (nmos tt L=2 table)
+* SINKS
+xn1 vbp iref vss vss sg13_hv_nmos w=10u l=2u ng=2         ; 25 uA into the vbp diode
+xn2 vcp iref vss vss sg13_hv_nmos w=10u l=2u ng=2         ; 25 uA into the vcp stack
+xn3 vcl iref vss vss sg13_hv_nmos w=2u l=2u ng=1          ; 5 uA into the vcl stack
+* VBP DIODE
+xpb vbp vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1           ; half of the I0 device, same density
+* VCP STACK
+xpc1 midp vcp vdd vdd sg13_hv_pmos w=2u l=2u ng=1         ; triode, sets the I0 device's VSD near 0.7 V
+xpc2 vcp vcp midp vdd sg13_hv_pmos w=20u l=1u ng=2       ; at the I0 cascode's density
+* VCL STACK
+xpl1 midl vcl vdd vdd sg13_hv_pmos w=0.4u l=2.7u ng=1       ; triode, sets T4's VSD near 1.0 V
+xpl2 vcl vcl midl vdd sg13_hv_pmos w=2u l=0.5u ng=1       ; at T4's cascode density at 105 uA
+* VCN STACK
+xp5 vcn vbp vdd vdd sg13_hv_pmos w=1.6u l=2u ng=1         ; 5 uA from vbp
+xnc2 vcn vcn midn vss sg13_hv_nmos w=6u l=2u ng=1         ; at the storage cascode's density
+xnc1 midn vcn vss vss sg13_hv_nmos w=0.5u l=3.5u ng=1       ; triode, sets T1's VDS near 0.6 V
+* WIRE LOADS
+xwvbp vbp vss cparasitic c=3f
+xwvcp vcp vss cparasitic c=3f
+xwvcl vcl vss cparasitic c=3f
+xwvcn vcn vss cparasitic c=3f
+.ends sc_biasgen
