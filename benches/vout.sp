@@ -7,24 +7,105 @@
 .include ../cells/sc_pbias.spice
 .include ../cells/sc_biasgen.spice
 .include ../cells/slimcopy.spice
-.include rig.spice
+.include rig_source.spice
+
+xdut vdd 0 iin iout iref phi1 phi2 slimcopy
 
 .param vdd=3.3
-.param tclock=1u vbr=1.16
-.param tstop={tclock+42*tclk}
+.param tclock=200n
+.param vbr=1.1                                             ; replaced by the bus voltage found in the first run
 
 vdd vdd 0 {vdd}
 
-* HELD INPUTS -20, 0 AND 20 UA, 14 PERIODS EACH
-isig 0 src pwl(0 -20u {tclock+14*tclk} -20u {tclock+14*tclk+1n} 0 {tclock+28*tclk} 0 {tclock+28*tclk+1n} 20u)
+* HELD INPUTS
+* Zero for start-up, then -20, 0 and 20 uA for 14 periods each, changed in the middle of phi2.
+* Level k reaches iin in phi1 window k+1 and the output pin in window k+2.
+.param t0={tclock-tclk/4}
+isig 0 src pwl(0 0 {t0+4*tclk} 0 {t0+4*tclk+tedge} -20u
++ {t0+18*tclk} -20u {t0+18*tclk+tedge} 0 {t0+32*tclk} 0 {t0+32*tclk+tedge} 20u)
 
-* PIN STEPS OF 50 MV FROM VBR-0.3 V, MOVED IN PHI2 WHILE THE OUTPUT SWITCH IS OPEN
-.param t0={tclock+tclk/2+tclk/4}
-vpin pin 0 pwl(0 {vbr-0.3}
-+ {t0+1*tclk} {vbr-0.3} {t0+1*tclk+1n} {vbr-0.25} {t0+2*tclk} {vbr-0.25} {t0+2*tclk+1n} {vbr-0.2}
-+ {t0+3*tclk} {vbr-0.2} {t0+3*tclk+1n} {vbr-0.15} {t0+4*tclk} {vbr-0.15} {t0+4*tclk+1n} {vbr-0.1}
-+ {t0+5*tclk} {vbr-0.1} {t0+5*tclk+1n} {vbr-0.05} {t0+6*tclk} {vbr-0.05} {t0+6*tclk+1n} {vbr}
-+ {t0+7*tclk} {vbr} {t0+7*tclk+1n} {vbr+0.05} {t0+8*tclk} {vbr+0.05} {t0+8*tclk+1n} {vbr+0.1}
-+ {t0+9*tclk} {vbr+0.1} {t0+9*tclk+1n} {vbr+0.15} {t0+10*tclk} {vbr+0.15} {t0+10*tclk+1n} {vbr+0.2}
-+ {t0+11*tclk} {vbr+0.2} {t0+11*tclk+1n} {vbr+0.25} {t0+12*tclk} {vbr+0.25} {t0+12*tclk+1n} {vbr+0.3}
-+ r={t0}) 
+* OUTPUT PIN
+* Each level holds its first pin value for two windows, then steps by 50 mV per window, going up,
+* down and up again so that the pin never jumps. Every step falls in the middle of phi2.
+viout iout pin 0
+vpin pin 0 pwl(0 {vbr-0.30}
++ {t0+8*tclk} {vbr-0.30} {t0+8*tclk+tedge} {vbr-0.25} {t0+9*tclk} {vbr-0.25} {t0+9*tclk+tedge} {vbr-0.20}
++ {t0+10*tclk} {vbr-0.20} {t0+10*tclk+tedge} {vbr-0.15} {t0+11*tclk} {vbr-0.15} {t0+11*tclk+tedge} {vbr-0.10}
++ {t0+12*tclk} {vbr-0.10} {t0+12*tclk+tedge} {vbr-0.05} {t0+13*tclk} {vbr-0.05} {t0+13*tclk+tedge} {vbr}
++ {t0+14*tclk} {vbr} {t0+14*tclk+tedge} {vbr+0.05} {t0+15*tclk} {vbr+0.05} {t0+15*tclk+tedge} {vbr+0.10}
++ {t0+16*tclk} {vbr+0.10} {t0+16*tclk+tedge} {vbr+0.15} {t0+17*tclk} {vbr+0.15} {t0+17*tclk+tedge} {vbr+0.20}
++ {t0+18*tclk} {vbr+0.20} {t0+18*tclk+tedge} {vbr+0.25} {t0+19*tclk} {vbr+0.25} {t0+19*tclk+tedge} {vbr+0.30}
++ {t0+22*tclk} {vbr+0.30} {t0+22*tclk+tedge} {vbr+0.25} {t0+23*tclk} {vbr+0.25} {t0+23*tclk+tedge} {vbr+0.20}
++ {t0+24*tclk} {vbr+0.20} {t0+24*tclk+tedge} {vbr+0.15} {t0+25*tclk} {vbr+0.15} {t0+25*tclk+tedge} {vbr+0.10}
++ {t0+26*tclk} {vbr+0.10} {t0+26*tclk+tedge} {vbr+0.05} {t0+27*tclk} {vbr+0.05} {t0+27*tclk+tedge} {vbr}
++ {t0+28*tclk} {vbr} {t0+28*tclk+tedge} {vbr-0.05} {t0+29*tclk} {vbr-0.05} {t0+29*tclk+tedge} {vbr-0.10}
++ {t0+30*tclk} {vbr-0.10} {t0+30*tclk+tedge} {vbr-0.15} {t0+31*tclk} {vbr-0.15} {t0+31*tclk+tedge} {vbr-0.20}
++ {t0+32*tclk} {vbr-0.20} {t0+32*tclk+tedge} {vbr-0.25} {t0+33*tclk} {vbr-0.25} {t0+33*tclk+tedge} {vbr-0.30}
++ {t0+36*tclk} {vbr-0.30} {t0+36*tclk+tedge} {vbr-0.25} {t0+37*tclk} {vbr-0.25} {t0+37*tclk+tedge} {vbr-0.20}
++ {t0+38*tclk} {vbr-0.20} {t0+38*tclk+tedge} {vbr-0.15} {t0+39*tclk} {vbr-0.15} {t0+39*tclk+tedge} {vbr-0.10}
++ {t0+40*tclk} {vbr-0.10} {t0+40*tclk+tedge} {vbr-0.05} {t0+41*tclk} {vbr-0.05} {t0+41*tclk+tedge} {vbr}
++ {t0+42*tclk} {vbr} {t0+42*tclk+tedge} {vbr+0.05} {t0+43*tclk} {vbr+0.05} {t0+43*tclk+tedge} {vbr+0.10}
++ {t0+44*tclk} {vbr+0.10} {t0+44*tclk+tedge} {vbr+0.15} {t0+45*tclk} {vbr+0.15} {t0+45*tclk+tedge} {vbr+0.20}
++ {t0+46*tclk} {vbr+0.20} {t0+46*tclk+tedge} {vbr+0.25} {t0+47*tclk} {vbr+0.25} {t0+47*tclk+tedge} {vbr+0.30})
+
+.options method=gear reltol=1e-6 vntol=1e-8 abstol=1e-13
+.control
+save v(phi1) v(phi2) i(viin) i(viout) v(iout) v(iin) v(src) v(xdut.bus2) v(xdut.xcells.drain1)
+
+* REFERENCE BUS VOLTAGE
+* Control lines take no parameters, so the instants below are written out for tclock = 200 ns
+* and tclk = 500 ns. Each reads 12 ns before the phi1 falling edge of window n, at 430n + n*500n.
+tran 2n 1.95u
+meas tran vbr_found find v(iin) at=1.93u
+alterparam vbr = $&vbr_found
+reset
+
+* PIN SWEEP
+tran 2n 23.95u
+meas tran vbr_check find v(iin) at=15.43u
+
+* STACK VOLTAGES AT BOTH PIN ENDS
+* Windows 7, 33 and 35 sit at vbr - 0.3 V, windows 19, 21 and 47 at vbr + 0.3 V.
+meas tran d1_low_m find v(xdut.xcells.drain1) at=3.93u
+meas tran d1_low_z find v(xdut.xcells.drain1) at=16.93u
+meas tran d1_low_p find v(xdut.xcells.drain1) at=17.93u
+meas tran d1_high_m find v(xdut.xcells.drain1) at=9.93u
+meas tran d1_high_z find v(xdut.xcells.drain1) at=10.93u
+meas tran d1_high_p find v(xdut.xcells.drain1) at=23.93u
+meas tran bus_low_m find v(xdut.bus2) at=3.93u
+meas tran bus_low_z find v(xdut.bus2) at=16.93u
+meas tran bus_low_p find v(xdut.bus2) at=17.93u
+meas tran bus_high_m find v(xdut.bus2) at=9.93u
+meas tran bus_high_z find v(xdut.bus2) at=10.93u
+meas tran bus_high_p find v(xdut.bus2) at=23.93u
+let t1_vds_low_v = min(min(d1_low_m, d1_low_z), d1_low_p)
+let t1_vds_high_v = min(min(d1_high_m, d1_high_z), d1_high_p)
+let casc_vds_low_v = min(min(bus_low_m - d1_low_m, bus_low_z - d1_low_z), bus_low_p - d1_low_p)
+let casc_vds_high_v = min(min(bus_high_m - d1_high_m, bus_high_z - d1_high_z), bus_high_p - d1_high_p)
+
+* BUS EXCURSION FROM WINDOW 4 ON
+* The output pin is forced over vbr +/- 0.3 V, so it is left out here.
+meas tran src_max max v(src) from=2.2u to=23.95u
+meas tran src_min min v(src) from=2.2u to=23.95u
+meas tran iin_max max v(iin) from=2.2u to=23.95u
+meas tran iin_min min v(iin) from=2.2u to=23.95u
+meas tran bus2_max max v(xdut.bus2) from=2.2u to=23.95u
+meas tran bus2_min min v(xdut.bus2) from=2.2u to=23.95u
+let bus_above_vbr_v = max(max(src_max, iin_max), bus2_max) - vbr_found
+let bus_below_vbr_v = vbr_found - min(min(src_min, iin_min), bus2_min)
+echo "vbr_v = $&vbr_found"
+echo "vbr_shift_mv = $&(1e3*(vbr_check - vbr_found))"
+echo "t1_vds_low_v = $&t1_vds_low_v"
+echo "t1_vds_high_v = $&t1_vds_high_v"
+echo "casc_vds_low_v = $&casc_vds_low_v"
+echo "casc_vds_high_v = $&casc_vds_high_v"
+echo "bus_above_vbr_v = $&bus_above_vbr_v"
+echo "bus_below_vbr_v = $&bus_below_vbr_v"
+if bus_above_vbr_v > 0.5 or bus_below_vbr_v > 0.5
+  echo "Error: a source or bus node left VBR +/- 0.5 V"
+end
+
+write vout.raw v(phi1) v(phi2) i(viin) i(viout) v(iout)
+quit
+.endc
+.end

@@ -10,6 +10,8 @@ from slimcopy.errors import ExtractError, SignalError
 from slimcopy.rawfile import read_raw, transient_plot
 
 ZERO_INPUT = 0.5e-6  # A, |in| below this counts as zero input on the copy bench
+FULL_SCALE = 40e-6  # A, peak to peak
+FULL_SCALE_SHARE = 0.9
 SINE_PAIRS = 3
 
 
@@ -86,6 +88,14 @@ def sine_figures(samples, skip=4):
     previous, current = delay_pairs(samples, skip)
     if np.ptp(previous) == 0:
         raise SignalError("the input does not vary, so no gain can be fitted")
+
+    # The source stage shares the subcircuit under test, so a broken stage can
+    # hand over a near-zero input and still copy it well.
+    span = float(np.ptp(previous))
+    if span < FULL_SCALE_SHARE * FULL_SCALE:
+        raise SignalError(
+            f"input samples span {span * 1e6:.3g} uA, a full-scale sine spans {FULL_SCALE * 1e6:.3g} uA"
+        )
 
     errors = current - previous
     design = np.column_stack((previous, np.ones_like(previous)))

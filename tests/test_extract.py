@@ -132,7 +132,11 @@ def test_known_answer_catches_factor_of_two(tmp_path, bench):
 def test_known_answer_catches_rising_edge(tmp_path, bench):
     record, known = KNOWN[bench]
     samples = extract.held_samples(extract.load_plot(write_case(tmp_path, "known.raw", record())), edge="rise")
-    assert not meets(extract.FIGURES[bench](samples), known)
+    try:
+        figures = extract.FIGURES[bench](samples)
+    except SignalError:
+        return
+    assert not meets(figures, known)
 
 
 @pytest.mark.parametrize("bench", KNOWN)
@@ -255,6 +259,13 @@ def test_too_few_windows(tmp_path):
     record = make_raw.stage_record(make_raw.sine_inputs(6), make_raw.sine_inputs(6))
     with pytest.raises(SignalError, match="only 6 phi1 windows"):
         extract.extract("sine", write_case(tmp_path, "short.raw", record))
+
+
+def test_sine_needs_full_scale_input(tmp_path):
+    held_in = make_raw.sine_inputs() * 0.01
+    record = make_raw.stage_record(held_in, np.concatenate(([0.0], held_in[:-1])))
+    with pytest.raises(SignalError, match="full-scale"):
+        extract.extract("sine", write_case(tmp_path, "small.raw", record))
 
 
 def test_non_finite_values(tmp_path):

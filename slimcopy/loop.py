@@ -1,0 +1,416 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from slimcopy.errors import ExtractError, SignalError
+from slimcopy.rawfile import read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ("sc_memcell", "sc_miller", "sc_pbias", "sc_biasgen")
+SIGNALS_UA = (-20, 0, 20)  # master holds 50 + i, slave 50 - i
+BIAS_UA = 50
+PHASES = ("phi1", "phi2")
+FORCE_HENRY = 1e12  # DC short, open in the swept band
+SWEEP = "dec 40 1k 20g"
+KIT_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class LoopError(ExtractError):
+    pass
+
+
+# LOOP GAIN
+
+def middlebrook(voltage_x, voltage_y, probe_current):
+    # Voltage injection gives Tv = -v(y)/v(x). Current injection of 1 A into
+    # x gives Ti as the ratio of the currents entering the two sides.
+    forward = -voltage_y / voltage_x
+    reverse = probe_current / (1 - probe_current)
+    return (forward * reverse - 1) / (forward + reverse + 2)
+
+
+def phase_margin(frequency, gain):
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 2 or frequency.shape != gain.shape:
+        raise SignalError("the loop gain needs at least two points, one a frequency")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise SignalError("the loop gain holds non-finite values")
+    order = np.argsort(frequency)
+    frequency, gain = frequency[order], gain[order]
+
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise SignalError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, below unity at the sweep start")
+    if magnitude[-1] >= 1:
+        raise SignalError(f"the loop gain is still {magnitude[-1]:.3g} at {frequency[-1]:.3g} Hz")
+
+    # Unwrapped from the first point, which sits near 0 degrees for negative feedback
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    crossing = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))
+    margins, unity = [], []
+    for index in crossing:
+        low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+        fraction = low / (low - high)
+        unity.append(np.exp(np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index])))
+        margins.append(180 + phase[index] + fraction * (phase[index + 1] - phase[index]))
+    worst = int(np.argmin(margins))
+    return float(margins[worst]), float(unity[worst])
+
+
+def loop_gain_from_runs(voltage_plot, current_plot, probe):
+    frequency = voltage_plot.data[:, 0].real
+    if current_plot.points != voltage_plot.points or not np.allclose(current_plot.data[:, 0].real, frequency):
+        raise SignalError(f"the two injection runs of {probe} have different sweeps")
+    return frequency, middlebrook(
+        voltage_plot.vector(f"v({probe}_x)"),
+        voltage_plot.vector(f"v({probe}_y)"),
+        current_plot.vector(f"i(v{probe})"),
+    )
+
+
+# NETLIST EDITS
+
+def subcircuits(text):
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends\b[^\n]*$", text, re.M | re.S | re.I):
+        found[match.group(1).lower()] = match.group(0)
+    return found
+
+
+def logical_lines(block):
+    lines = []
+    for line in block.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def mos_lines(lines):
+    # X d g s b model ...
+    found = []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0][0].lower() == "x" and len(fields) >= 6 and "mos" in fields[5].lower():
+            found.append((index, fields))
+    return found
+
+
+def switch_on(lines, gate_net):
+    matches = [(index, fields) for index, fields in mos_lines(lines) if fields[2].lower() == gate_net]
+    if len(matches) != 1:
+        raise LoopError(f"expected one device gated by {gate_net}, found {len(matches)}")
+    return matches[0]
+
+
+def retarget(lines, index, fields, old, new):
+    # Only the drain and source pins are moved.
+    for pin in (1, 3):
+        if fields[pin].lower() == old:
+            fields[pin] = new
+            lines[index] = " ".join(fields)
+            return
+    raise LoopError(f"{fields[0]} does not reach {old}")
+
+
+def add_ports(lines, name, ports):
+    header = lines[0].split()
+    header[1] = name
+    lines[0] = " ".join(header + list(ports))
+    return "\n".join(lines) + "\n"
+
+
+def broken_memcell(block):
+    # The track switch's pin on the storage gate becomes port gate_sw.
+    lines = logical_lines(block)
+    index, fields = switch_on(lines, "phi")
+    retarget(lines, index, fields, "gate", "gate_sw")
+    return add_ports(lines, "sc_memcell_loop", ["gate_sw"])
+
+
+def broken_miller(block):
+    # T5's far pin is T4's gate line, and T4's gate pin becomes port g4_t4.
+    lines = logical_lines(block)
+    index, fields = switch_on(lines, "phi")
+    pins = {fields[1].lower(), fields[3].lower()}
+    if "amp" not in pins or len(pins) != 2:
+        raise LoopError(f"{fields[0]} does not join amp to another net")
+    line_net = (pins - {"amp"}).pop()
+    index, fields = switch_on(lines, line_net)
+    fields[2] = "g4_t4"
+    lines[index] = " ".join(fields)
+    return add_ports(lines, "sc_miller_loop", [line_net, "g4_t4"])
+
+
+def instance_nodes(fields):
+    return [field for field in fields[1:-1] if "=" not in field]
+
+
+def broken_top(block):
+    # Every cell's break points are brought out as ports, cell side and driver side apart.
+    lines = logical_lines(block)
+    ports, cells = [], []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0][0].lower() != "x":
+            continue
+        if fields[-1].lower() == "sc_memcell":
+            bus, gate, amp, vcn, phi, vss = instance_nodes(fields)
+            lines[index] = f"{fields[0]} {bus} {gate} {amp}_c {vcn} {phi} {vss} {gate}_sw sc_memcell_loop"
+            cells.append(gate)
+            ports += [gate, f"{gate}_sw", amp, f"{amp}_c"]
+        elif fields[-1].lower() == "sc_miller":
+            gate = instance_nodes(fields)[0]
+            lines[index] = " ".join(fields[:-1] + [f"{gate}_g4", f"{gate}_t4", "sc_miller_loop"])
+            ports += [f"{gate}_g4", f"{gate}_t4"]
+    if len(cells) != 2:
+        raise LoopError(f"the stage holds {len(cells)} memory cells, expected a master and a slave")
+    return add_ports(lines, "slimcopy_loop", ports), cells
+
+
+# TESTBENCH
+
+@dataclass
+class Case:
+    phase: str  # the clock held high
+    signal_ua: int
+
+    @property
+    def name(self):
+        sign = "m" if self.signal_ua < 0 else "p"
+        return f"{self.phase}_{sign}{abs(self.signal_ua)}"
+
+
+def deck_text(header, cells_text, cells, gates, phase, signal_ua):
+    held = {"phi1": "s", "phi2": "m"}[phase]
+    tracking = {"phi1": "m", "phi2": "s"}[phase]
+    lines = [f"* loop gain of the stage cells, {phase} high, {signal_ua} uA", f".include {header}", cells_text]
+
+    # SUPPLIES, REFERENCES AND CLOCK LEVELS
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "vddp vddp 0 {vdd}",
+        "vddn vddn 0 {vdd}",
+        "iref vdd iref 10u",
+        "irefp vddp irefp 10u",
+        "irefn vddn irefn 10u",
+        f"vclk1 clk1 0 {{{'vdd' if phase == 'phi1' else 0}}}",
+        f"vclk2 clk2 0 {{{'vdd' if phase == 'phi2' else 0}}}",
+    ]
+    for suffix in ("", "p", "n"):
+        lines += [f"rclk1{suffix} clk1 phi1{suffix} 200", f"rclk2{suffix} clk2 phi2{suffix} 200"]
+
+    # STAGES
+    # Only the previous stage's output bus reaches the stage, so its input pin is left open.
+    stages = {"prev": "vddp 0 previn iin irefp phi1p phi2p", "dut": "vdd 0 iin iout iref phi1 phi2",
+              "next": "vddn 0 iout nextout irefn phi1n phi2n"}
+    for prefix, pins in stages.items():
+        nodes = []
+        for cell in cells:
+            amp = "amp" + cell[4:]
+            nodes += [f"{prefix}_{cell}", f"{prefix}_{cell}_sw", f"{prefix}_{amp}", f"{prefix}_{amp}_c",
+                      f"{prefix}_{cell}_g4", f"{prefix}_{cell}_t4"]
+        lines.append(f"x{prefix} {pins} {' '.join(nodes)} slimcopy_loop")
+    lines += [
+        "idumout vddn nextout 50u",
+        "xdumout1 dumout1 nextout 0 0 sg13_hv_nmos w=8u l=2u ng=2",
+        "xdumout2 nextout vcasc dumout1 0 sg13_hv_nmos w=60u l=2u ng=4",
+        "vcasc vcasc 0 1.45",
+    ]
+
+    # BREAK POINTS
+    # Each break is a 0 V source from the cell side (x) to the driver side (y), with a 0 A
+    # source into x, so that both injections of the null double-injection method are at hand.
+    probes = []
+    for prefix in ("prev", "dut", "next"):
+        for cell in cells:
+            letter = "m" if cell == cells[0] else "s"
+            amp = "amp" + cell[4:]
+            pairs = {
+                "g": (f"{prefix}_{cell}", f"{prefix}_{cell}_sw"),
+                "d": (f"{prefix}_{amp}_c", f"{prefix}_{amp}"),
+                "t": (f"{prefix}_{cell}_t4", f"{prefix}_{cell}_g4"),
+            }
+            for kind, (x, y) in pairs.items():
+                probe = f"{kind}{letter}"
+                if prefix == "dut" and ((kind in "gt" and letter == tracking) or (kind == "d" and letter == held)):
+                    lines += [f"v{probe} {x} {y} dc 0 ac 0", f"i{probe} 0 {x} dc 0 ac 0"]
+                    lines += [f"e{probe}_x {probe}_x 0 {x} 0 1", f"e{probe}_y {probe}_y 0 {y} 0 1"]
+                    probes.append(probe)
+                else:
+                    lines.append(f"v{prefix}{probe} {x} {y} 0")
+
+    # HELD GATES
+    # A held gate floats at DC, so it is tied through a large inductor to its tracked value.
+    for prefix in ("prev", "dut", "next"):
+        cell = cells[0] if held == "m" else cells[1]
+        level = signal_ua if held == "m" else -signal_ua
+        gate_v, line_v = gates[level]
+        lines += [
+            f"lf{prefix}g {prefix}_{cell} f{prefix}g {FORCE_HENRY:g}",
+            f"vf{prefix}g f{prefix}g 0 {gate_v:.9g}",
+            f"lf{prefix}t {prefix}_{cell}_g4 f{prefix}t {FORCE_HENRY:g}",
+            f"vf{prefix}t f{prefix}t 0 {line_v:.9g}",
+        ]
+    return lines, probes
+
+
+def control_lines(probes, name):
+    lines = [".control"]
+    for probe in probes:
+        for injection, source in (("v", f"v{probe}"), ("i", f"i{probe}")):
+            lines += [
+                f"alter {source} acmag = 1",
+                f"ac {SWEEP}",
+                f"write {name}_{probe}_{injection}.raw v({probe}_x) v({probe}_y) i(v{probe})",
+                f"alter {source} acmag = 0",
+            ]
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def gate_deck(header, cells_text, cells):
+    # Both phases high: each cell of a lone stage tracks half of 2 x 50 uA plus the injected current.
+    lines = ["* tracked gate voltages", f".include {header}", cells_text, ".param inject=0",
+             "vdd vdd 0 {vdd}", "iref vdd iref 10u", "vphi1 phi1 0 {vdd}", "vphi2 phi2 0 {vdd}",
+             "iin 0 iin {inject}"]
+    nodes = []
+    for cell in cells:
+        amp = "amp" + cell[4:]
+        nodes += [cell, cell, amp, amp, f"{cell}_g4", f"{cell}_g4"]
+    lines.append(f"xdut vdd 0 iin iout iref phi1 phi2 {' '.join(nodes)} slimcopy_loop")
+    lines.append(".control")
+    for signal in SIGNALS_UA:
+        lines += [f"alterparam inject={2 * signal}u", "reset", "op",
+                  f"let gate = v({cells[0]})", f"let line = v({cells[0]}_g4)", f"echo gate {signal} $&gate $&line"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# SIMULATION
+
+def spice_init(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / model}" for model in KIT_MODELS]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(folder, deck, text):
+    path = folder / deck
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = result.stdout + result.stderr
+    (folder / f"{path.stem}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I) or "Timestep too small" in log:
+        raise LoopError(f"ngspice failed on {deck}, see {path.stem}.log")
+    return log
+
+
+def netlist_cells(path):
+    text = Path(path).read_text()
+    found = subcircuits(text)
+    missing = [name for name in LEAVES if name not in found]
+    if missing:
+        raise LoopError(f"{path} holds no {', '.join(missing)}")
+    return found
+
+
+def build_cells(found):
+    top = subcircuits((ROOT / "cells" / "slimcopy.spice").read_text())["slimcopy"]
+    top_text, cells = broken_top(top)
+    text = "\n".join([found["sc_memcell"], broken_memcell(found["sc_memcell"]), found["sc_miller"],
+                      broken_miller(found["sc_miller"]), found["sc_pbias"], found["sc_biasgen"], top_text])
+    return text, cells
+
+
+def measure(header, netlist, folder):
+    folder = Path(folder)
+    header = Path(header).resolve()
+    spice_init(folder)
+    cells_text, cells = build_cells(netlist_cells(netlist))
+
+    # TRACKED GATE VOLTAGES
+    log = run_ngspice(folder, "loop_gates.sp", gate_deck(header, cells_text, cells))
+    gates = {}
+    for match in re.finditer(r"^gate (-?\d+) (\S+) (\S+)\s*$", log, re.M):
+        gates[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+    levels = sorted(set(SIGNALS_UA) | {-signal for signal in SIGNALS_UA})
+    if sorted(gates) != levels:
+        raise LoopError(f"the gate deck gave levels {sorted(gates)}, expected {levels}")
+
+    # LOOP GAINS
+    results = []
+    for phase in PHASES:
+        for signal in SIGNALS_UA:
+            case = Case(phase, signal)
+            lines, probes = deck_text(header, cells_text, cells, gates, phase, signal)
+            run_ngspice(folder, f"loop_{case.name}.sp", "\n".join(lines + control_lines(probes, case.name)) + "\n")
+            for probe in probes:
+                voltage_run = read_raw(folder / f"{case.name}_{probe}_v.raw")[-1]
+                current_run = read_raw(folder / f"{case.name}_{probe}_i.raw")[-1]
+                frequency, gain = loop_gain_from_runs(voltage_run, current_run, probe)
+                margin, unity = phase_margin(frequency, gain)
+                held_ua = BIAS_UA + (signal if probe[1] == "m" else -signal)
+                results.append((probe, phase, held_ua, margin, unity))
+    return results
+
+
+def figures(results):
+    track = [row for row in results if row[0][0] in "gt"]
+    hold = [row for row in results if row[0][0] == "d"]
+    if not track or not hold:
+        raise LoopError("no track or no hold loop was measured")
+    return {
+        "pm_track_deg": min(row[3] for row in track),
+        "pm_hold_deg": min(row[3] for row in hold),
+    }
+
+
+LOOP_NAMES = {"g": "storage loop at G", "t": "T4 loop at its gate", "d": "Miller loop at D3"}
+
+
+def report(results):
+    lines = []
+    for probe, phase, held_ua, margin, unity in results:
+        cell = "master" if probe[1] == "m" else "slave"
+        lines.append(
+            f"# {LOOP_NAMES[probe[0]]}, {cell} at {held_ua} uA ({phase} high): "
+            f"{margin:.2f} deg at {unity / 1e6:.4g} MHz"
+        )
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m slimcopy.loop",
+        description="Phase margins of the storage, T4 and Miller loops, by null double injection.",
+    )
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(argv)
+
+    try:
+        if not arguments.header or not arguments.netlist:
+            raise LoopError("the model header and the cell netlist are needed (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
+        results = measure(arguments.header, arguments.netlist, arguments.folder)
+        values = figures(results)
+    except (ExtractError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"slimcopy.loop: error: {error}", file=sys.stderr)
+        return 2
+
+    sys.stdout.write(report(results))
+    sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in values.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
