@@ -55,7 +55,7 @@ run
 let cycle = (time - tclock)/tclk
 let fraction = cycle - floor(cycle)
 let ends = (time gt tscore) and (((fraction gt 0.44) and (fraction lt 0.48)) or ((fraction gt 0.94) and (fraction lt 0.98)))
-let gaps = (time gt tscore) and not ends
+let rest = (time gt tscore) and not ends
 let zero = (cycle gt 3.44) and (cycle lt 3.48)
 let vbr = mean(v(iin)*zero)/mean(zero)
 
@@ -65,11 +65,11 @@ let gap_deviation_v = 0
 foreach node v(src) v(iin) v(xdut.bus2) v(iout)
   let deviation = abs($node - vbr)
   let held_deviation_v = max(held_deviation_v, vecmax(deviation*ends))
-  let gap_deviation_v = max(gap_deviation_v, vecmax(deviation*gaps))
+  let gap_deviation_v = max(gap_deviation_v, vecmax(deviation*rest))
 end
 print vbr held_deviation_v gap_deviation_v
 if held_deviation_v > vlimit
-  echo "Error: a source or bus node is more than vlimit from VBR at the end of a phase"
+  echo "Error: a source or bus node is more than $&vlimit V from VBR at the end of a phase"
 end
 
 write copy.raw v(phi1) v(phi2) i(viin) i(viout)
