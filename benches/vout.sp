@@ -57,7 +57,8 @@ save v(phi1) v(phi2) i(viin) i(viout) v(iout) v(iin) v(src) v(xdut.bus2) v(xdut.
 * and tclk = 500 ns. Each reads 12 ns before the phi1 falling edge of window n, at 430n + n*500n.
 tran 2n 1.95u
 meas tran vbr_found find v(iin) at=1.93u
-alterparam vbr = $&vbr_found
+set vbr_value = $&vbr_found
+alterparam vbr = $vbr_value
 reset
 
 * PIN SWEEP
@@ -91,21 +92,25 @@ meas tran iin_max max v(iin) from=2.2u to=23.95u
 meas tran iin_min min v(iin) from=2.2u to=23.95u
 meas tran bus2_max max v(xdut.bus2) from=2.2u to=23.95u
 meas tran bus2_min min v(xdut.bus2) from=2.2u to=23.95u
-let bus_above_vbr_v = max(max(src_max, iin_max), bus2_max) - vbr_found
-let bus_below_vbr_v = vbr_found - min(min(src_min, iin_min), bus2_min)
-echo "vbr_v = $&vbr_found"
-echo "vbr_shift_mv = $&(1e3*(vbr_check - vbr_found))"
+let bus_above_vbr_v = max(max(src_max, iin_max), bus2_max) - $vbr_value
+let bus_below_vbr_v = $vbr_value - min(min(src_min, iin_min), bus2_min)
+let vbr_shift_mv = 1e3 * (vbr_check - $vbr_value)
+write vout.raw v(phi1) v(phi2) i(viin) i(viout) v(iout)
+
+echo "vbr_v = $vbr_value"
+echo "vbr_shift_mv = $&vbr_shift_mv"
 echo "t1_vds_low_v = $&t1_vds_low_v"
 echo "t1_vds_high_v = $&t1_vds_high_v"
 echo "casc_vds_low_v = $&casc_vds_low_v"
 echo "casc_vds_high_v = $&casc_vds_high_v"
 echo "bus_above_vbr_v = $&bus_above_vbr_v"
 echo "bus_below_vbr_v = $&bus_below_vbr_v"
-if bus_above_vbr_v > 0.5 or bus_below_vbr_v > 0.5
-  echo "Error: a source or bus node left VBR +/- 0.5 V"
+if bus_above_vbr_v > 0.5
+  echo "Error: a source or bus node rose more than 0.5 V above VBR"
 end
-
-write vout.raw v(phi1) v(phi2) i(viin) i(viout) v(iout)
+if bus_below_vbr_v > 0.5
+  echo "Error: a source or bus node fell more than 0.5 V below VBR"
+end
 quit
 .endc
 .end

@@ -53,6 +53,11 @@ def phase_margin(frequency, gain):
 
     # Unwrapped from the first point, which sits near 0 degrees for negative feedback
     phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= 90:
+        raise SignalError(
+            f"the loop gain's phase is {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, "
+            "so the loop is not in negative feedback or the break is reversed"
+        )
     crossing = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))
     margins, unity = [], []
     for index in crossing:
@@ -87,6 +92,7 @@ def subcircuits(text):
 def logical_lines(block):
     lines = []
     for line in block.splitlines():
+        line = line.split(";")[0].rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
@@ -165,7 +171,7 @@ def broken_top(block):
         if fields[-1].lower() == "sc_memcell":
             bus, gate, amp, vcn, phi, vss = instance_nodes(fields)
             lines[index] = f"{fields[0]} {bus} {gate} {amp}_c {vcn} {phi} {vss} {gate}_sw sc_memcell_loop"
-            cells.append(gate)
+            cells.append((gate, amp))
             ports += [gate, f"{gate}_sw", amp, f"{amp}_c"]
         elif fields[-1].lower() == "sc_miller":
             gate = instance_nodes(fields)[0]
@@ -173,6 +179,8 @@ def broken_top(block):
             ports += [f"{gate}_g4", f"{gate}_t4"]
     if len(cells) != 2:
         raise LoopError(f"the stage holds {len(cells)} memory cells, expected a master and a slave")
+
+    # The master is the first cell listed.
     return add_ports(lines, "slimcopy_loop", ports), cells
 
 
@@ -214,8 +222,7 @@ def deck_text(header, cells_text, cells, gates, phase, signal_ua):
               "next": "vddn 0 iout nextout irefn phi1n phi2n"}
     for prefix, pins in stages.items():
         nodes = []
-        for cell in cells:
-            amp = "amp" + cell[4:]
+        for cell, amp in cells:
             nodes += [f"{prefix}_{cell}", f"{prefix}_{cell}_sw", f"{prefix}_{amp}", f"{prefix}_{amp}_c",
                       f"{prefix}_{cell}_g4", f"{prefix}_{cell}_t4"]
         lines.append(f"x{prefix} {pins} {' '.join(nodes)} slimcopy_loop")
@@ -231,9 +238,7 @@ def deck_text(header, cells_text, cells, gates, phase, signal_ua):
     # source into x, so that both injections of the null double-injection method are at hand.
     probes = []
     for prefix in ("prev", "dut", "next"):
-        for cell in cells:
-            letter = "m" if cell == cells[0] else "s"
-            amp = "amp" + cell[4:]
+        for (cell, amp), letter in zip(cells, "ms"):
             pairs = {
                 "g": (f"{prefix}_{cell}", f"{prefix}_{cell}_sw"),
                 "d": (f"{prefix}_{amp}_c", f"{prefix}_{amp}"),
@@ -251,7 +256,7 @@ def deck_text(header, cells_text, cells, gates, phase, signal_ua):
     # HELD GATES
     # A held gate floats at DC, so it is tied through a large inductor to its tracked value.
     for prefix in ("prev", "dut", "next"):
-        cell = cells[0] if held == "m" else cells[1]
+        cell = cells[0][0] if held == "m" else cells[1][0]
         level = signal_ua if held == "m" else -signal_ua
         gate_v, line_v = gates[level]
         lines += [
@@ -283,14 +288,13 @@ def gate_deck(header, cells_text, cells):
              "vdd vdd 0 {vdd}", "iref vdd iref 10u", "vphi1 phi1 0 {vdd}", "vphi2 phi2 0 {vdd}",
              "iin 0 iin {inject}"]
     nodes = []
-    for cell in cells:
-        amp = "amp" + cell[4:]
+    for cell, amp in cells:
         nodes += [cell, cell, amp, amp, f"{cell}_g4", f"{cell}_g4"]
     lines.append(f"xdut vdd 0 iin iout iref phi1 phi2 {' '.join(nodes)} slimcopy_loop")
     lines.append(".control")
     for signal in SIGNALS_UA:
         lines += [f"alterparam inject={2 * signal}u", "reset", "op",
-                  f"let gate = v({cells[0]})", f"let line = v({cells[0]}_g4)", f"echo gate {signal} $&gate $&line"]
+                  f"let gate = v({cells[0][0]})", f"let line = v({cells[0][0]}_g4)", f"echo gate {signal} $&gate $&line"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -331,13 +335,7 @@ def build_cells(found):
     return text, cells
 
 
-def measure(header, netlist, folder):
-    folder = Path(folder)
-    header = Path(header).resolve()
-    spice_init(folder)
-    cells_text, cells = build_cells(netlist_cells(netlist))
-
-    # TRACKED GATE VOLTAGES
+def tracked_gates(header, cells_text, cells, folder):
     log = run_ngspice(folder, "loop_gates.sp", gate_deck(header, cells_text, cells))
     gates = {}
     for match in re.finditer(r"^gate (-?\d+) (\S+) (\S+)\s*$", log, re.M):
@@ -345,8 +343,19 @@ def measure(header, netlist, folder):
     levels = sorted(set(SIGNALS_UA) | {-signal for signal in SIGNALS_UA})
     if sorted(gates) != levels:
         raise LoopError(f"the gate deck gave levels {sorted(gates)}, expected {levels}")
+    return gates
 
-    # LOOP GAINS
+
+def prepare(header, netlist, folder):
+    folder = Path(folder)
+    header = Path(header).resolve()
+    spice_init(folder)
+    cells_text, cells = build_cells(netlist_cells(netlist))
+    return folder, header, cells_text, cells, tracked_gates(header, cells_text, cells, folder)
+
+
+def measure(header, netlist, folder):
+    folder, header, cells_text, cells, gates = prepare(header, netlist, folder)
     results = []
     for phase in PHASES:
         for signal in SIGNALS_UA:

@@ -59,18 +59,20 @@ def test_sweep_in_either_order():
     assert forward == pytest.approx(backward)
 
 
-def test_positive_feedback_reads_no_margin():
-    margin, _ = loop.phase_margin(FREQUENCY, -two_pole(FREQUENCY, 1000, 1e4, 1e7))
-    assert margin == pytest.approx(two_pole_margin(1000, 1e4, 1e7)[0] - 180, abs=0.1)
+def test_positive_feedback_is_refused():
+    with pytest.raises(SignalError, match="negative feedback"):
+        loop.phase_margin(FREQUENCY, -two_pole(FREQUENCY, 1000, 1e4, 1e7))
 
 
 def test_worst_of_two_crossings():
     # A resonance that lifts the gain back above unity gives a second, worse crossing.
     s = 2j * np.pi * FREQUENCY
-    resonance = 1 + 60 / (1 + s / (2 * np.pi * 3e8 * 0.02) + (s / (2 * np.pi * 3e8)) ** 2)
-    gain = two_pole(FREQUENCY, 1000, 1e4, 1e9) * resonance / 61
+    peak = 2 * np.pi * 1e8
+    gain = two_pole(FREQUENCY, 1000, 1e4, 1e9) / (1 + s / (peak * 30) + (s / peak) ** 2)
+    first = loop.phase_margin(FREQUENCY[FREQUENCY < 5e7], gain[FREQUENCY < 5e7])
     margin, unity = loop.phase_margin(FREQUENCY, gain)
-    assert unity > 2e8
+    assert first[0] > 80
+    assert unity > 1e8
     assert margin < 30
 
 
@@ -203,3 +205,13 @@ def test_command_line_without_netlist(capsys, monkeypatch):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "SIGNOFF_NETLIST" in captured.err
+
+
+def test_stage_brings_out_both_cells():
+    block = loop.subcircuits((loop.ROOT / "cells" / "slimcopy.spice").read_text())["slimcopy"]
+    text, cells = loop.broken_top(block)
+    assert cells == [("gatem", "ampm"), ("gates", "amps")]
+    ports = text.splitlines()[0].split()[9:]
+    assert ports == ["gatem", "gatem_sw", "ampm", "ampm_c", "gatem_g4", "gatem_t4",
+                     "gates", "gates_sw", "amps", "amps_c", "gates_g4", "gates_t4"]
+    assert "xcellm iin gatem ampm_c vcn phi1d vss gatem_sw sc_memcell_loop" in text
