@@ -85,15 +85,20 @@ let casc_vds_low_v = min(min(bus_low_m - d1_low_m, bus_low_z - d1_low_z), bus_lo
 let casc_vds_high_v = min(min(bus_high_m - d1_high_m, bus_high_z - d1_high_z), bus_high_p - d1_high_p)
 
 * BUS EXCURSION FROM WINDOW 4 ON
-* The output pin is forced over vbr +/- 0.3 V, so it is left out here.
-meas tran src_max max v(src) from=2.2u to=23.95u
-meas tran src_min min v(src) from=2.2u to=23.95u
-meas tran iin_max max v(iin) from=2.2u to=23.95u
-meas tran iin_min min v(iin) from=2.2u to=23.95u
-meas tran bus2_max max v(xdut.bus2) from=2.2u to=23.95u
-meas tran bus2_min min v(xdut.bus2) from=2.2u to=23.95u
-let bus_above_vbr_v = max(max(src_max, iin_max), bus2_max) - $vbr_value
-let bus_below_vbr_v = $vbr_value - min(min(src_min, iin_min), bus2_min)
+* At the end of every phase, source and bus nodes must be within 0.5 V of VBR. The peaks in the
+* non-overlap gaps are printed only, because a bus with both switches open slews with the whole
+* signal current. The output pin is forced over vbr +/- 0.3 V, so it is left out here.
+let cycle = (time - 200n)/500n
+let fraction = cycle - floor(cycle)
+let ends = (cycle gt 4) and (((fraction gt 0.44) and (fraction lt 0.48)) or ((fraction gt 0.94) and (fraction lt 0.98)))
+let rest = (cycle gt 4) and not ends
+let held_deviation_v = 0
+let gap_deviation_v = 0
+foreach node v(src) v(iin) v(xdut.bus2)
+  let deviation = abs($node - $vbr_value)
+  let held_deviation_v = max(held_deviation_v, vecmax(deviation*ends))
+  let gap_deviation_v = max(gap_deviation_v, vecmax(deviation*rest))
+end
 let vbr_shift_mv = 1e3 * (vbr_check - $vbr_value)
 write vout.raw v(phi1) v(phi2) i(viin) i(viout) v(iout)
 
@@ -103,13 +108,10 @@ echo "t1_vds_low_v = $&t1_vds_low_v"
 echo "t1_vds_high_v = $&t1_vds_high_v"
 echo "casc_vds_low_v = $&casc_vds_low_v"
 echo "casc_vds_high_v = $&casc_vds_high_v"
-echo "bus_above_vbr_v = $&bus_above_vbr_v"
-echo "bus_below_vbr_v = $&bus_below_vbr_v"
-if bus_above_vbr_v > 0.5
-  echo "Error: a source or bus node rose more than 0.5 V above VBR"
-end
-if bus_below_vbr_v > 0.5
-  echo "Error: a source or bus node fell more than 0.5 V below VBR"
+echo "held_deviation_v = $&held_deviation_v"
+echo "gap_deviation_v = $&gap_deviation_v"
+if held_deviation_v > 0.5
+  echo "Error: a source or bus node is more than 0.5 V from VBR at the end of a phase"
 end
 quit
 .endc

@@ -2,7 +2,7 @@
 .subckt sc_miller gate amp phi vcn vcl vdd vss
 * AMPLIFIER, 1.5 TIMES T1 (k = 2/3)
 xm3 drain3 gate vss vss sg13_hv_nmos w=12u l=2u ng=3     ; T3, three fingers of T1's size, shares its gate and density
-xm3c amp vcn drain3 vss sg13_hv_nmos w=90u l=2u ng=6     ; cascode at T1's cascode density, keeps A above 200
+xm3c amp vcn drain3 vss sg13_hv_nmos w=40u l=1u ng=4     ; cascode at gm/ID 9 (nmos tt L=1: 2.0 uA/um), small gate keeps its pole above the hold crossover
 * TRACKING LOAD
 xm4 drain4 g4 vdd vdd sg13_hv_pmos w=5u l=1u ng=1         ; T4, gm/ID 2.3 at 45 uA, VSG 1.5 V keeps T5 on at the low end
 xm4c amp vcl drain4 vdd sg13_hv_pmos w=40u l=0.5u ng=4    ; cascode on its own bias vcl, keeps T4 out of triode at 105 uA
