@@ -16,6 +16,7 @@ def main(argv=None):
     parser.add_argument("rawfile")
     parser.add_argument("png")
     parser.add_argument("--title", default="sine bench, schematic, tt")
+    parser.add_argument("--skip", type=int, default=4, help="start-up windows left out, as in the extractor")
     arguments = parser.parse_args(argv)
 
     try:
@@ -24,12 +25,15 @@ def main(argv=None):
         print(f"plot_sine: error: {error}", file=sys.stderr)
         return 2
 
-    instants = samples.instants * 1e6
-    errors = (samples.outputs[1:] - samples.inputs[:-1]) * 1e9
+    first = arguments.skip
+    instants = samples.instants[first:] * 1e6
+    inputs = samples.inputs[first:]
+    outputs = samples.outputs[first:]
+    errors = (outputs[1:] - inputs[:-1]) * 1e9
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=80)
-    top.plot(instants, samples.inputs * 1e6, "o", markersize=3, label="input i(viin)")
-    top.plot(instants, samples.outputs * 1e6, "x", markersize=4, label="output i(viout)")
+    top.plot(instants, inputs * 1e6, "o", markersize=3, label="input i(viin)")
+    top.plot(instants, outputs * 1e6, "x", markersize=4, label="output i(viout)")
     top.set_ylabel("held current (uA)")
     top.legend(loc="upper right", fontsize=8)
     top.set_title(arguments.title, fontsize=10)

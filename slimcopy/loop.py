@@ -143,13 +143,16 @@ def broken_memcell(block):
 
 
 def broken_miller(block):
-    # T5's far pin is T4's gate line, and T4's gate pin becomes port g4_t4.
+    # T5's far pin is T4's gate line, the one of its two pins that gates another device,
+    # and T4's gate pin becomes port g4_t4.
     lines = logical_lines(block)
     index, fields = switch_on(lines, "phi")
     pins = {fields[1].lower(), fields[3].lower()}
-    if "amp" not in pins or len(pins) != 2:
-        raise LoopError(f"{fields[0]} does not join amp to another net")
-    line_net = (pins - {"amp"}).pop()
+    gates = {other[2].lower() for _, other in mos_lines(lines)}
+    line_nets = pins & gates
+    if len(pins) != 2 or len(line_nets) != 1:
+        raise LoopError(f"{fields[0]} does not join the amplifier output to one gate line")
+    line_net = line_nets.pop()
     index, fields = switch_on(lines, line_net)
     fields[2] = "g4_t4"
     lines[index] = " ".join(fields)

@@ -21,6 +21,16 @@ xm4c amp vcl drain4 vdd sg13_hv_pmos w=40u l=0.5u ng=4
 xm5 amp phi g4 vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xc4 g4 vdd cap_cmim w=28.3u l=28.3u
 .ends sc_miller"""
+MILLER_PLATE = """.subckt sc_miller gate amp phi phid vcn vcl vdd vss
+xm3 drain3 gate vss vss sg13_hv_nmos w=12u l=2u ng=3
+xm3c d3 vcn drain3 vss sg13_hv_nmos w=40u l=1u ng=4
+xm4 drain4 g4 vdd vdd sg13_hv_pmos w=5u l=1u ng=1
+xm4c d3 vcl drain4 vdd sg13_hv_pmos w=40u l=0.5u ng=4
+xm5 d3 phi g4 vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xc4 g4 vdd cap_cmim w=28.3u l=28.3u
+xmpr amp phid vcn vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmph amp phid d3 vdd sg13_hv_pmos w=1u l=0.4u ng=1
+.ends sc_miller"""
 
 
 def two_pole(frequency, dc_gain, pole1, pole2):
@@ -152,6 +162,14 @@ def test_miller_break_moves_the_t4_gate():
     assert "xm4 drain4 g4_t4 vdd vdd" in text
     assert "xm5 amp phi g4 vss" in text
     assert "xc4 g4 vdd" in text
+
+
+def test_miller_break_with_switched_plate():
+    text = loop.broken_miller(MILLER_PLATE)
+    assert text.splitlines()[0] == ".subckt sc_miller_loop gate amp phi phid vcn vcl vdd vss g4 g4_t4"
+    assert "xm4 drain4 g4_t4 vdd vdd" in text
+    assert "xm5 d3 phi g4 vss" in text
+    assert "xmph amp phid d3 vdd" in text
 
 
 def test_two_switches_on_one_phase_are_refused():

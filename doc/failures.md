@@ -37,3 +37,15 @@ Attempts so far, on the schematic:
 3. T1 16/4 um under the original 60/2 um cascode and bias: 0.138 nA/mV at tt and 0.684 nA/mV at fs, still in the lowest pin step, while the sine error rose from 12.5 to 18 nA at tt. The change was taken back.
 
 The row stays open. A fix needs more headroom below the bus, for example a gain-boosted cascode that lets T1 sit at its VDSsat, and is not built yet.
+
+## Held-current ripple
+
+The ripple bench reads 316 nA at tt (298 to 350 nA over the corners run) against the 40 nA row, almost all of it at the 0 degree phase, where the slave samples on the steepest supply slope. In track T4 is a diode to vdd, so D3 follows vdd. CM (D3 to G) and the capacitance on D3 then carry about 0.63 V/us times their capacitance, T4 supplies that current, and it is stored in T4 and in T1 when the cell samples.
+
+Attempts so far, on the schematic at tt:
+
+1. CM's plate was switched to vcn in track and to D3 in hold (an nMOS and a pMOS switch on the delayed phase), so that CM sees no ripple in track. The 0 degree error fell to 74 nA and the copy and sine errors to about 5.5 nA, but the 90 degree phase read 202 nA, from the I0 sources.
+2. The bias generator's sinks were cascoded so that vbp follows vdd in the static sense (the plain sinks left vbp 0.84 mV short of a 100 mV step, about 126 nA in each I0 source). The 90 degree error fell to 35 nA, but the 0 degree error rose again to 199 nA. At that phase the slave's T4 gate, vbp and vcp all lead vdd by 0.5 to 2 mV during the slope. With the cascode gates on vcn in place of stacked reference diodes the figure was 88 nA, but I0 then moved far enough that the copy bench's bus check failed.
+3. An 80 fF capacitor from D3 to vss (to balance the pMOS junctions on D3) and, separately, a narrower T4 cascode both made the figure worse (113 nA and 161 nA).
+
+With the switched plate the hold loop also needs a low-resistance pMOS switch and a gate capacitor, and the loop bench then read 40.8 degrees at slow for the 70 uA cell, from an operating point in which D3 is not at its charge-set level. None of these changes is kept. The dynamic lead of the pMOS bias lines during the supply slope has to be understood before the next attempt.
