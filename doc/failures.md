@@ -40,12 +40,16 @@ The row stays open. A fix needs more headroom below the bus, for example a gain-
 
 ## Held-current ripple
 
-The ripple bench reads 316 nA at tt (298 to 350 nA over the corners run) against the 40 nA row, almost all of it at the 0 degree phase, where the slave samples on the steepest supply slope. In track T4 is a diode to vdd, so D3 follows vdd. CM (D3 to G) and the capacitance on D3 then carry about 0.63 V/us times their capacitance, T4 supplies that current, and it is stored in T4 and in T1 when the cell samples.
+The ripple bench reads 316 nA at tt (298 to 350 nA over the corners run) against the 40 nA row. Block runs at tt show three paths from vdd to the held current:
 
-Attempts so far, on the schematic at tt:
+- In track T4 is a diode to vdd, so D3 follows vdd, and CM (D3 to G) carries 0.2 pF times 0.63 V/us into the storage gate. The current is stored in T1 and, through T4, once more in T3. This is the largest path, a few hundred nA at either ripple phase.
+- The bias generator's plain sinks let the vbp diode current follow vdd. A lone I0 source under 100 mV of ripple moves by 127 nA peak (vdd - vbp changes by 0.63 mV). At the 90 degree phase this error and the CM error nearly cancel in the first cut, which is why that phase reads only 12.5 nA.
+- With both of the above removed, the slave's T4 gate still leads vdd by about 0.35 mV on the steepest slope, and vbp by 0.1 mV, which leaves about 50 nA.
 
-1. CM's plate was switched to vcn in track and to D3 in hold (an nMOS and a pMOS switch on the delayed phase), so that CM sees no ripple in track. The 0 degree error fell to 74 nA and the copy and sine errors to about 5.5 nA, but the 90 degree phase read 202 nA, from the I0 sources.
-2. The bias generator's sinks were cascoded so that vbp follows vdd in the static sense (the plain sinks left vbp 0.84 mV short of a 100 mV step, about 126 nA in each I0 source). The 90 degree error fell to 35 nA, but the 0 degree error rose again to 199 nA. At that phase the slave's T4 gate, vbp and vcp all lead vdd by 0.5 to 2 mV during the slope. With the cascode gates on vcn in place of stacked reference diodes the figure was 88 nA, but I0 then moved far enough that the copy bench's bus check failed.
-3. An 80 fF capacitor from D3 to vss (to balance the pMOS junctions on D3) and, separately, a narrower T4 cascode both made the figure worse (113 nA and 161 nA).
+Attempts, on the schematic at tt unless stated:
 
-With the switched plate the hold loop also needs a low-resistance pMOS switch and a gate capacitor, and the loop bench then read 40.8 degrees at slow for the 70 uA cell, from an operating point in which D3 is not at its charge-set level. None of these changes is kept. The dynamic lead of the pMOS bias lines during the supply slope has to be understood before the next attempt.
+1. CM's plate was switched to vcn in track and to D3 in hold (an nMOS and a pMOS switch on the delayed phase). The 0 degree error fell to 74 nA and the copy and sine errors to about 5.5 nA, but the 90 degree phase then read 202 nA from the I0 sources.
+2. The sinks were cascoded from a stacked reference diode, with narrow cascodes to keep vbp's capacitance to vss small. A lone I0 source then moves by 23 nA. With the switched plate as well, the ripple figure fell to 64 nA (50 nA at 0 degrees, 39 nA at 90 degrees), with copy 8.6 nA and sine 8.9 nA at tt. The cascoded sinks alone, without the plate, read 372 nA, because the cancellation at 90 degrees is lost.
+3. With the plate scheme, D3 returns to vcn in every hold, so it moves by 0.1 to 0.3 V between track and hold, and by an amount that follows VSG4 and so the signal. At slow the Miller gain is too low to hide that step, and the copy and sine errors rose to 69 nA and 67 nA (gain error -0.30 %). A capacitor of 50 fF from D3 to vss, or to vdd, to balance the junctions on D3 made the tt ripple figure worse (94 nA). A narrower T4 cascode made it 161 nA.
+
+None of these changes is kept, because each one breaks a row that the first cut meets. A fix needs the plate scheme with more Miller gain at slow (T3's VDS is only 0.45 to 0.53 V there), the cascoded sinks with room for the vcl sink at 3.0 V (vcl sits at 0.85 V at slow), and an explanation of the remaining lead of the pMOS bias lines.
