@@ -13,8 +13,8 @@ build/venv/ready:
 
 # SINE BENCH AT TYPICAL
 sim: venv
-	signoff sim signoff/slimcopy.toml sine --corner tt --out build/sim
-	$(PYTHON) scripts/plot_sine.py build/sim/spec/sine/tt/sine.raw build/sine.png
+	signoff sim signoff/slimcopy.toml sine --corner tt --out build/sine
+	$(PYTHON) scripts/plot_sine.py build/sine/spec/sine/tt/sine.raw build/sine.png
 
 check: venv
 	$(PYTHON) -m pytest -q tests

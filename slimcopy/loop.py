@@ -400,19 +400,26 @@ def report(results):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m slimcopy.loop",
-        description="Phase margins of the storage, T4 and Miller loops, by null double injection.",
-    )
+def command_arguments(prog, description, argv):
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    arguments = parser.parse_args(argv)
+    return parser.parse_args(argv)
+
+
+def require_netlists(arguments):
+    if not arguments.header or not arguments.netlist:
+        raise LoopError("the model header and the cell netlist are needed (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
+
+
+def main(argv=None):
+    arguments = command_arguments(
+        "python3 -m slimcopy.loop", "Phase margins of the storage, T4 and Miller loops, by null double injection.", argv
+    )
 
     try:
-        if not arguments.header or not arguments.netlist:
-            raise LoopError("the model header and the cell netlist are needed (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
+        require_netlists(arguments)
         results = measure(arguments.header, arguments.netlist, arguments.folder)
         values = figures(results)
     except (ExtractError, OSError, subprocess.TimeoutExpired) as error:

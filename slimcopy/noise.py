@@ -1,6 +1,4 @@
-import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -80,18 +78,14 @@ def measure(header, netlist, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m slimcopy.noise",
-        description="Sampled noise of the held output current, an estimate from .noise at the track operating point.",
+    arguments = loop.command_arguments(
+        "python3 -m slimcopy.noise",
+        "Sampled noise of the held output current, an estimate from .noise at the track operating point.",
+        argv,
     )
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    arguments = parser.parse_args(argv)
 
     try:
-        if not arguments.header or not arguments.netlist:
-            raise loop.LoopError("the model header and the cell netlist are needed (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
+        loop.require_netlists(arguments)
         master, slave = measure(arguments.header, arguments.netlist, arguments.folder)
         values = stage_figures(master, slave)
     except (ExtractError, OSError, subprocess.TimeoutExpired) as error:

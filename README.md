@@ -25,13 +25,33 @@ Each cell holds its current on a Miller-enhanced storage gate. The storage gate 
 | sc_pbias | cascoded pMOS source of I0 = 50 uA | out vbp vcp vdd |
 | sc_biasgen | wide-swing cascode bias from the 10 uA reference | iref vbp vcp vcl vcn vdd vss |
 
-The sizes come from the gm/ID tables in `sizing/tables`, which `sizing/gmid.py` generates from ngspice sweeps of the kit's devices (`make tables`). The comment beside each device names the table point it came from.
+The sizes come from the gm/ID tables in `sizing/tables`, which `sizing/gmid.py` generates from ngspice sweeps of the kit's devices (`make tables`). The comment beside a device gives its table point or the reason for its size.
 
 ## Results
 
-Figures from `signoff sim` runs on the schematic (no layout is drawn yet), with estimated wire loads. Each run is one bench at the corners given.
+All figures below come from one `signoff run signoff/slimcopy.toml` made by `.ci/run` on a clean clone of commit 07d885a. They are from the schematic, with estimated wire loads, since no layout is drawn yet. The run took 473 s on this 8-core machine and ended in SIGNOFF OPEN.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst, at | Status |
+|---|---|---|---|---|
+| function_tt (sine.error_na) | at most 100 nA | 12.5 nA | 12.5 nA, tt | met |
+| function (sine.error_na) | at most 100 nA | 12.5 nA | 14.2 nA, sf | met |
+| power (sine.power_mw) | at most 1.3 mW | 1.083 mW | tt only | met |
+| copy_error (copy.error_na) | at most 40 nA | 12.6 nA | 14.4 nA, sf | met |
+| offset (offset.offset_na) | within ±100 nA | -2.5 to 2.7 nA | mean ± 3 sigma of 30 samples, tt | met |
+| vout_sensitivity (vout.sensitivity_na_per_mv) | at most 0.1 nA/mV | 0.208 nA/mV | 1.37 nA/mV, fast | pending |
+| settling (settle.settle_ns) | at most 200 ns | | 110 ns, slow at 85 C (90 ns at -20 C) | met |
+| ripple (ripple.ripple_na) | at most 40 nA | 305 nA | 339 nA, slow | pending |
+| pm_track (loop.pm_track_deg) | at least 50 deg | 77.2 deg | 75.6 deg, fast | met |
+| pm_hold (loop.pm_hold_deg) | at least 50 deg | 70.7 deg | 70.2 deg, slow | met |
+| model_agreement (model.agreement_na) | at most 10 nA | | no model yet | pending |
+| copy_error_stretch (copy.error_na) | at most 20 nA | 12.6 nA | 14.4 nA, sf | met (stretch) |
+| noise (noise.sampled_na), an estimate from .noise | at most 20 nA | 64.7 nA | 68.5 nA, fast | missed (stretch) |
+
+Both planted faults of the configuration were run. The transfer switch drawn 15 um long fails function_tt (289 nA in an earlier run of the same patch). The slave's track switch on phi1 is not caught, because the rig's source stage carries the same fault and the sine measurement then refuses the run, and it is listed as open. In every transient bench the operating point converged only through ngspice's transient fallback, which the sign-off notes.
+
+![Held input and output samples of the sine bench at tt, schematic](doc/sine_tt.png)
+
+The plot is made by `scripts/plot_sine.py` from a `signoff sim` run of the sine bench at tt on the schematic.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 

@@ -26,7 +26,7 @@ Fix: T3's cascode went to 40/1 um in four fingers, at gm/ID 9 from the L = 1 um 
 
 ## Output-voltage sensitivity at the low pin end
 
-The vout bench read 0.209 nA/mV at tt and 0.942 nA/mV at fs against the 0.1 nA/mV row, both in the lowest pin step, where the pin is 0.3 V below VBR and the slave holds 70 uA. At fs, 85 C, VBR - 0.3 V is 0.79 V, while the storage transistor needs 0.50 V and its cascode 0.25 V of VDSsat at 70 uA. The cascode then sits 0.05 V inside triode.
+The vout bench read 0.209 nA/mV at tt and 0.942 nA/mV at fs against the 0.1 nA/mV row (0.208 at tt and 1.37 nA/mV at fast in the sign-off run), both in the lowest pin step, where the pin is 0.3 V below VBR and the slave holds 70 uA. At fs, 85 C, VBR - 0.3 V is 0.79 V, while the storage transistor needs 0.50 V and its cascode 0.25 V of VDSsat at 70 uA. The cascode then sits 0.05 V inside triode.
 
 The headroom is set by VBR - VDSsat1, which is close to the threshold of T1 whatever its overdrive, since VBR is T1's own gate voltage in track. A wider cascode only buys the difference between its VDSsat and the weak-inversion floor near 0.15 V.
 
@@ -40,11 +40,11 @@ The row stays open. A fix needs more headroom below the bus, for example a gain-
 
 ## Held-current ripple
 
-The ripple bench reads 316 nA at tt (298 to 350 nA over the corners run) against the 40 nA row. Block runs at tt show three paths from vdd to the held current:
+The ripple bench reads 305 nA at tt in the sign-off run (269 to 339 nA over the five corners) against the 40 nA row. Block runs at tt show three paths from vdd to the held current:
 
 - In track T4 is a diode to vdd, so D3 follows vdd, and CM (D3 to G) carries 0.2 pF times 0.63 V/us into the storage gate. The current is stored in T1 and, through T4, once more in T3. This is the largest path, a few hundred nA at either ripple phase.
 - The bias generator's plain sinks let the vbp diode current follow vdd. A lone I0 source under 100 mV of ripple moves by 127 nA peak (vdd - vbp changes by 0.63 mV). At the 90 degree phase this error and the CM error nearly cancel in the first cut, which is why that phase reads only 12.5 nA.
-- With both of the above removed, the slave's T4 gate still leads vdd by about 0.35 mV on the steepest slope, and vbp by 0.1 mV, which leaves about 50 nA.
+- With both of the above removed, the slave's T4 gate still runs about 0.35 mV ahead of vdd on the steepest slope, and vbp 0.1 mV ahead, which leaves about 50 nA.
 
 Attempts, on the schematic at tt unless stated:
 
@@ -52,4 +52,4 @@ Attempts, on the schematic at tt unless stated:
 2. The sinks were cascoded from a stacked reference diode, with narrow cascodes to keep vbp's capacitance to vss small. A lone I0 source then moves by 23 nA. With the switched plate as well, the ripple figure fell to 64 nA (50 nA at 0 degrees, 39 nA at 90 degrees), with copy 8.6 nA and sine 8.9 nA at tt. The cascoded sinks alone, without the plate, read 372 nA, because the cancellation at 90 degrees is lost.
 3. With the plate scheme, D3 returns to vcn in every hold, so it moves by 0.1 to 0.3 V between track and hold, and by an amount that follows VSG4 and so the signal. At slow the Miller gain is too low to hide that step, and the copy and sine errors rose to 69 nA and 67 nA (gain error -0.30 %). A capacitor of 50 fF from D3 to vss, or to vdd, to balance the junctions on D3 made the tt ripple figure worse (94 nA). A narrower T4 cascode made it 161 nA.
 
-None of these changes is kept, because each one breaks a row that the first cut meets. A fix needs the plate scheme with more Miller gain at slow (T3's VDS is only 0.45 to 0.53 V there), the cascoded sinks with room for the vcl sink at 3.0 V (vcl sits at 0.85 V at slow), and an explanation of the remaining lead of the pMOS bias lines.
+None of these changes is kept, because each one breaks a row that the first cut meets. A fix needs the plate scheme with more Miller gain at slow (T3's VDS is only 0.45 to 0.53 V there), the cascoded sinks with room for the vcl sink at 3.0 V (vcl sits at 0.85 V at slow), and an explanation of why the pMOS bias lines still run ahead of vdd.
