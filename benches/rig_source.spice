@@ -21,12 +21,12 @@ rclk2 clk2 phi2 200
 * SOURCE, 20 MOHM AND 0.2 PF, STEERED BY KIT SWITCHES
 rsrc src 0 20meg
 csrc src 0 0.2p
-xsteer1 src phi1p previn 0 sg13_hv_nmos w=4u l=0.45u ng=2
-xsteer2 src phi2p dumin 0 sg13_hv_nmos w=4u l=0.45u ng=2
+xsteer1 src phi1p previn 0 sg13_hv_nmos w=4u l=0.45u ng=2      ; as the stage's transfer switch, under 1 kOhm
+xsteer2 src phi2p dumin 0 sg13_hv_nmos w=4u l=0.45u ng=2       ; same, so src sees one load in both phases
 idumin vddp dumin 50u
-xdumin1 dumin1 dumin 0 0 sg13_hv_nmos w=8u l=2u ng=2
-xdumin2 dumin vcasc dumin1 0 sg13_hv_nmos w=60u l=2u ng=4
-vcasc vcasc 0 1.45
+xdumin1 dumin1 dumin 0 0 sg13_hv_nmos w=8u l=2u ng=2            ; copy of the storage transistor, a diode at I0
+xdumin2 dumin vcasc dumin1 0 sg13_hv_nmos w=60u l=2u ng=4       ; copy of the storage cascode
+vcasc vcasc 0 1.45                                             ; fixed cascode bias a little below the stage's vcn (1.49 V at tt)
 
 * PREVIOUS STAGE
 xprev vddp 0 previn prevout irefp phi1p phi2p slimcopy

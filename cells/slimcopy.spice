@@ -15,12 +15,12 @@ xamps gates amps phi2 vcn vcl vdd vss sc_miller
 
 * TRANSFER AND OUTPUT SWITCHES
 xmt iin phi2d bus2 vss sg13_hv_nmos w=4u l=0.45u ng=2      ; under 1 kOhm with the channel near 1.2 V
-xmo bus2 phi1d iout vss sg13_hv_nmos w=4u l=0.45u ng=2
+xmo bus2 phi1d iout vss sg13_hv_nmos w=4u l=0.45u ng=2      ; under 1 kOhm with the pin near the bus voltage
 
 * GATE DELAY
 * T5 takes the raw phase and the other switches follow about 1 ns later, so T4 holds before its cell does.
 xrd1 phi1 phi1d vss rhigh w=0.5u l=15u                     ; 44 kOhm into about 20 fF of gates and wire
-xrd2 phi2 phi2d vss rhigh w=0.5u l=15u
+xrd2 phi2 phi2d vss rhigh w=0.5u l=15u                     ; as xrd1
 
 * WIRE LOADS
 xwiin iin vss cparasitic c=10f

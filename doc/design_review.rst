@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it by hand. Each finding below is a failing case that was shown in that reading, with the fix that went into the circuit or the benches and the run that covers it. A second reading of the plan added N1 to N3. The state column says what has been run on the schematic so far. No limit was eased for any fix.
+The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it by hand. Each finding below is a failing case that was shown in that reading, with the fix that went into the circuit or the benches and the run that covers it. A second reading of the plan added N1 to N3. The state column says what has been run on the schematic so far. Its figures come from the sign-off run on the schematic described in the README, except where a `signoff sim` run is named. No limit was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - vout bench prints VDS - VDSsat of the storage transistor and its cascode at both pin ends
      - open, vout misses in the lowest pin step (0.21 nA/mV at tt, up to 1.37 nA/mV at fast)
    * - R8
-     - The track loop's phase margin is near 47 to 50 degrees when the slave tracks onto both joined buses (about 1 pF in the plan, a few tens of fF with the estimated wire loads here).
+     - The track loop's phase margin is near 47 to 50 degrees when the slave tracks onto both joined buses (about 1 pF in the plan, while the estimated wire loads here are 8 to 10 fF a bus besides the device junctions).
      - medium
      - The track loop is designed for 1.0 to 1.2 pF of joined bus, with a track switch under 4 kOhm.
      - loop bench, storage loop broken at G, both cells, 30, 50 and 70 uA
@@ -77,7 +77,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A sine bench with a 25 ns skew fit absorbs the error of a stage that keeps a few percent of its previous sample.
      - high
      - Held samples are read at the iin and iout 0 V sources before the end of phi1, output n is compared with input n-1, and only the offset is fitted.
-     - sine bench, and the planted transfer_switch_length fault (about 1 % of the previous sample left), which reads 289 nA at tt against the 100 nA row
+     - sine bench, and the planted transfer_switch_length fault (about 1 % of the previous sample left), which reads 289 nA at tt in a `signoff sim` run against the 100 nA row
      - shown
    * - R12
      - reltol 1e-5 allows several nA on G and T4's gate, a tenth of the copy limit.
@@ -112,4 +112,4 @@ The plan was reviewed before design work by reading the requirements and the pla
 
 The noise estimate of the stretch row was also found optimistic, since T4 filters the track-phase noise with tau4. The noise bench reads 60 to 68 nA, against 17 to 22 nA per stage in the plan, and the row is printed as missed.
 
-The bench source's 4 ns non-overlap gaps leave both buses floating with the whole signal current, and with the small bus capacitance here they slew 1.4 to 1.6 V from VBR, not the 0.15 to 0.2 V of the plan. The held figures recover within about 5 ns, and the benches judge the source and bus nodes at the end of each phase.
+The bench source's 4 ns non-overlap gaps leave both buses floating with the whole signal current, and with the small bus capacitance here they slew 1.4 to 1.6 V from VBR, not the 0.15 to 0.2 V of the plan. The held values recover before the end of the phase, and the benches judge the source and bus nodes at the end of each phase.

@@ -29,7 +29,7 @@ The sizes come from the gm/ID tables in `sizing/tables`, which `sizing/gmid.py` 
 
 ## Results
 
-All figures below come from one `signoff run signoff/slimcopy.toml` made by `.ci/run` on a clean clone of commit 07d885a. They are from the schematic, with estimated wire loads, since no layout is drawn yet. The run took 473 s on this 8-core machine and ended in SIGNOFF OPEN.
+All figures below come from one `signoff run signoff/slimcopy.toml` made by `.ci/run` on a clean clone of commit 07d885a. They are from the schematic, with estimated wire loads, since no layout is drawn yet. The run took 473 s on this 8-core machine and ended in SIGNOFF OPEN. The commit that added this table was run the same way (435 s) and gave the same figures.
 
 | Row | Limit | tt | Worst, at | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ All figures below come from one `signoff run signoff/slimcopy.toml` made by `.ci
 | copy_error_stretch (copy.error_na) | at most 20 nA | 12.6 nA | 14.4 nA, sf | met (stretch) |
 | noise (noise.sampled_na), an estimate from .noise | at most 20 nA | 64.7 nA | 68.5 nA, fast | missed (stretch) |
 
-Both planted faults of the configuration were run. The transfer switch drawn 15 um long fails function_tt (289 nA in an earlier run of the same patch). The slave's track switch on phi1 is not caught, because the rig's source stage carries the same fault and the sine measurement then refuses the run, and it is listed as open. In every transient bench the operating point converged only through ngspice's transient fallback, which the sign-off notes.
+Both planted faults of the configuration were run. The transfer switch drawn 15 um long fails function_tt (289 nA at tt in a `signoff sim` run of the patched schematic, made while designing). The slave's track switch on phi1 is not caught, because the rig's source stage carries the same fault and the sine measurement then refuses the run, and it is listed as open. In every transient bench the operating point converged only through ngspice's transient fallback, which the sign-off notes.
 
 ![Held input and output samples of the sine bench at tt, schematic](doc/sine_tt.png)
 

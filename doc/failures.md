@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure seen in a simulation of the stage or of a bench, with its cause and the fix. Figures are from the schematic.
+Each entry is a failure seen in a simulation of the stage or of a bench, with its cause and the fix. Every figure is from the schematic with estimated wire loads. Figures said to come from the sign-off run are from `signoff run signoff/slimcopy.toml` under `.ci/run` (see the README). The others come from single-bench `signoff sim` runs at the corner named, or from plain ngspice runs of one block where the text says so, made while designing. Their run folders are not kept.
 
 ## Gain error from short cascodes
 
@@ -16,7 +16,7 @@ A deck with `.tran` in the netlist and `run` in its control block ran the transi
 
 With the slave's track switch wired to phi1d, the sine bench still read 13 nA. The previous stage of the rig is a slimcopy as well, so it carried the same fault and handed over an input of about 20 nA, which the faulty stage then copied closely.
 
-Fix: the sine figures are refused unless the held input samples span at least 90 % of the 40 uA full scale.
+Fix: the sine figures are refused unless the held input samples span at least 90 % of the 40 uA full scale. The sign-off counts a refused run as no catch, so this planted case is still listed as open. A first version of the transfer-switch fault, with the switch 45 um long, was refused in the same way (the input spanned 24.6 uA). The 15 um version leaves about 1 % of the previous sample and fails function_tt with a figure (289 nA in a `signoff sim` run at tt).
 
 ## Hold margin of the Miller loop
 
@@ -33,7 +33,7 @@ The headroom is set by VBR - VDSsat1, which is close to the threshold of T1 what
 Attempts so far, on the schematic:
 
 1. First cut (T1 8/2 um at gm/ID 4, cascode 60/2 um): 0.209 nA/mV at tt, 0.942 nA/mV at fs.
-2. T1 16/4 um (ro doubled) under a 240/2 um cascode near weak inversion, with vcn set from a swept study of the stack alone. The stack alone reached 0.03 to 0.05 nA/mV at tt, slow and sf, but only 0.07 nA/mV at fs and 0.10 nA/mV at fast at the best vcn. In the whole stage the copy error rose to 63 nA and the settle bench found no track length within 8 nA (245 ns), so the change was taken back.
+2. T1 16/4 um (ro doubled) under a 240/2 um cascode near weak inversion, with vcn set from a swept study of the stack alone. The stack alone (plain ngspice DC sweeps with an ideal vcn) reached 0.02 to 0.05 nA/mV at tt, slow and sf, but only 0.07 nA/mV at fs and 0.10 nA/mV at fast at the best vcn. In the whole stage the copy error rose to 63 nA and the settle bench found no track length within 8 nA (245 ns), so the change was taken back.
 3. T1 16/4 um under the original 60/2 um cascode and bias: 0.138 nA/mV at tt and 0.684 nA/mV at fs, still in the lowest pin step, while the sine error rose from 12.5 to 18 nA at tt. The change was taken back.
 
 The row stays open. A fix needs more headroom below the bus, for example a gain-boosted cascode that lets T1 sit at its VDSsat, and is not built yet.
@@ -49,7 +49,11 @@ The ripple bench reads 305 nA at tt in the sign-off run (269 to 339 nA over the 
 Attempts, on the schematic at tt unless stated:
 
 1. CM's plate was switched to vcn in track and to D3 in hold (an nMOS and a pMOS switch on the delayed phase). The 0 degree error fell to 74 nA and the copy and sine errors to about 5.5 nA, but the 90 degree phase then read 202 nA from the I0 sources.
-2. The sinks were cascoded from a stacked reference diode, with narrow cascodes to keep vbp's capacitance to vss small. A lone I0 source then moves by 23 nA. With the switched plate as well, the ripple figure fell to 64 nA (50 nA at 0 degrees, 39 nA at 90 degrees), with copy 8.6 nA and sine 8.9 nA at tt. The cascoded sinks alone, without the plate, read 372 nA, because the cancellation at 90 degrees is lost.
-3. With the plate scheme, D3 returns to vcn in every hold, so it moves by 0.1 to 0.3 V between track and hold, and by an amount that follows VSG4 and so the signal. At slow the Miller gain is too low to hide that step, and the copy and sine errors rose to 69 nA and 67 nA (gain error -0.30 %). A capacitor of 50 fF from D3 to vss, or to vdd, to balance the junctions on D3 made the tt ripple figure worse (94 nA). A narrower T4 cascode made it 161 nA.
+2. The sinks were cascoded. With the cascode gates on vcn and the reference diode unchanged, the figure with the plate was 88 nA, but the sinks then ran at a lower VDS than the reference, I0 fell, VBR dropped to 1.066 V and the copy bench found a bus 0.84 V from VBR at a phase end. With a stacked reference diode biasing the cascodes, and narrow cascodes to keep vbp's capacitance to vss small, a lone I0 source moves by 23 nA (a plain ngspice run of the bias generator and one source). With the switched plate as well, the ripple figure fell to 64 nA (50 nA at 0 degrees, 39 nA at 90 degrees), with copy 8.6 nA and sine 8.9 nA at tt. The cascoded sinks alone, without the plate, read 372 nA, because the cancellation at 90 degrees is lost.
+3. With the plate scheme, D3 returns to vcn in every hold, so it moves by 0.1 to 0.3 V between track and hold, and by an amount that follows VSG4 and so the signal. At slow the Miller gain is too low to hide that step, and the copy and sine errors rose to 69 nA and 67 nA (gain error -0.30 %). The loop bench read pm_hold of 36 degrees at slow for the 70 uA cell, with the plate switch off at the DC operating point that the bench finds for D3. A capacitor of 50 fF from D3 to balance its junctions made the tt ripple figure worse, 94 nA to vss and 69 nA to vdd, against 64 nA without it. With the first cascoded sinks, a narrower T4 cascode raised it to 161 nA.
 
 None of these changes is kept, because each one breaks a row that the first cut meets. A fix needs the plate scheme with more Miller gain at slow (T3's VDS is only 0.45 to 0.53 V there), the cascoded sinks with room for the vcl sink at 3.0 V (vcl sits at 0.85 V at slow), and an explanation of why the pMOS bias lines still run ahead of vdd.
+
+## Buses slew in the non-overlap gaps
+
+In the 4 ns gaps both switches of a bus are open, so the bus carries the whole signal current into its own small capacitance. The copy bench saw the buses 1.4 to 1.6 V from VBR in the gaps at every corner run, against the 0.15 to 0.2 V in the plan, and the first vout bench voided its own run on that check. The held values recover before the end of the phase, where the benches now check that source and bus nodes are within 0.5 V of VBR. The swing itself is not fixed and stays listed. A bus capacitor would limit it, at the cost of the storage loop's speed.
