@@ -11,8 +11,12 @@ irefp vddp irefp 10u
 iref vdd iref 10u
 
 * CLOCKS, 1 NS EDGES, 4 NS GAPS, 200 OHM SOURCES
-vclk1 clk1 0 pulse(0 {vdd} {tclock} {tedge} {tedge} {twidth} {tclk})
-vclk2 clk2 0 pulse(0 {vdd} {tclock+tclk/2} {tedge} {tedge} {twidth} {tclk})
+* Both phases are held high until tclock/2, so that every memory is a diode at t = 0 and the
+* operating point converges without ngspice's transient fallback.
+vclk1 clk1 start1 pulse(0 {vdd} {tclock} {tedge} {tedge} {twidth} {tclk})
+vclk2 clk2 start2 pulse(0 {vdd} {tclock+tclk/2} {tedge} {tedge} {twidth} {tclk})
+vstart1 start1 0 pwl(0 {vdd} {tclock/2} {vdd} {tclock/2+tedge} 0)
+vstart2 start2 0 pwl(0 {vdd} {tclock/2} {vdd} {tclock/2+tedge} 0)
 rclk1p clk1 phi1p 200
 rclk2p clk2 phi2p 200
 rclk1 clk1 phi1 200

@@ -31,7 +31,8 @@ isig 0 src pulse(-20u 20u {t0} {tedge} {tedge} {tclk-tedge} {2*tclk})
 * one of each step direction. Widths are given at half swing, with 1 ns edges through 200 Ohm.
 .param t2={tclock+tclk/2}
 rtrack2 clk2s track2 200
-vtrack2 clk2s 0 pwl(0 0
+* Held high until tclock/2 like the rig clocks, so that the operating point converges.
+vtrack2 clk2s 0 pwl(0 {vdd} {tclock/2} {vdd} {tclock/2+tedge} 0
 + {t2+0*tclk} 0 {t2+0*tclk+tedge} {vdd} {t2+0*tclk+twide} {vdd} {t2+0*tclk+twide+tedge} 0 {t2+1*tclk} 0 {t2+1*tclk+tedge} {vdd} {t2+1*tclk+twide} {vdd} {t2+1*tclk+twide+tedge} 0
 + {t2+2*tclk} 0 {t2+2*tclk+tedge} {vdd} {t2+2*tclk+twide} {vdd} {t2+2*tclk+twide+tedge} 0 {t2+3*tclk} 0 {t2+3*tclk+tedge} {vdd} {t2+3*tclk+twide} {vdd} {t2+3*tclk+twide+tedge} 0
 + {t2+4*tclk} 0 {t2+4*tclk+tedge} {vdd} {t2+4*tclk+twide} {vdd} {t2+4*tclk+twide+tedge} 0 {t2+5*tclk} 0 {t2+5*tclk+tedge} {vdd} {t2+5*tclk+60n} {vdd} {t2+5*tclk+60n+tedge} 0

@@ -47,8 +47,18 @@ def complete_windows(time, wave, level, name):
     return Windows(rise=rising, fall=falling)
 
 
-def check_overlap(time, phi1, phi2, level):
+def start_interval(time, phi1, phi2, level):
+    # Both phases high from the record start is the benches' start-up, which makes every
+    # memory a diode for the operating point. It ends where the first phase falls.
+    if not (phi1[0] >= level and phi2[0] >= level):
+        return time[0]
     both = (phi1 >= level) & (phi2 >= level)
+    return time[int(np.argmin(both))] if not both.all() else time[-1]
+
+
+def check_overlap(time, phi1, phi2, level):
+    settled = start_interval(time, phi1, phi2, level)
+    both = (phi1 >= level) & (phi2 >= level) & (time > settled)
     instants = list(time[both][:1])
 
     # Edges between samples can overlap without a shared sample
@@ -56,7 +66,8 @@ def check_overlap(time, phi1, phi2, level):
     starts2, ends2 = high_intervals(time, phi2, level)
     start = np.maximum(starts1[:, None], starts2[None, :])
     end = np.minimum(ends1[:, None], ends2[None, :])
-    instants += list(start[end > start])
+    overlap = (end > start) & (start > settled)
+    instants += list(start[overlap])
 
     if instants:
         raise ClockError(

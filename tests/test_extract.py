@@ -246,6 +246,25 @@ def test_overlapping_clocks(tmp_path):
         extract.extract("sine", write_case(tmp_path, "overlap.raw", record))
 
 
+def start_high(record, until=2e-9):
+    # Both phases high from t = 0, as the benches start every memory as a diode
+    start = record["time"] < until
+    record["phi1"] = np.where(start, make_raw.VDD, record["phi1"])
+    record["phi2"] = np.where(start, make_raw.VDD, record["phi2"])
+    return record
+
+
+def test_start_interval_is_no_overlap(tmp_path):
+    figures = extract.extract("sine", write_case(tmp_path, "start.raw", start_high(make_raw.sine_record())))
+    assert meets(figures, KNOWN["sine"][1])
+
+
+def test_overlap_after_start_interval(tmp_path):
+    record = make_raw.stage_record(make_raw.sine_inputs(), make_raw.sine_inputs(), gap=-2e-9)
+    with pytest.raises(ClockError, match="overlap"):
+        extract.extract("sine", write_case(tmp_path, "start_overlap.raw", start_high(record)))
+
+
 @pytest.mark.parametrize("level", [0.0, make_raw.VDD])
 def test_no_clock_edges(tmp_path, level):
     record = make_raw.copy_record()
