@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 PACKAGES := numpy matplotlib pytest gdstk
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv sim check signoff tables clean
+.PHONY: venv sim check signoff tables crossings precision planted clean
 
 venv: build/venv/ready
 
@@ -21,6 +21,16 @@ check: venv
 
 signoff: venv
 	signoff run signoff/slimcopy.toml
+
+# RECORDS OUTSIDE CI
+crossings: venv
+	$(PYTHON) scripts/records.py crossings
+
+precision: venv
+	$(PYTHON) scripts/records.py precision
+
+planted: venv
+	$(PYTHON) scripts/records.py planted
 
 # GM/ID TABLES
 tables: venv

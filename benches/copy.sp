@@ -45,10 +45,15 @@ isig 0 src pwl(0 0
 .param tscore={tclock+3*tclk}
 .csparam tclock={tclock} tclk={tclk} tscore={tscore} vlimit={vlimit}
 
+* PRECISION
+* reltol is set again in the control block from this parameter, so that a rerun can tighten it.
+.param precision=1e-6
+.csparam precision={precision}
 .options method=gear reltol=1e-6 vntol=1e-8 abstol=1e-13
 .tran 2n {tstop}
 .control
 save v(phi1) v(phi2) i(viin) i(viout) v(src) v(iin) v(xdut.bus2) v(iout)
+option reltol=$&precision
 run
 
 * PHASE ENDS, 20 NS BEFORE EACH FALLING EDGE

@@ -56,10 +56,15 @@ vtrack2 clk2s 0 pwl(0 {vdd} {tclock/2} {vdd} {tclock/2+tedge} 0
 + {t2+40*tclk} 0 {t2+40*tclk+tedge} {vdd} {t2+40*tclk+230n} {vdd} {t2+40*tclk+230n+tedge} 0 {t2+41*tclk} 0 {t2+41*tclk+tedge} {vdd} {t2+41*tclk+twide} {vdd} {t2+41*tclk+twide+tedge} 0
 + {t2+42*tclk} 0 {t2+42*tclk+tedge} {vdd} {t2+42*tclk+twide} {vdd} {t2+42*tclk+twide+tedge} 0)
 
+* PRECISION
+* reltol is set again in the control block from this parameter, so that a rerun can tighten it.
+.param precision=1e-6
+.csparam precision={precision}
 .options method=gear reltol=1e-6 vntol=1e-8 abstol=1e-13
 .tran 2n {tclock+43*tclk+250n}
 .control
 save v(phi1) v(phi2) v(track2) i(viin) i(viout)
+option reltol=$&precision
 run
 write settle.raw v(phi1) v(phi2) v(track2) i(viin) i(viout)
 quit

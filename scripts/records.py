@@ -1,0 +1,208 @@
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "slimcopy.limits.toml"
+BUILD = ROOT / "build" / "records"
+FIGURE_LINE = re.compile(r"^(\w+) ([\w.]+(?: \w+=[-\w.]+)*): (\w+=.*)$")
+ROW_LINE = re.compile(r"^row (\w+), (.*)$")
+
+# The crossings of the supply and temperature ranges that no locked corner reaches, and the
+# passives against the transistors. sf at 3.6 V is the least gate drive of T5.
+CROSSINGS = (
+    ("slow and cold at 3.6 V", "slow", {"vdd": "3.6"}),
+    ("fast and hot at 3.0 V", "fast", {"vdd": "3.0"}),
+    ("sf, cold, at 3.6 V", "sf", {"vdd": "3.6"}),
+    ("ss with bcs passives", "ss_bcs", {}),
+    ("ff with wcs passives", "ff_wcs", {}),
+)
+CROSSING_BENCHES = ("copy", "vout", "loop", "margins", "source_ripple")
+
+# Precision decks, rerun at a tighter reltol. Settling is judged at slow only.
+PRECISION = (("copy", "tt", {}), ("vout", "tt", {}), ("ripple", "tt", {}), ("settle", "slow", {"temp": "85"}))
+PRECISION_FIGURES = {"copy": "error_na", "vout": "sensitivity_na_per_mv", "ripple": "ripple_na",
+                     "settle": "settle_ns"}
+RELTOL = ("1e-6", "2e-7")
+
+# Planted cases, each a deliberate test bug under tests/faults that one bench must fail.
+PLANTED = (
+    ("unsettled_t4", "settle", "slow", {"temp": "85"}),
+    ("c4_reversed", "ripple", "tt", {}),
+)
+
+
+class RecordError(Exception):
+    pass
+
+
+# SIGN-OFF RUNS
+
+def limits():
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    return {row["figure"]: row for row in rows if not row.get("stretch")}
+
+
+def simulate(project, config, benches, corner, at, out, jobs=2):
+    command = ["signoff", "sim", config, *benches, "--corner", corner, "--out", str(out), "-j", str(jobs)]
+    for name, value in at.items():
+        command += ["--at", f"{name}={value}"]
+    result = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=7200)
+    (Path(out).parent / f"{Path(out).name}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RecordError(f"{' '.join(command)} exited with {result.returncode}")
+    return parse(result.stdout)
+
+
+def parse(text):
+    figures, rows = {}, {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            bench = match.group(1)
+            for pair in match.group(3).split(", "):
+                name, _, value = pair.partition("=")
+                try:
+                    figures[f"{bench}.{name}"] = float(value)
+                except ValueError:
+                    raise RecordError(f"unparsed figure {pair!r} in {line!r}") from None
+            continue
+        match = ROW_LINE.match(line)
+        if match:
+            rows[match.group(1)] = match.group(2)
+    return figures, rows
+
+
+def commit():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() or "an unknown commit"
+
+
+def judged(figure, value, bounds):
+    row = bounds.get(figure)
+    if row is None:
+        return ""
+    low, high = row.get("min"), row.get("max")
+    met = (low is None or value >= low) and (high is None or value <= high)
+    return "met" if met else "missed"
+
+
+# RECORDS
+
+def crossings(jobs):
+    bounds = limits()
+    lines = [
+        "# Crossings",
+        "",
+        f"Made by `make crossings` (scripts/records.py) on the schematic at commit {commit()}, with",
+        "`signoff sim benches/crossings.toml` running each block's shortest bench once at the crossings",
+        "of the supply and temperature ranges that no locked corner reaches. Rows are the specification's.",
+        "",
+    ]
+    for title, corner, at in CROSSINGS:
+        name = corner + "".join(f"_{key}{value}" for key, value in at.items())
+        try:
+            figures, rows = simulate(ROOT, "benches/crossings.toml", CROSSING_BENCHES, corner, at, BUILD / name, jobs)
+        except RecordError as error:
+            figures, rows = {}, {"run": f"failed: {error}"}
+        lines += [f"## {title}", "", "| Figure | Value | Row |", "|---|---|---|"]
+        for figure, value in sorted(figures.items()):
+            lines.append(f"| {figure} | {value:.4g} | {judged(figure, value, bounds)} |")
+        lines += ["", *[f"- {row}: {state}" for row, state in rows.items()], ""]
+    (ROOT / "doc" / "crossings.md").write_text("\n".join(lines))
+
+
+def precision(jobs):
+    bounds = limits()
+    lines = [
+        "# Simulator precision",
+        "",
+        f"Made by `make precision` (scripts/records.py) on the schematic at commit {commit()}. Each",
+        "precision deck runs at its own reltol and again at a tighter one, and a figure must move by less",
+        "than a tenth of its limit.",
+        "",
+        f"| Bench | Corner | Figure at reltol {RELTOL[0]} | at {RELTOL[1]} | Move | A tenth of the limit | Within |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for bench, corner, at in PRECISION:
+        values = []
+        for reltol in RELTOL:
+            try:
+                figures, _ = simulate(ROOT, "signoff/slimcopy.toml", [bench], corner, {**at, "precision": reltol},
+                                      BUILD / f"precision_{bench}_{reltol}", jobs)
+                values.append(figures[f"{bench}.{PRECISION_FIGURES[bench]}"])
+            except (RecordError, KeyError) as error:
+                values.append(None)
+                print(f"records: {bench} at reltol {reltol}: {error}", file=sys.stderr)
+        figure = f"{bench}.{PRECISION_FIGURES[bench]}"
+        tenth = bounds[figure]["max"] / 10
+        where = corner + "".join(f", {key} {value}" for key, value in at.items())
+        if None in values:
+            lines.append(f"| {bench} | {where} | {values[0]} | {values[1]} | run failed | {tenth:.4g} | no |")
+            continue
+        move = abs(values[1] - values[0])
+        lines.append(f"| {bench} | {where} | {values[0]:.4g} | {values[1]:.4g} | {move:.3g} | {tenth:.4g} | "
+                     f"{'yes' if move < tenth else 'no'} |")
+    (ROOT / "doc" / "precision.md").write_text("\n".join(lines) + "\n")
+
+
+def planted(jobs):
+    bounds = limits()
+    lines = [
+        "# Planted cases outside CI",
+        "",
+        f"Made by `make planted` (scripts/records.py) on the schematic at commit {commit()}. Each case is",
+        "a deliberate test bug under tests/faults, applied to a copy of the project, and its bench must",
+        "miss the row that it guards.",
+        "",
+        "| Case | Bench | Corner | Clean figure | Planted figure | Row |",
+        "|---|---|---|---|---|---|",
+    ]
+    for case, bench, corner, at in PLANTED:
+        copy = BUILD / f"planted_{case}"
+        shutil.rmtree(copy, ignore_errors=True)
+        shutil.copytree(ROOT, copy, symlinks=True, ignore=shutil.ignore_patterns("build", ".git"))
+        (copy / "build").mkdir()
+        (copy / "build" / "venv").symlink_to(ROOT / "build" / "venv")
+        patch = ROOT / "tests" / "faults" / f"{case}.patch"
+        result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise RecordError(f"{patch.name} does not apply: {result.stdout}{result.stderr}")
+        values = []
+        for project, label in ((ROOT, "clean"), (copy, case)):
+            try:
+                figures, _ = simulate(project, "signoff/slimcopy.toml", [bench], corner, at,
+                                      BUILD / f"planted_{case}_{label}_run", jobs)
+                values.append(figures.get(f"{bench}.{PRECISION_FIGURES[bench]}"))
+            except RecordError as error:
+                values.append(None)
+                print(f"records: {case} ({label}): {error}", file=sys.stderr)
+        figure = f"{bench}.{PRECISION_FIGURES[bench]}"
+        shown = [f"{value:.4g}" if value is not None else "no figure" for value in values]
+        state = judged(figure, values[1], bounds) if values[1] is not None else "no figure"
+        where = corner + "".join(f", {key} {value}" for key, value in at.items())
+        lines.append(f"| {case} | {bench} | {where} | {shown[0]} | {shown[1]} | {state} |")
+    (ROOT / "doc" / "planted.md").write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="scripts/records.py", description="Runs made outside CI and their records in doc/.")
+    parser.add_argument("record", choices=("crossings", "precision", "planted"))
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    arguments = parser.parse_args(argv)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    try:
+        {"crossings": crossings, "precision": precision, "planted": planted}[arguments.record](arguments.jobs)
+    except RecordError as error:
+        print(f"records: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
