@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 PACKAGES := numpy matplotlib pytest gdstk
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv sim check signoff tables clean
+.PHONY: venv sim check signoff tables gds layout-plot clean
 
 venv: build/venv/ready
 
@@ -12,15 +12,22 @@ build/venv/ready:
 	touch $@
 
 # SINE BENCH AT TYPICAL
-sim: venv
+sim: venv gds
 	signoff sim signoff/slimcopy.toml sine --corner tt --out build/sine
 	$(PYTHON) scripts/plot_sine.py build/sine/spec/sine/tt/sine.raw build/sine.png
 
 check: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv gds
 	signoff run signoff/slimcopy.toml
+
+# DRAWN MEMORY CELL
+gds: venv
+	$(PYTHON) layout/sc_memcell.py build/gds/sc_memcell.gds
+
+layout-plot: gds
+	$(PYTHON) scripts/plot_layout.py build/gds/sc_memcell.gds doc/sc_memcell_layout.png
 
 # GM/ID TABLES
 tables: venv

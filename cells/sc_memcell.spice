@@ -7,8 +7,4 @@ xmc bus vcn drain1 vss sg13_hv_nmos w=60u l=2u ng=4      ; cascode at gm/ID 9, L
 xms bus phi gate vss sg13_hv_nmos w=1u l=0.45u ng=1      ; under 4 kOhm at 3.0 V slow with the gate near 1.1 V
 * MILLER CAPACITOR
 xcm amp gate cap_cmim w=11.5u l=11.5u                    ; CM 0.2 pF, bottom plate on the ground-referenced gate
-* WIRE LOADS
-xwbus bus vss cparasitic c=8f
-xwgate gate vss cparasitic c=2f
-xwamp amp vss cparasitic c=3f
 .ends sc_memcell

@@ -57,3 +57,9 @@ None of these changes is kept, because each one breaks a row that the first cut 
 ## Buses slew in the non-overlap gaps
 
 In the 4 ns gaps both switches of a bus are open, so the bus carries the whole signal current into its own small capacitance. The copy bench saw the buses 1.4 to 1.6 V from VBR in the gaps at every corner run, against the 0.15 to 0.2 V in the plan, and the first vout bench voided its own run on that check. The held values recover before the end of the phase, where the benches now check that source and bus nodes are within 0.5 V of VBR. The swing itself is not fixed and stays listed. A bus capacitor would limit it, at the cost of the storage loop's speed.
+
+## Gate load of the memory cell's shield
+
+The first layout of sc_memcell put a vss shield on Metal4 under CM's Metal5 plate, to keep the plate away from the bus wiring below. The C extraction (`signoff extract signoff/sc_memcell.toml sc_memcell`) gave 0.08 fF from bus to gate, against 0.40 fF with no shield, but 16 fF from the gate to vss, against 5.6 fF with no shield.
+
+Fix: the shield moved down to Metal3, which is farther from the plate and still above the Metal2 bus strap. The bus-to-gate capacitance stayed at 0.08 fF and the gate's load to vss fell to 9.0 fF. The kit's DRC and LVS passed on both versions.
