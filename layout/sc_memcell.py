@@ -32,8 +32,7 @@ INNER_DIFF = 0.38                # shared source or drain between two fingers
 STRIPE = 0.26                    # Metal1 on a source or drain, wide enough for Via1
 END_CAP = 0.18
 GATE_STRAP = 0.30                # poly, keeps its contacts 0.25 um from Activ
-VIA, VIA_SPACE = 0.19, 0.22
-VIA_PITCH = VIA + VIA_SPACE
+VIA = 0.19
 STRAP = 0.30                     # Metal2 strap across a device
 MIM_VIA, MIM_VIA_PITCH = 0.42, 1.26
 
@@ -91,8 +90,7 @@ class Mos:
     def __init__(self, cell, name, x, y):
         w, l, ng, drain, gate, source, side, first = DEVICES[name]
         order = (source, drain) if first == "s" else (drain, source)
-        self.name, self.l, self.ng, self.height = name, l, ng, w / ng
-        self.nets = {"d": drain, "g": gate, "s": source}
+        self.l, self.height = l, w / ng
         self.x, self.y = x, y
         self.stripes = []            # (x centre, net)
         self.width = 2 * END_DIFF + ng * l + (ng - 1) * INNER_DIFF
@@ -203,7 +201,8 @@ def draw():
         box(cell, METAL1, x - STRIPE / 2, outer[1] + 0.1, x + STRIPE / 2, t1.y + 0.5)
 
     # SHIELD UNDER CM
-    # A Metal4 plate on vss lies between CM's bottom plate (gate) and the bus wiring.
+    # A Metal3 plate on vss lies between CM's bottom plate (gate) and the bus wiring. Metal4
+    # shields as well but loads the gate with almost twice the capacitance.
     centre = (cascode.x + cascode.width / 2, cascode.y + cascode.height / 2)
     mim = (centre[0] - CM_SIDE / 2, centre[1] - CM_SIDE / 2, centre[0] + CM_SIDE / 2, centre[1] + CM_SIDE / 2)
     shield = (outer[0] + 0.05, mim[1] - 0.8, mim[2] + 0.8, mim[3] + 0.8)
