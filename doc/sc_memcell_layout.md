@@ -14,7 +14,7 @@ The plot is made by `scripts/plot_layout.py` from the GDS that the script writes
 - CM (11.5 x 11.5 um) is centred over the cascode. Its bottom plate (Metal5) is the storage gate and its top plate (TopMetal1) is amp.
 - The middle of the right column is left free for the booster of the regulated cascode.
 
-Every device has its gate contacts on one poly strap outside Activ. Each device is one row of the `DEVICES` table in the script (w, l, ng, nets and the side of the gate strap), so a device can be resized there and the placement follows.
+Every device has its gate contacts on one poly strap outside Activ. Sources and drains are 0.34 um wide at the ends of a device and 0.38 um between fingers, with the sources outside where ng is even. These are the widths that the kit's MOS subcircuit assumes, so the extracted junction areas equal those it computes from w and ng for the schematic. Each device is one row of the `DEVICES` table in the script (w, l, ng, nets and the side of the gate strap), so a device can be resized there and the placement follows.
 
 ## Bus and storage gate
 
@@ -41,18 +41,20 @@ The ring is P+ Activ with contacts at a 0.36 um pitch on all four sides, so no N
 | phi | Metal1 | switch gate strap |
 | vss | Metal1 | substrate ring |
 
-Every label is a text on the metal's label purpose (datatype 25) in the top cell, where the sign-off's LVS reads it.
+Every label is a text on the metal's label purpose (datatype 25) in the top cell. The kit's KLayout LVS deck reads port names from that purpose, and so does the sign-off's extraction.
 
 ## Checks
 
 `signoff run signoff/sc_memcell.toml --only drc,lvs,pex` passes with zero DRC errors from the kit's deck and an LVS match. The extracted netlist holds one line for each finger (w = 15 um for the cascode, 4 um for T1) with Magic's junction areas, and the C-only wiring capacitance.
 
-| Run, tt, memory cells extracted | Figure |
-|---|---|
-| copy bench, analog configuration | copy.error_na 12.7 nA (12.6 nA on the schematic) |
-| copy bench, stage configuration | copy.error_na 12.7 nA |
-| loop bench, stage configuration | pm_track 77.2 deg, pm_hold 71.0 deg |
+| Run, memory cells extracted | Corner | Figure |
+|---|---|---|
+| copy bench, sc_memcell configuration | tt | copy.error_na 12.7 nA |
+| copy bench, sc_memcell configuration | slow | copy.error_na 10.0 nA |
+| copy bench, sc_memcell configuration | fast | copy.error_na 11.9 nA |
+| copy bench, slimcopy configuration | tt | copy.error_na 12.7 nA |
+| loop bench, slimcopy configuration | tt | pm_track 77.2 deg, pm_hold 71.0 deg |
 
-These are single `signoff sim` runs at tt made while drawing. The other corners were not run on the extracted cell. The loop bench finds the track switch in the extracted netlist as the only MOS gated by phi, so its loop break works unchanged.
+These are single `signoff sim` runs made while drawing, against 12.6 nA of copy error and 77.2 and 70.7 degrees on the schematic at tt. The other benches, and sf and fs, were not run on the extracted cell. The loop bench finds the track switch in the extracted netlist as the only MOS gated by phi, so its loop break works unchanged.
 
 The planted layout fault `tests/faults/bus_via_on_gate.patch` lands the bus strap's Via1 on the switch's gate stripe. LVS catches it (the ports bus and gate are shorted).
