@@ -10,6 +10,7 @@ from matplotlib.patches import Polygon
 # LAYERS DRAWN, BOTTOM FIRST
 STYLE = [
     ((44, 0), "ThickGateOx", "none", "#b08000", None),
+    ((31, 0), "NWell", "#f1c40f", None, 0.25),
     ((1, 0), "Activ", "#3cb043", None, 0.45),
     ((14, 0), "pSD", "none", "#d04090", None),
     ((5, 0), "GatPoly", "#c0392b", None, 0.7),
