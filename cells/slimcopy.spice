@@ -5,12 +5,12 @@ xbias iref vbp vcp vcl vcn vdd vss sc_biasgen
 
 * MASTER, TRACKS IN PHI1
 xsrcm iin vbp vcp vdd sc_pbias
-xcellm iin gatem ampm vcn phi1d vss sc_memcell
+xcellm iin gatem ampm phi1d vss vdd vbp sc_memcell
 xampm gatem ampm phi1 vcn vcl vdd vss sc_miller
 
 * SLAVE, TRACKS IN PHI2
 xsrcs bus2 vbp vcp vdd sc_pbias
-xcells bus2 gates amps vcn phi2d vss sc_memcell
+xcells bus2 gates amps phi2d vss vdd vbp sc_memcell
 xamps gates amps phi2 vcn vcl vdd vss sc_miller
 
 * TRANSFER AND OUTPUT SWITCHES

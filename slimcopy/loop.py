@@ -134,12 +134,31 @@ def add_ports(lines, name, ports):
     return "\n".join(lines) + "\n"
 
 
+def cascode_on_bus(lines, switch_index):
+    matches = [
+        (index, fields)
+        for index, fields in mos_lines(lines)
+        if index != switch_index and "bus" in (fields[1].lower(), fields[3].lower())
+    ]
+    if len(matches) != 1:
+        raise LoopError(f"expected one cascode on the bus beside the track switch, found {len(matches)}")
+    return matches[0]
+
+
 def broken_memcell(block):
-    # The track switch's pin on the storage gate becomes port gate_sw.
+    # The track switch's pin on the storage gate becomes port gate_sw. The booster's output
+    # becomes a port as well, and the cascode's gate pin the port beside it (suffix _c).
     lines = logical_lines(block)
     index, fields = switch_on(lines, "phi")
     retarget(lines, index, fields, "gate", "gate_sw")
-    return add_ports(lines, "sc_memcell_loop", ["gate_sw"])
+
+    index, fields = cascode_on_bus(lines, index)
+    booster = fields[2].lower()
+    if booster in {port.lower() for port in lines[0].split()[2:]}:
+        raise LoopError(f"the cascode's gate is port {booster}, so the cell has no booster to break")
+    fields[2] = f"{booster}_c"
+    lines[index] = " ".join(fields)
+    return add_ports(lines, "sc_memcell_loop", ["gate_sw", booster, f"{booster}_c"])
 
 
 def broken_miller(block):
@@ -166,16 +185,22 @@ def instance_nodes(fields):
 def broken_top(block):
     # Every cell's break points are brought out as ports, cell side and driver side apart.
     lines = logical_lines(block)
-    ports, cells = [], []
+    ports, cells, boosters = [], [], []
     for index, line in enumerate(lines):
         fields = line.split()
         if not fields or fields[0][0].lower() != "x":
             continue
         if fields[-1].lower() == "sc_memcell":
-            bus, gate, amp, vcn, phi, vss = instance_nodes(fields)
-            lines[index] = f"{fields[0]} {bus} {gate} {amp}_c {vcn} {phi} {vss} {gate}_sw sc_memcell_loop"
+            nodes = instance_nodes(fields)
+            if len(nodes) < 4:
+                raise LoopError(f"{fields[0]} has {len(nodes)} nodes, expected bus, gate, amp and the rest")
+            bus, gate, amp = nodes[:3]
+            rest = " ".join(nodes[3:])
+            lines[index] = (f"{fields[0]} {bus} {gate} {amp}_c {rest} {gate}_sw {gate}_bo {gate}_bc "
+                            "sc_memcell_loop")
             cells.append((gate, amp))
             ports += [gate, f"{gate}_sw", amp, f"{amp}_c"]
+            boosters += [f"{gate}_bo", f"{gate}_bc"]
         elif fields[-1].lower() == "sc_miller":
             gate = instance_nodes(fields)[0]
             lines[index] = " ".join(fields[:-1] + [f"{gate}_g4", f"{gate}_t4", "sc_miller_loop"])
@@ -183,8 +208,8 @@ def broken_top(block):
     if len(cells) != 2:
         raise LoopError(f"the stage holds {len(cells)} memory cells, expected a master and a slave")
 
-    # The master is the first cell listed.
-    return add_ports(lines, "slimcopy_loop", ports), cells
+    # The master is the first cell listed. The booster breaks follow every other port.
+    return add_ports(lines, "slimcopy_loop", ports + boosters), cells
 
 
 # TESTBENCH
@@ -228,6 +253,7 @@ def deck_text(header, cells_text, cells, gates, phase, signal_ua):
         for cell, amp in cells:
             nodes += [f"{prefix}_{cell}", f"{prefix}_{cell}_sw", f"{prefix}_{amp}", f"{prefix}_{amp}_c",
                       f"{prefix}_{cell}_g4", f"{prefix}_{cell}_t4"]
+        nodes += [f"{prefix}_{cell}_{side}" for cell, _ in cells for side in ("bo", "bc")]
         lines.append(f"x{prefix} {pins} {' '.join(nodes)} slimcopy_loop")
     lines += [
         "idumout vddn nextout 50u",
@@ -255,6 +281,19 @@ def deck_text(header, cells_text, cells, gates, phase, signal_ua):
                     probes.append(probe)
                 else:
                     lines.append(f"v{prefix}{probe} {x} {y} 0")
+
+    # BOOSTER BREAKS
+    # Each cell's booster is broken at the cascode gate in track and in hold.
+    for prefix in ("prev", "dut", "next"):
+        for (cell, _), letter in zip(cells, "ms"):
+            probe = f"b{letter}"
+            x, y = f"{prefix}_{cell}_bc", f"{prefix}_{cell}_bo"
+            if prefix == "dut":
+                lines += [f"v{probe} {x} {y} dc 0 ac 0", f"i{probe} 0 {x} dc 0 ac 0"]
+                lines += [f"e{probe}_x {probe}_x 0 {x} 0 1", f"e{probe}_y {probe}_y 0 {y} 0 1"]
+                probes.append(probe)
+            else:
+                lines.append(f"v{prefix}{probe} {x} {y} 0")
 
     # HELD GATES
     # A held gate floats at DC, so it is tied through a large inductor to its tracked value.
@@ -293,6 +332,8 @@ def gate_deck(header, cells_text, cells):
     nodes = []
     for cell, amp in cells:
         nodes += [cell, cell, amp, amp, f"{cell}_g4", f"{cell}_g4"]
+    for cell, _ in cells:
+        nodes += [f"{cell}_boost", f"{cell}_boost"]
     lines.append(f"xdut vdd 0 iin iout iref phi1 phi2 {' '.join(nodes)} slimcopy_loop")
     lines.append(".control")
     for signal in SIGNALS_UA:
@@ -386,7 +427,15 @@ def figures(results):
     }
 
 
-LOOP_NAMES = {"g": "storage loop at G", "t": "T4 loop at its gate", "d": "Miller loop at D3"}
+def booster_figures(results):
+    booster = [row for row in results if row[0][0] == "b"]
+    if not booster:
+        raise LoopError("no booster loop was measured")
+    return {"pm_booster_deg": min(row[3] for row in booster)}
+
+
+LOOP_NAMES = {"g": "storage loop at G", "t": "T4 loop at its gate", "d": "Miller loop at D3",
+              "b": "booster loop at the cascode gate"}
 
 
 def report(results):
@@ -415,13 +464,14 @@ def require_netlists(arguments):
 
 def main(argv=None):
     arguments = command_arguments(
-        "python3 -m slimcopy.loop", "Phase margins of the storage, T4 and Miller loops, by null double injection.", argv
+        "python3 -m slimcopy.loop", "Phase margins of the storage, T4, Miller and booster loops, by null double injection.", argv
     )
 
     try:
         require_netlists(arguments)
         results = measure(arguments.header, arguments.netlist, arguments.folder)
         values = figures(results)
+        values.update(booster_figures(results))
     except (ExtractError, OSError, subprocess.TimeoutExpired) as error:
         print(f"slimcopy.loop: error: {error}", file=sys.stderr)
         return 2

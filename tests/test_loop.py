@@ -8,11 +8,20 @@ from slimcopy.errors import MissingVectorError, SignalError
 from slimcopy.rawfile import Plot
 
 FREQUENCY = np.logspace(2, 10, 801)
-MEMCELL = """.subckt sc_memcell bus gate amp vcn phi vss
+MEMCELL = """.subckt sc_memcell bus gate amp phi vss vdd vbp
+xm1 drain1 gate vss vss sg13_hv_nmos w=8u l=2u ng=2
+xmc bus boost drain1 vss sg13_hv_nmos w=30u l=1u ng=2
+xmf vss drain1 shift shift sg13_hv_pmos w=10u l=1u ng=1
+xmfs shift vbp vdd vdd sg13_hv_pmos w=1.6u l=2u ng=1
+xmb boost shift vss vss sg13_hv_nmos w=0.5u l=5.5u ng=1
+xmbs boost vbp vdd vdd sg13_hv_pmos w=0.8u l=2u ng=1
+xms bus phi gate vss sg13_hv_nmos w=1u l=0.45u ng=1
+xcm amp gate cap_cmim w=11.5u l=11.5u
+.ends sc_memcell"""
+MEMCELL_PLAIN = """.subckt sc_memcell bus gate amp vcn phi vss
 xm1 drain1 gate vss vss sg13_hv_nmos w=8u l=2u ng=2
 xmc bus vcn drain1 vss sg13_hv_nmos w=60u l=2u ng=4
 xms bus phi gate vss sg13_hv_nmos w=1u l=0.45u ng=1
-xcm amp gate cap_cmim w=11.5u l=11.5u
 .ends sc_memcell"""
 MILLER = """.subckt sc_miller gate amp phi vcn vcl vdd vss
 xm3 drain3 gate vss vss sg13_hv_nmos w=12u l=2u ng=3
@@ -142,6 +151,23 @@ def test_figures_take_the_worst_in_either_order(order):
     assert loop.figures(results) == {"pm_track_deg": 61.0, "pm_hold_deg": 48.0}
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_booster_figure_takes_the_worst_in_either_order(order):
+    results = [
+        ("gm", "phi1", 30, 40.0, 1e7),
+        ("bm", "phi1", 30, 72.0, 3e7),
+        ("bs", "phi1", 70, 64.0, 3e7),
+        ("ds", "phi1", 70, 48.0, 2e8),
+    ][::order]
+    assert loop.booster_figures(results) == {"pm_booster_deg": 64.0}
+    assert loop.figures(results) == {"pm_track_deg": 40.0, "pm_hold_deg": 48.0}
+
+
+def test_booster_figure_needs_a_booster_loop():
+    with pytest.raises(loop.LoopError, match="booster"):
+        loop.booster_figures([("gm", "phi1", 30, 77.0, 1e7), ("ds", "phi1", 70, 48.0, 2e8)])
+
+
 def test_figures_need_both_loops():
     with pytest.raises(loop.LoopError):
         loop.figures([("gm", "phi1", 30, 77.0, 1e7)])
@@ -151,9 +177,27 @@ def test_figures_need_both_loops():
 
 def test_memcell_break_moves_the_switch_pin():
     text = loop.broken_memcell(MEMCELL)
-    assert text.splitlines()[0] == ".subckt sc_memcell_loop bus gate amp vcn phi vss gate_sw"
+    assert text.splitlines()[0] == ".subckt sc_memcell_loop bus gate amp phi vss vdd vbp gate_sw boost boost_c"
     assert "xms bus phi gate_sw vss" in text
     assert "xm1 drain1 gate vss vss" in text
+
+
+def test_memcell_break_moves_the_cascode_gate():
+    text = loop.broken_memcell(MEMCELL)
+    assert "xmc bus boost_c drain1 vss" in text
+    assert "xmb boost shift vss vss" in text
+    assert "xmbs boost vbp vdd vdd" in text
+
+
+def test_cascode_on_a_bias_port_is_refused():
+    with pytest.raises(loop.LoopError, match="no booster"):
+        loop.broken_memcell(MEMCELL_PLAIN)
+
+
+def test_two_devices_on_the_bus_are_refused():
+    doubled = MEMCELL.replace(".ends", "xmc2 bus boost drain1 vss sg13_hv_nmos w=30u l=1u ng=2\n.ends")
+    with pytest.raises(loop.LoopError, match="one cascode"):
+        loop.broken_memcell(doubled)
 
 
 def test_miller_break_moves_the_t4_gate():
@@ -231,5 +275,12 @@ def test_stage_brings_out_both_cells():
     assert cells == [("gatem", "ampm"), ("gates", "amps")]
     ports = text.splitlines()[0].split()[9:]
     assert ports == ["gatem", "gatem_sw", "ampm", "ampm_c", "gatem_g4", "gatem_t4",
-                     "gates", "gates_sw", "amps", "amps_c", "gates_g4", "gates_t4"]
-    assert "xcellm iin gatem ampm_c vcn phi1d vss gatem_sw sc_memcell_loop" in text
+                     "gates", "gates_sw", "amps", "amps_c", "gates_g4", "gates_t4",
+                     "gatem_bo", "gatem_bc", "gates_bo", "gates_bc"]
+    assert "xcellm iin gatem ampm_c phi1d vss vdd vbp gatem_sw gatem_bo gatem_bc sc_memcell_loop" in text
+
+
+def test_stage_with_a_short_cell_instance_is_refused():
+    block = ".subckt slimcopy vdd vss iin iout\nxcellm iin gatem ampm sc_memcell\n.ends slimcopy"
+    with pytest.raises(loop.LoopError, match="3 nodes"):
+        loop.broken_top(block)
