@@ -19,6 +19,7 @@ METAL5 = (67, 0)
 MIM = (36, 0)
 VMIM = (129, 0)
 TOPMETAL1 = (126, 0)
+NWELL = (31, 0)
 PSD = (14, 0)
 THICKOX = (44, 0)
 SUBSTRATE = (40, 0)
@@ -32,21 +33,32 @@ INNER_DIFF = 0.38                # shared source or drain between two fingers
 STRIPE = 0.26                    # Metal1 on a source or drain, wide enough for Via1
 END_CAP = 0.18
 GATE_STRAP = 0.30                # poly, keeps its contacts 0.25 um from Activ
+GATE_INSET = 0.15                # lets a source or drain stripe run past the gate strap
+                                 # (short gates keep the full strap for Metal1 area)
 VIA = 0.19
 STRAP = 0.30                     # Metal2 strap across a device
 MIM_VIA, MIM_VIA_PITCH = 0.42, 1.26
+WELL_MARGIN = 0.62               # NWell around thick-oxide P+ Activ and ties, and to N+ Activ
+WELL_SPACE = 1.80                # between wells on different nets
+TIE = 0.50                       # width of an NWell tie
+TIE_SPACE = 0.45                 # from P+ Activ to its well tie
 
 # DEVICES
-# name: (w, l, ng, drain, gate, source, side of the gate strap, terminal of the leftmost stripe)
+# name: (model, w, l, ng, drain, gate, source, side of the gate strap, terminal of the leftmost stripe)
 DEVICES = {
-    "xmc": (60.0, 2.0, 4, "bus", "vcn", "drain1", "bottom", "s"),    # storage cascode
-    "xm1": (8.0, 2.0, 2, "drain1", "gate", "vss", "top", "s"),       # storage transistor T1
-    "xms": (1.0, 0.45, 1, "bus", "phi", "gate", "top", "d"),         # track switch
+    "xmc": ("nmos", 30.0, 1.0, 2, "bus", "boost", "drain1", "bottom", "s"),   # storage cascode
+    "xm1": ("nmos", 8.0, 2.0, 2, "drain1", "gate", "vss", "top", "s"),        # storage transistor T1
+    "xms": ("nmos", 1.0, 0.45, 1, "bus", "phi", "gate", "top", "d"),          # track switch
+    "xmb": ("nmos", 0.5, 5.0, 1, "boost", "shift", "vss", "top", "s"),        # booster stage
+    "xmf": ("pmos", 10.0, 1.0, 1, "vss", "drain1", "shift", "bottom", "d"),   # level shift, well on shift
+    "xmbs": ("pmos", 0.8, 2.0, 1, "boost", "vbp", "vdd", "top", "d"),         # booster load, well on vdd
+    "xmfs": ("pmos", 1.6, 2.0, 1, "shift", "vbp", "vdd", "bottom", "d"),      # level-shift source, well on vdd
 }
 CM_SIDE = 11.5                   # cap_cmim, top plate amp, bottom plate gate
 
 SHIELD, SHIELD_LEVEL = METAL3, 3
-GAP = 2.0                        # between device columns
+GAP = 2.0                        # between the cascode and the T1 column
+BOOSTER_GAP = 1.6                # between the T1 column and the booster
 RING = 0.6                       # ptap ring width
 
 
@@ -84,11 +96,19 @@ def via_stack(cell, x, y, bottom, top, pad=0.5):
         box(cell, metals[level - 1], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
 
 
+def vertical(cell, x, y0, y1, layer=METAL1):
+    box(cell, layer, x - STRIPE / 2, y0, x + STRIPE / 2, y1)
+
+
+def horizontal(cell, y, x0, x1, layer=METAL2):
+    box(cell, layer, min(x0, x1) - VIA / 2 - 0.05, y - STRAP / 2, max(x0, x1) + VIA / 2 + 0.05, y + STRAP / 2)
+
+
 class Mos:
-    """An hv nMOS drawn as ng vertical fingers, sources and drains alternating from the left."""
+    """An hv MOS drawn as ng vertical fingers, sources and drains alternating from the left."""
 
     def __init__(self, cell, name, x, y):
-        w, l, ng, drain, gate, source, side, first = DEVICES[name]
+        model, w, l, ng, drain, gate, source, side, first = DEVICES[name]
         order = (source, drain) if first == "s" else (drain, source)
         self.l, self.height = l, w / ng
         self.x, self.y = x, y
@@ -102,7 +122,7 @@ class Mos:
             diff = END_DIFF if k in (0, ng) else INNER_DIFF
             centre = x + 0.07 + CONT_SIZE / 2 if k == 0 else left + CONT_TO_GATE + CONT_SIZE / 2
             contacts_x(cell, centre, y, y + self.height)
-            box(cell, METAL1, centre - STRIPE / 2, y, centre + STRIPE / 2, y + self.height)
+            vertical(cell, centre, y, y + self.height)
             self.stripes.append((centre, order[k % 2]))
             left += diff + l
 
@@ -115,11 +135,20 @@ class Mos:
         far = near + GATE_STRAP if side == "top" else near - GATE_STRAP
         box(cell, POLY, self.gate_x[0], near, self.gate_x[1], far)
         self.gate_y = (near + far) / 2
-        contacts_y(cell, self.gate_y, *self.gate_x)
-        box(cell, METAL1, self.gate_x[0], self.gate_y - STRIPE / 2, self.gate_x[1], self.gate_y + STRIPE / 2)
+        inset = GATE_INSET if self.gate_x[1] - self.gate_x[0] - 2 * GATE_INSET > 0.36 else 0.0
+        contacts_y(cell, self.gate_y, self.gate_x[0] + inset, self.gate_x[1] - inset)
+        box(cell, METAL1, self.gate_x[0] + inset, self.gate_y - STRIPE / 2, self.gate_x[1] - inset, self.gate_y + STRIPE / 2)
 
-    def net_stripes(self, net):
-        return [centre for centre, name in self.stripes if name == net]
+        # P+ IMPLANT
+        # It covers the gate strap as well, so the poly is not split between two dopings.
+        if model == "pmos":
+            box(cell, PSD, x - 0.18, min(y - 0.40, far - 0.07), self.right() + 0.18, max(self.top() + 0.40, far + 0.07))
+
+    def net(self, name):
+        return [centre for centre, net in self.stripes if net == name][0]
+
+    def nets(self, name):
+        return [centre for centre, net in self.stripes if net == name]
 
     def right(self):
         return self.x + self.width
@@ -128,15 +157,19 @@ class Mos:
         return self.y + self.height
 
 
-def strap(cell, device, net, y, x_end=None):
-    """A Metal2 strap at height y over every stripe of net, with one Via1 on each."""
-    xs = device.net_stripes(net)
-    x0, x1 = min(xs), max(xs)
-    if x_end is not None:
-        x0, x1 = min(x0, x_end), max(x1, x_end)
-    box(cell, METAL2, x0 - VIA / 2 - 0.05, y - STRAP / 2, x1 + VIA / 2 + 0.05, y + STRAP / 2)
+def strap(cell, device, net, y, x_end):
+    """A Metal2 strap at height y from x_end over every stripe of net, with one Via1 on each."""
+    xs = device.nets(net)
+    horizontal(cell, y, min(xs + [x_end]), max(xs + [x_end]))
     for x in xs:
         via1(cell, x, y)
+
+
+def well_tie(cell, x, y0, y1):
+    box(cell, ACTIV, x, y0, x + TIE, y1)
+    contacts_x(cell, x + TIE / 2, y0, y1)
+    vertical(cell, x + TIE / 2, y0, y1)
+    return x + TIE / 2
 
 
 def label(cell, layer, text, x, y):
@@ -147,34 +180,76 @@ def draw():
     library = gdstk.Library("sc_memcell", unit=1e-6, precision=1e-9)
     cell = library.new_cell("sc_memcell")
 
-    # PLACEMENT
+    # STORAGE STACK AND SWITCH
     # The cascode fills the first column under CM. T1 sits low in the second column and the
     # switch high, so the gate net stays on the far side of the column from the bus.
     cascode = Mos(cell, "xmc", 0.0, 0.0)
     column = cascode.right() + GAP
     t1 = Mos(cell, "xm1", column, 0.0)
-    switch_height = DEVICES["xms"][0] / DEVICES["xms"][2]
+    switch_height = DEVICES["xms"][1] / DEVICES["xms"][3]
     switch = Mos(cell, "xms", column, cascode.top() - switch_height)
+
+    # BOOSTER
+    # The stage sits at the bottom of the third column, and the two wells above it side by side.
+    booster = t1.right() + BOOSTER_GAP
+    stage = Mos(cell, "xmb", booster, 0.0)
+    follower = Mos(cell, "xmf", booster + WELL_MARGIN, stage.gate_y + 1.6)
+    shift_tie = well_tie(cell, follower.right() + TIE_SPACE, follower.y, follower.top())
+    shift_well = (booster, follower.gate_y - GATE_STRAP / 2 - WELL_MARGIN,
+                  shift_tie + TIE / 2 + WELL_MARGIN, follower.top() + WELL_MARGIN)
+    supply_well_x = shift_well[2] + WELL_SPACE
+    boost_load = Mos(cell, "xmbs", supply_well_x + WELL_MARGIN, follower.y)
+    shift_source = Mos(cell, "xmfs", boost_load.x, boost_load.gate_y + GATE_STRAP / 2 + 0.5 + GATE_STRAP + END_CAP)
+    supply_tie = well_tie(cell, boost_load.right() + TIE_SPACE, boost_load.y, shift_source.top())
+    supply_well = (supply_well_x, boost_load.y - WELL_MARGIN, supply_tie + TIE / 2 + WELL_MARGIN, shift_source.top() + WELL_MARGIN)
+    for well in (shift_well, supply_well):
+        box(cell, NWELL, *well)
 
     # DRAIN1
     low = 0.6
-    strap(cell, cascode, "drain1", low, x_end=t1.net_stripes("drain1")[0])
-    via1(cell, t1.net_stripes("drain1")[0], low)
+    strap(cell, cascode, "drain1", low, follower.gate_x[0] + follower.l / 2)
+    via1(cell, t1.net("drain1"), low)
+    box(cell, METAL2, follower.gate_x[0] + follower.l / 2 - STRAP / 2, low, follower.gate_x[0] + follower.l / 2 + STRAP / 2, follower.gate_y + STRAP / 2)
+    via1(cell, follower.gate_x[0] + follower.l / 2, follower.gate_y)
 
     # BUS
     high = cascode.top() - 0.6
-    strap(cell, cascode, "bus", high, x_end=switch.net_stripes("bus")[0])
-    via1(cell, switch.net_stripes("bus")[0], high)
+    strap(cell, cascode, "bus", high, switch.net("bus"))
+    via1(cell, switch.net("bus"), high)
+
+    # BOOST
+    # The stage's and the load's drains run down to a Metal2 line under the cascode's gate strap.
+    boost_y = cascode.gate_y
+    vertical(cell, stage.net("boost"), boost_y - 0.2, stage.y)
+    vertical(cell, boost_load.net("boost"), boost_y - 0.2, boost_load.y)
+    horizontal(cell, boost_y, cascode.gate_x[0] + 0.5, boost_load.net("boost"))
+    for x in (cascode.gate_x[0] + 0.5, stage.net("boost"), boost_load.net("boost")):
+        via1(cell, x, boost_y)
+
+    # SHIFT
+    # The level shift's source, its tie and the stage's gate strap are one piece of Metal1.
+    box(cell, METAL1, follower.net("shift") - STRIPE / 2, follower.y, shift_tie + STRIPE / 2, follower.top())
+    vertical(cell, follower.net("shift"), stage.gate_y - STRIPE / 2, follower.y)
+    shift_y = (shift_source.y + shift_source.top()) / 2
+    horizontal(cell, shift_y, shift_tie, shift_source.net("shift"))
+    via1(cell, shift_tie, shift_y)
+    via1(cell, shift_source.net("shift"), shift_y)
+
+    # VBP AND VDD
+    box(cell, METAL1, boost_load.gate_x[0] + GATE_INSET, boost_load.gate_y, boost_load.gate_x[1] - GATE_INSET, shift_source.gate_y)
+    for device in (boost_load, shift_source):
+        box(cell, METAL1, device.net("vdd") - STRIPE / 2, device.y, supply_tie, device.top())
 
     # GATE
     # The switch's source stripe runs down as the gate route and lands on T1's gate strap.
-    gate_x = switch.net_stripes("gate")[0]
-    box(cell, METAL1, gate_x - STRIPE / 2, t1.gate_y - STRIPE / 2, gate_x + STRIPE / 2, switch.y + 0.2)
-    box(cell, METAL1, t1.gate_x[0], t1.gate_y - STRIPE / 2, max(t1.gate_x[1], gate_x + STRIPE / 2), t1.gate_y + STRIPE / 2)
+    gate_x = switch.net("gate")
+    vertical(cell, gate_x, t1.gate_y - STRIPE / 2, switch.y + 0.2)
+    stack_x = t1.right() + 0.6
+    box(cell, METAL1, t1.gate_x[0] + GATE_INSET, t1.gate_y - STRIPE / 2, stack_x, t1.gate_y + STRIPE / 2)
 
     # BOUNDS OF THE DEVICES
     left = cascode.x - 0.6
-    right = max(t1.right(), switch.right(), gate_x + 1.0) + 0.6
+    right = supply_well[2] + 0.6
     bottom = cascode.gate_y - 0.6
     top = max(cascode.top(), switch.gate_y) + 0.6
     box(cell, THICKOX, left, bottom, right, top)
@@ -196,40 +271,38 @@ def draw():
     contacts_x(cell, outer[2] - middle, outer[1], outer[3])
 
     # VSS
-    # T1's sources run down in Metal1 to the ring.
-    for x in t1.net_stripes("vss"):
-        box(cell, METAL1, x - STRIPE / 2, outer[1] + 0.1, x + STRIPE / 2, t1.y + 0.5)
+    # T1's and the stage's sources run down to the ring, the level shift's drain up to it.
+    for x in t1.nets("vss") + stage.nets("vss"):
+        vertical(cell, x, outer[1] + 0.1, 0.5)
+    vertical(cell, follower.net("vss"), follower.top() - 0.5, outer[3] - 0.1)
 
-    # SHIELD UNDER CM
+    # CM AND THE SHIELD UNDER IT
     # A Metal3 plate on vss lies between CM's bottom plate (gate) and the bus wiring. Metal4
-    # shields as well but loads the gate with almost twice the capacitance.
-    centre = (cascode.x + cascode.width / 2, cascode.y + cascode.height / 2)
-    mim = (centre[0] - CM_SIDE / 2, centre[1] - CM_SIDE / 2, centre[0] + CM_SIDE / 2, centre[1] + CM_SIDE / 2)
-    shield = (outer[0] + 0.05, mim[1] - 0.8, mim[2] + 0.8, mim[3] + 0.8)
+    # shields as well but loads the gate with almost twice the capacitance. The plate's via
+    # stack stands just outside MIM, where Magic reads Metal5 as plain metal.
+    mim_right = stack_x - 0.3
+    mim_bottom = cascode.y + cascode.height / 2 - CM_SIDE / 2
+    mim = (mim_right - CM_SIDE, mim_bottom, mim_right, mim_bottom + CM_SIDE)
+    shield = (outer[0] + 0.05, mim[1] - 0.8, stack_x - 0.6, mim[3] + 0.8)
     box(cell, SHIELD, *shield)
     for y in row_of(0.5, shield[1] + 0.3, shield[3] - 0.3, 1.5):
         via_stack(cell, outer[0] + middle, y + 0.25, 1, SHIELD_LEVEL)
-
-    # CM
     box(cell, MIM, *mim)
     box(cell, METAL5, mim[0] - 0.6, mim[1] - 0.6, mim[2] + 0.6, mim[3] + 0.6)
     box(cell, TOPMETAL1, mim[0] + 0.08, mim[1] + 0.08, mim[2] - 0.08, mim[3] - 0.08)
     for x in row_of(MIM_VIA, mim[0] + 0.5, mim[2] - 0.5, MIM_VIA_PITCH):
         for y in row_of(MIM_VIA, mim[1] + 0.5, mim[3] - 0.5, MIM_VIA_PITCH):
             box(cell, VMIM, x, y, x + MIM_VIA, y + MIM_VIA)
-
-    # BOTTOM PLATE TO THE GATE ROUTE
-    tab_y = (t1.gate_y + switch.y) / 2
-    box(cell, METAL5, mim[2], tab_y - 0.4, gate_x + 0.4, tab_y + 0.4)
-    via_stack(cell, gate_x, tab_y, 1, 5, pad=0.6)
+    via_stack(cell, stack_x, t1.gate_y, 1, 5, pad=0.6)
 
     # PORTS
-    label(cell, METAL2, "bus", cascode.net_stripes("bus")[0], high)
-    label(cell, METAL1, "gate", gate_x, tab_y)
+    label(cell, METAL2, "bus", cascode.net("bus"), high)
+    label(cell, METAL1, "gate", stack_x, t1.gate_y)
     label(cell, TOPMETAL1, "amp", (mim[0] + mim[2]) / 2, (mim[1] + mim[3]) / 2)
-    label(cell, METAL1, "vcn", cascode.gates[0] + 0.5, cascode.gate_y)
     label(cell, METAL1, "phi", switch.gates[0] + switch.l / 2, switch.gate_y)
     label(cell, METAL1, "vss", outer[0] + middle, outer[1] + middle)
+    label(cell, METAL1, "vdd", supply_tie, (boost_load.y + shift_source.top()) / 2)
+    label(cell, METAL1, "vbp", (boost_load.gate_x[0] + boost_load.gate_x[1]) / 2, (boost_load.gate_y + shift_source.gate_y) / 2)
     return library
 
 

@@ -60,6 +60,14 @@ In the 4 ns gaps both switches of a bus are open, so the bus carries the whole s
 
 ## Gate load of the memory cell's shield
 
-The first layout of sc_memcell put a vss shield on Metal4 under CM's Metal5 plate, to keep the plate away from the bus wiring below. The C extraction (`signoff extract signoff/sc_memcell.toml sc_memcell`) gave 0.08 fF from bus to gate, against 0.40 fF with no shield, but 16 fF from the gate to vss, against 5.6 fF with no shield.
+The first layout of sc_memcell, with the plain cascode on vcn, put a vss shield on Metal4 under CM's Metal5 plate, to keep the plate away from the bus wiring below. The C extraction (`signoff extract signoff/sc_memcell.toml sc_memcell`) gave 0.08 fF from bus to gate, against 0.40 fF with no shield, but 16 fF from the gate to vss, against 5.6 fF with no shield.
 
 Fix: the shield moved down to Metal3, which is farther from the plate and still above the Metal2 bus strap. The bus-to-gate capacitance stayed at 0.08 fF and the gate's load to vss fell to 9.0 fF. The kit's DRC and LVS passed on both versions.
+
+## DRC and LVS of sc_memcell
+
+LVS matched on every run of `signoff run signoff/sc_memcell.toml --only drc,lvs,pex`. The kit's deck failed once, on M1.d (Metal1 area under 0.09 um²). When the booster was added, each gate's Metal1 was inset 0.15 um from the ends of its poly strap, so that source and drain stripes can run past the strap to their routes. On the 0.45 um track switch that left 0.26 x 0.26 um of Metal1. Fix: a gate too short for the inset keeps Metal1 along the whole strap.
+
+## Loop and noise benches on the extracted memory cell
+
+With the regulated stack drawn and extracted, `signoff sim signoff/slimcopy.toml loop --corner tt` and the noise bench stop before simulating: "expected one cascode on the bus beside the track switch, found 2". Their netlist edit breaks the booster at the cascode's gate and looks for exactly one MOS other than the switch with a pin on the bus. Magic writes each finger as its own device, so the two-finger cascode appears as two lines (`X1 drain1 boost bus vss sg13_hv_nmos ... w=15u l=1u` and `X8 bus boost drain1 vss sg13_hv_nmos ... w=15u l=1u`), with drain and source in either order. A fix is a search that accepts every MOS on the bus that shares one gate. With the plain cascode drawn earlier, which had no booster to break, the loop bench ran on the extracted cell and read 77.2 and 71.0 degrees at tt.
