@@ -1,6 +1,6 @@
 # sc_memcell layout
 
-The memory cell is drawn by `layout/sc_memcell.py`, a plain gdstk script that writes `build/gds/sc_memcell.gds` (`make gds`). The cell is 25.6 x 18.9 um (484 um²) inside its own ptap ring, and holds the regulated storage stack, the track switch and CM.
+The memory cell is drawn by `layout/sc_memcell.py`, a plain gdstk script that writes `build/gds/sc_memcell.gds` (`make gds`). The cell is 25.6 x 18.9 um (484 um²) inside a ptap ring, and holds the regulated storage stack, the track switch and CM.
 
 ![sc_memcell as drawn](sc_memcell_layout.png)
 
@@ -12,7 +12,7 @@ The plot is made by `scripts/plot_layout.py` from the GDS that the script writes
 - T1 (8/2 um, two fingers) sits at the bottom of the second column. Its drain is the shared centre stripe and both sources run down to the ring, so the device is symmetric about its drain.
 - The track switch (1/0.45 um) sits at the top of the second column, level with the end of the bus strap. Its bus stripe faces the cascode and its gate stripe faces away.
 - CM (11.5 x 11.5 um) lies over the first two columns. Its bottom plate (Metal5) is the storage gate and its top plate (TopMetal1) is amp.
-- The booster fills the third column. The nMOS stage (0.5/5 um) is at the bottom. The level shift (10/1 um) stands above it in its own NWell, whose tie shares Metal1 with the level shift's source (shift). The two pMOS current sources (1.6/2 and 0.8/2 um) share a second NWell on vdd, with their vbp gate straps facing each other.
+- The booster fills the third column. The nMOS stage (0.5/5 um) is at the bottom. The level shift (10/1 um) stands above it in its own NWell, whose tie shares Metal1 with the level shift's source (shift). The two pMOS current sources (1.6/2 and 0.8/2 um) share a second NWell on vdd. They copy the I0 device, so they are drawn one above the other in the same orientation, with their vbp gate straps facing each other.
 
 Every device has its gate contacts on one poly strap outside Activ. Sources and drains are 0.34 um wide at the ends of a device and 0.38 um between fingers, with the sources outside where ng is even. These are the widths that the kit's MOS subcircuit assumes, so the extracted junction areas equal those it computes from w and ng for the schematic. Each device is one row of the `DEVICES` table in the script (model, w, l, ng, nets and the side of its gate strap), so a device can be resized there and the placement follows.
 
