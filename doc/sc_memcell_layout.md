@@ -48,13 +48,15 @@ Every label is a text on the metal's label purpose (datatype 25) in the top cell
 
 `signoff run signoff/sc_memcell.toml --only drc,lvs,pex` passes with zero DRC errors from the kit's deck and an LVS match. The extracted netlist holds one line for each finger (w = 15 um for the cascode, 4 um for T1) with Magic's junction areas, and the C-only wiring capacitance.
 
-| Run, tt | Netlist of sc_memcell | copy.error_na |
-|---|---|---|
-| copy bench, sc_memcell configuration | extracted | 32.4 nA |
-| copy bench, slimcopy configuration | extracted | 32.4 nA |
-| copy bench, slimcopy configuration (`--schematic`) | schematic with its wire loads | 32.4 nA |
+| Run | Corner | Netlist of sc_memcell | copy.error_na |
+|---|---|---|---|
+| copy bench, sc_memcell configuration | tt | extracted | 32.4 nA |
+| copy bench, sc_memcell configuration | slow | extracted | 27.6 nA |
+| copy bench, sc_memcell configuration | fast | extracted | 38.7 nA |
+| copy bench, slimcopy configuration | tt | extracted | 32.4 nA |
+| copy bench, slimcopy configuration (`--schematic`) | tt | schematic with its wire loads | 32.4 nA |
 
-These are single `signoff sim` runs made while drawing. The first layout, with the plain cascode on vcn, read 12.7 nA at tt, 10.0 nA at slow and 11.9 nA at fast extracted, so the rise comes with the regulated stack and not with the layout. The other benches, and the other corners, were not run on the extracted regulated cell.
+These are single `signoff sim` runs made while drawing. The extracted cell reads the same as the schematic, and the rise against the first stack comes with the regulated cascode (doc/failures.md, "Copy error after the regulated cascode"). The first layout, with the plain cascode on vcn, read 12.7 nA at tt, 10.0 nA at slow and 11.9 nA at fast extracted. Note that fast is 1.3 nA inside the 40 nA row. The other benches, and sf and fs, were not run on the extracted regulated cell.
 
 The loop and noise benches stop on the extracted cell. Their netlist edit looks for exactly one MOS on the bus beside the track switch, and Magic writes the two-finger cascode as two devices on the bus.
 
