@@ -91,8 +91,9 @@ let t1_margin_low_v = min(min(d1_low_m - t1_sat_low_m, d1_low_z - t1_sat_low_z),
 let t1_margin_high_v = min(min(d1_high_m - t1_sat_high_m, d1_high_z - t1_sat_high_z), d1_high_p - t1_sat_high_p)
 let casc_margin_low_v = min(min(casc_low_m - casc_sat_low_m, casc_low_z - casc_sat_low_z), casc_low_p - casc_sat_low_p)
 let casc_margin_high_v = min(min(casc_high_m - casc_sat_high_m, casc_high_z - casc_sat_high_z), casc_high_p - casc_sat_high_p)
-let boost_low_v = min(min(boost_low_m, boost_low_z), boost_low_p)
-let boost_high_v = max(max(boost_high_m, boost_high_z), boost_high_p)
+* The booster is nearest vdd at the low pin end and nearest vss at the high end.
+let boost_low_v = max(max(boost_low_m, boost_low_z), boost_low_p)
+let boost_high_v = min(min(boost_high_m, boost_high_z), boost_high_p)
 let pside_high_v = min(min(pside_high_m, pside_high_z), pside_high_p)
 
 * BUS EXCURSION FROM WINDOW 4 ON

@@ -36,7 +36,16 @@ Attempts so far, on the schematic:
 2. T1 16/4 um (ro doubled) under a 240/2 um cascode near weak inversion, with vcn set from a swept study of the stack alone. The stack alone (plain ngspice DC sweeps with an ideal vcn) reached 0.02 to 0.05 nA/mV at tt, slow and sf, but only 0.07 nA/mV at fs and 0.10 nA/mV at fast at the best vcn. In the whole stage the copy error rose to 63 nA and the settle bench found no track length within 8 nA (245 ns), so the change was taken back.
 3. T1 16/4 um under the original 60/2 um cascode and bias: 0.138 nA/mV at tt and 0.684 nA/mV at fs, still in the lowest pin step, while the sine error rose from 12.5 to 18 nA at tt. The change was taken back.
 
-The row stays open. A fix needs more headroom below the bus, for example a gain-boosted cascode that lets T1 sit at its VDSsat, and is not built yet.
+These three attempts kept the plain cascode and are all taken back. The stack was then changed to a regulated cascode (doc/headroom.md). Its attempts, on the schematic, from `signoff sim` runs of the vout bench (run folders under `/tmp/runs/headroom/`):
+
+1. Booster nMOS xmb 0.5/5.5 um: 0.0040 nA/mV at tt (`a1_vout_tt`) but 0.221 nA/mV at fast (`a1_vout_fast`), in the lowest pin step at 70 uA. The booster put T1's drain at 0.68 V at fast, so the cascode sat 0.22 V inside triode and its gm/gds was too low for the booster's gain to make up. A block DC study had shown the level 0.08 V lower, because its parametrised widths were read in metres, not microns.
+2. xmb shortened to 5 um, which lowers T1's drain by about 45 mV at every corner: 0.0037 (tt), 0.0022 (slow), 0.0249 (fast), 0.0027 (sf) and 0.0093 nA/mV (fs), runs `a2_vout_CORNER`. T1 stays 0.075 to 0.143 V above its VDSsat at 70 uA and the booster output moves by at most 51 mV over the pin range. This is the design kept.
+
+## Copy error after the regulated cascode
+
+With the regulated cascode the copy bench reads 27.4 to 38.7 nA over the five corners (runs `a2_copy_CORNER`), against 8.5 to 14.4 nA before. The row (40 nA) is still met, the stretch row (20 nA) no longer is. The error is a clean gain error of +0.16 % at tt (32.3 nA at ±20 uA, 0.0 nA at zero), and the sine bench reads the same gain error (32.0 nA at tt, run `a2_sine_tt`).
+
+The vout bench shows why. The first stack had a fitted output conductance of 0.084 nA/mV at tt, and a cell in hold sees its bus move by about 0.2 V between its own VBR and the other cell's VBR at ±20 uA, which is about 17 nA per cell. That error has the opposite sign to the rest of the gain error and hid part of it. The regulated stack has 0.002 nA/mV, so the rest (T5's charge on C4, budgeted at 18 nA, and the I0 sources) now shows in full. The margin left at fast (1.3 nA) is thin, so the rest of the gain error must be found and reduced.
 
 ## Held-current ripple
 

@@ -1,10 +1,84 @@
 # Headroom of the storage stack
 
-The output-voltage row asks for at most 0.1 nA/mV of held current against the output pin over VBR ± 0.3 V. The pin reaches the slave bus through the output switch while the slave holds 30 to 70 uA, so the slave's storage stack and its I0 source must both stay saturated at the pin ends. VBR is the bus voltage with zero input, which is T1's own gate voltage in track. The room under the bus is therefore set by T1's threshold and not by its overdrive.
+The output-voltage row asks for at most 0.1 nA/mV of held current against the output pin over VBR ± 0.3 V. The pin reaches the slave bus through the output switch while the slave holds 30 to 70 uA. VBR is the bus voltage with zero input, which is T1's own gate voltage in track, so the room under the bus is set by T1's threshold and not by its overdrive. A plain cascode does not fit into that room at the fast corners (see the last section), so the storage cascode is regulated.
+
+## Regulated cascode
+
+A booster inside sc_memcell holds T1's drain (drain1) near VDSsat1 plus 0.1 V, and drives the cascode gate (boost). The cascode may then run close to or inside triode at the low pin end, because the booster's gain makes up for its low gm/gds. T1's drain sits at VGS(xmb) - VSG(xmf), an nMOS gate-source voltage in strong inversion less a pMOS one in weak inversion.
+
+| Device | d g s b | Size | Current | Role |
+|---|---|---|---|---|
+| xm1 (T1) | drain1 gate vss vss | 8/2 um, 2 fingers | 30 to 70 uA | storage transistor |
+| xmc | bus boost drain1 vss | 30/1 um, 2 fingers | 30 to 70 uA | cascode |
+| xmf | vss drain1 shift shift | 10/1 um | 5 uA | level shift, in its own n-well tied to its source |
+| xmfs | shift vbp vdd vdd | 1.6/2 um | 5 uA | a tenth of the I0 device |
+| xmb | boost shift vss vss | 0.5/5 um | 2.5 uA | booster, overdrive near 0.65 V |
+| xmbs | boost vbp vdd vdd | 0.8/2 um | 2.5 uA | a twentieth of the I0 device |
+
+The level shift must not share the vdd n-well. With its body on vdd its VSB would be near 1.7 V, its VSG would rise by about 0.6 V, and T1's drain would be pulled to ground.
+
+The cascode keeps the W/L of the first cut (60/2 um) at half the width. This halves its gate capacitance, which is the booster's load, and its drain junction on the bus.
+
+The booster is biased from vbp alone, so the cell needs vdd and vbp and no longer uses vcn.
+
+| Port | Net |
+|---|---|
+| bus | cell bus (cascode drain, track switch) |
+| gate | storage gate G |
+| amp | Miller plate, D3 of the cell's amplifier |
+| phi | track phase, delayed |
+| vss | ground |
+| vdd | supply of the booster's bias devices |
+| vbp | I0 gate line, mirrored into the booster |
+
+## Levels at every corner
+
+From the vout bench on the schematic (runs `/tmp/runs/headroom/a2_vout_CORNER`, `signoff sim signoff/slimcopy.toml vout --corner CORNER`). Values are for the slave at 70 uA with the pin at VBR - 0.3 V, which is the tightest case, and VDSsat is the model's own (PSP `vdss`).
+
+| Corner | VBR | drain1 | VDSsat T1 | VDS cascode | VDSsat cascode | boost | vout |
+|---|---|---|---|---|---|---|---|
+| tt | 1.118 | 0.558 | 0.452 | 0.250 | 0.215 | 1.545 | 0.0037 nA/mV |
+| slow | 1.170 | 0.501 | 0.426 | 0.359 | 0.198 | 1.538 | 0.0022 nA/mV |
+| fast | 1.065 | 0.634 | 0.490 | 0.122 | 0.260 | 1.602 | 0.0249 nA/mV |
+| sf | 1.141 | 0.557 | 0.421 | 0.275 | 0.199 | 1.583 | 0.0027 nA/mV |
+| fs | 1.096 | 0.583 | 0.496 | 0.203 | 0.242 | 1.535 | 0.0093 nA/mV |
+
+We note the following:
+
+- drain1 moves by less than 1 mV over the held current and the pin range at every corner.
+- T1 stays 0.075 V (slow) to 0.143 V (fast) above its VDSsat.
+- At fast and fs the cascode is 0.14 and 0.04 V inside triode at this point. The booster output then rises by 51 and 20 mV over the pin range and stays more than 1.4 V from vss and from vdd.
+- drain1 rises by 0.13 V from slow to fast, while VDSsat1 rises by 0.06 V. This temperature slope sets the length of xmb. At 5.5 um the cascode went 0.22 V into triode at fast and read 0.22 nA/mV (doc/failures.md), and a block study at 4.5 um left T1 only 0.03 V above VDSsat1 at slow.
+
+The bench prints these margins at both pin ends (`t1_margin_low_v`, `casc_margin_low_v`, `boost_low_v` and their `_high_` partners) as well as the values of every held level.
+
+## Booster loop
+
+The booster loop runs from drain1 through the follower xmf and the common-source stage xmb to the cascode gate and back through the cascode's source. Its dominant pole is at boost, the cascode's gate, and no compensation capacitor is needed. The loop bench breaks it at the cascode gate in both cells and both phases (probe letters bm and bs, figure `pm_booster_deg`).
+
+| Corner | pm_booster | Crossover |
+|---|---|---|
+| tt | 83.8 deg | 22.9 to 24.5 MHz |
+| slow | 83.7 deg | 25.6 to 26.9 MHz |
+| fast | 84.0 deg | 17.9 to 21.7 MHz |
+| sf | 83.9 deg | 26.7 to 27.8 MHz |
+| fs | 83.8 deg | 18.7 to 21.0 MHz |
+
+The booster only sets T1's drain, so it enters the storage loop through gds1 alone. Over the five corners pm_track reads 76.0 to 79.3 degrees and pm_hold 70.2 to 71.4 degrees (runs `a2_loop_CORNER`), against 75.6 and 70.2 degrees at the worst corners of the first cut.
+
+## Start-up and the non-overlap gaps
+
+The booster has one operating point. With boost at vss the cascode is off, drain1 falls, xmb's gate falls to VSG(xmf) and the load pulls boost up. With boost at vdd drain1 follows the bus, xmb turns on hard and pulls boost down. Both of its current sources come up with vbp.
+
+In a gap a bus that falls pulls the cascode into triode, and boost can slew up at 2.5 uA into the cascode's gate. The held current is read at the phase end, after the booster has settled for more than 200 ns.
+
+## Power
+
+The booster draws 7.5 uA in each cell. The sine bench reads 1.137 mW at tt (run `a2_sine_tt`), against 1.083 mW before.
 
 ## Stack of the first circuit
 
-The table below comes from the vout bench at each corner, on the schematic, before the stack was changed (run folders `/tmp/runs/headroom/base_CORNER`, made by `signoff sim signoff/slimcopy.toml vout --corner CORNER`). VDSsat is the model's own saturation voltage (PSP `vdss`), saved from the devices in the same transient. Every value is read 12 ns before the end of the phi1 window in which the slave holds the level with the pin at that end. The cascode gate was vcn at 1.47 to 1.53 V.
+The table below comes from the vout bench at each corner, on the schematic, before the stack was regulated (run folders `/tmp/runs/headroom/base_CORNER`, made by `signoff sim signoff/slimcopy.toml vout --corner CORNER`). VDSsat is the model's own saturation voltage (PSP `vdss`), saved from the devices in the same transient. Every value is read 12 ns before the end of the phi1 window in which the slave holds the level with the pin at that end. The cascode gate was vcn at 1.47 to 1.53 V.
 
 | Corner | VBR | Held | Pin | VDS T1 | VDSsat T1 | VDS cascode | VDSsat cascode |
 |---|---|---|---|---|---|---|---|
