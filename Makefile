@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 PACKAGES := numpy matplotlib pytest gdstk
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv sim check signoff tables crossings precision planted clean
+.PHONY: venv sim check signoff tables gds layout-plot crossings precision planted clean
 
 venv: build/venv/ready
 
@@ -12,24 +12,31 @@ build/venv/ready:
 	touch $@
 
 # SINE BENCH AT TYPICAL
-sim: venv
+sim: venv gds
 	signoff sim signoff/slimcopy.toml sine --corner tt --out build/sine
 	$(PYTHON) scripts/plot_sine.py build/sine/spec/sine/tt/sine.raw build/sine.png
 
 check: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv gds
 	signoff run signoff/slimcopy.toml
 
+# DRAWN MEMORY CELL
+gds: venv
+	$(PYTHON) layout/sc_memcell.py build/gds/sc_memcell.gds
+
+layout-plot: gds
+	$(PYTHON) scripts/plot_layout.py build/gds/sc_memcell.gds doc/sc_memcell_layout.png
+
 # RECORDS OUTSIDE CI
-crossings: venv
+crossings: venv gds
 	$(PYTHON) scripts/records.py crossings
 
-precision: venv
+precision: venv gds
 	$(PYTHON) scripts/records.py precision
 
-planted: venv
+planted: venv gds
 	$(PYTHON) scripts/records.py planted
 
 # GM/ID TABLES

@@ -36,7 +36,16 @@ Attempts so far, on the schematic:
 2. T1 16/4 um (ro doubled) under a 240/2 um cascode near weak inversion, with vcn set from a swept study of the stack alone. The stack alone (plain ngspice DC sweeps with an ideal vcn) reached 0.02 to 0.05 nA/mV at tt, slow and sf, but only 0.07 nA/mV at fs and 0.10 nA/mV at fast at the best vcn. In the whole stage the copy error rose to 63 nA and the settle bench found no track length within 8 nA (245 ns), so the change was taken back.
 3. T1 16/4 um under the original 60/2 um cascode and bias: 0.138 nA/mV at tt and 0.684 nA/mV at fs, still in the lowest pin step, while the sine error rose from 12.5 to 18 nA at tt. The change was taken back.
 
-The row stays open. A fix needs more headroom below the bus, for example a gain-boosted cascode that lets T1 sit at its VDSsat, and is not built yet.
+These three attempts kept the plain cascode and are all taken back. The stack was then changed to a regulated cascode (doc/headroom.md). Its attempts, on the schematic, from `signoff sim` runs of the vout bench (run folders under `/tmp/runs/headroom/`):
+
+1. Booster nMOS xmb 0.5/5.5 um: 0.0040 nA/mV at tt (`a1_vout_tt`) but 0.221 nA/mV at fast (`a1_vout_fast`), in the lowest pin step at 70 uA. The booster put T1's drain at 0.68 V at fast, so the cascode sat 0.22 V inside triode and its gm/gds was too low for the booster's gain to make up. A block DC study had shown the level 0.08 V lower, because its parametrised widths were read in metres, not microns.
+2. xmb shortened to 5 um, which lowers T1's drain by about 45 mV at every corner: 0.0037 (tt), 0.0022 (slow), 0.0249 (fast), 0.0027 (sf) and 0.0093 nA/mV (fs), runs `a2_vout_CORNER`. T1 stays 0.075 to 0.143 V above its VDSsat at 70 uA and the booster output moves by at most 51 mV over the pin range. This is the design kept.
+
+## Copy error after the regulated cascode
+
+With the regulated cascode the copy bench reads 27.4 to 38.7 nA over the five corners (runs `a2_copy_CORNER`), against 8.5 to 14.4 nA before. The row (40 nA) is still met, the stretch row (20 nA) no longer is. The error is a clean gain error of +0.16 % at tt (32.3 nA at ±20 uA, 0.0 nA at zero), and the sine bench reads the same gain error (32.0 nA at tt, run `a2_sine_tt`).
+
+The vout bench shows why. The first stack had a fitted output conductance of 0.084 nA/mV at tt, and a cell in hold sees its bus move by about 0.2 V between its own VBR and the other cell's VBR at ±20 uA, which is about 17 nA per cell. That error has the opposite sign to the rest of the gain error and hid part of it. The regulated stack has 0.002 nA/mV, so the rest (T5's charge on C4, budgeted at 18 nA, and the I0 sources) now shows in full. The margin left at fast (1.3 nA) is thin, so the rest of the gain error must be found and reduced.
 
 ## Held-current ripple
 
@@ -57,3 +66,17 @@ None of these changes is kept, because each one breaks a row that the first cut 
 ## Buses slew in the non-overlap gaps
 
 In the 4 ns gaps both switches of a bus are open, so the bus carries the whole signal current into its own small capacitance. The copy bench saw the buses 1.4 to 1.6 V from VBR in the gaps at every corner run, against the 0.15 to 0.2 V in the plan, and the first vout bench voided its own run on that check. The held values recover before the end of the phase, where the benches now check that source and bus nodes are within 0.5 V of VBR. The swing itself is not fixed and stays listed. A bus capacitor would limit it, at the cost of the storage loop's speed.
+
+## Gate load of the memory cell's shield
+
+The first layout of sc_memcell, with the plain cascode on vcn, put a vss shield on Metal4 under CM's Metal5 plate, to keep the plate away from the bus wiring below. The C extraction (`signoff extract signoff/sc_memcell.toml sc_memcell`) gave 0.08 fF from bus to gate, against 0.40 fF with no shield, but 16 fF from the gate to vss, against 5.6 fF with no shield.
+
+Fix: the shield moved down to Metal3, which is farther from the plate and still above the Metal2 bus strap. The bus-to-gate capacitance stayed at 0.08 fF and the gate's load to vss fell to 9.0 fF. The kit's DRC and LVS passed on both versions.
+
+## DRC and LVS of sc_memcell
+
+LVS matched on every run of `signoff run signoff/sc_memcell.toml --only drc,lvs,pex`. The kit's deck failed once, on M1.d (Metal1 area under 0.09 um²). When the booster was added, each gate's Metal1 was inset 0.15 um from the ends of its poly strap, so that source and drain stripes can run past the strap to their routes. On the 0.45 um track switch that left 0.26 x 0.26 um of Metal1. Fix: a gate too short for the inset keeps Metal1 along the whole strap.
+
+## Loop and noise benches on the extracted memory cell
+
+With the regulated stack drawn and extracted, `signoff sim signoff/slimcopy.toml loop --corner tt` and the noise bench stop before simulating: "expected one cascode on the bus beside the track switch, found 2". Their netlist edit breaks the booster at the cascode's gate and looks for exactly one MOS other than the switch with a pin on the bus. Magic writes each finger as its own device, so the two-finger cascode appears as two lines (`X1 drain1 boost bus vss sg13_hv_nmos ... w=15u l=1u` and `X8 bus boost drain1 vss sg13_hv_nmos ... w=15u l=1u`), with drain and source in either order. A fix is a search that accepts every MOS on the bus that shares one gate. With the plain cascode drawn earlier, which had no booster to break, the loop bench ran on the extracted cell and read 77.2 and 71.0 degrees at tt.
