@@ -464,7 +464,9 @@ def require_netlists(arguments):
 
 def main(argv=None):
     arguments = command_arguments(
-        "python3 -m slimcopy.loop", "Phase margins of the storage, T4, Miller and booster loops, by null double injection.", argv
+        "python3 -m slimcopy.loop",
+        "Phase margins of the storage, T4, Miller and booster loops, by null double injection.",
+        argv,
     )
 
     try:

@@ -4,7 +4,7 @@ The output-voltage row asks for at most 0.1 nA/mV of held current against the ou
 
 ## Regulated cascode
 
-A booster inside sc_memcell holds T1's drain (drain1) near VDSsat1 plus 0.1 V, and drives the cascode gate (boost). The cascode may then run close to or inside triode at the low pin end, because the booster's gain makes up for its low gm/gds. T1's drain sits at VGS(xmb) - VSG(xmf), an nMOS gate-source voltage in strong inversion less a pMOS one in weak inversion.
+A booster inside sc_memcell holds T1's drain (drain1) near VDSsat1 plus 0.1 V, and drives the cascode gate (boost). The cascode may then run close to or inside triode at the low pin end, because the booster's gain makes up for its low gm/gds. T1's drain sits at VGS(xmb) - VSG(xmf), an nMOS gate-source voltage in strong inversion less a pMOS one in moderate inversion.
 
 | Device | d g s b | Size | Current | Role |
 |---|---|---|---|---|
@@ -12,12 +12,12 @@ A booster inside sc_memcell holds T1's drain (drain1) near VDSsat1 plus 0.1 V, a
 | xmc | bus boost drain1 vss | 30/1 um, 2 fingers | 30 to 70 uA | cascode |
 | xmf | vss drain1 shift shift | 10/1 um | 5 uA | level shift, in its own n-well tied to its source |
 | xmfs | shift vbp vdd vdd | 1.6/2 um | 5 uA | a tenth of the I0 device |
-| xmb | boost shift vss vss | 0.5/5 um | 2.5 uA | booster, overdrive near 0.65 V |
+| xmb | boost shift vss vss | 0.5/5 um | 2.5 uA | common-source booster |
 | xmbs | boost vbp vdd vdd | 0.8/2 um | 2.5 uA | a twentieth of the I0 device |
 
 The level shift must not share the vdd n-well. With its body on vdd its VSB would be near 1.7 V, its VSG would rise by about 0.6 V, and T1's drain would be pulled to ground.
 
-The cascode keeps the W/L of the first cut (60/2 um) at half the width. This halves its gate capacitance, which is the booster's load, and its drain junction on the bus.
+The cascode keeps the W/L of the first cut (60/2 um) at half the width. This halves its gate capacitance, which is the booster's load.
 
 The booster is biased from vbp alone, so the cell needs vdd and vbp and no longer uses vcn.
 
