@@ -50,6 +50,8 @@ We note the following:
 - At fast and fs the cascode is 0.14 and 0.04 V inside triode at this point. The booster output then rises by 51 and 20 mV over the pin range and stays more than 1.4 V from vss and from vdd.
 - drain1 rises by 0.13 V from slow to fast, while VDSsat1 rises by 0.06 V. This temperature slope sets the length of xmb. At 5.5 um the cascode went 0.22 V into triode at fast and read 0.22 nA/mV (doc/failures.md), and a block study at 4.5 um left T1 only 0.03 V above VDSsat1 at slow.
 
+The crossings that move the supply against the process were run once on the same bench. At fs and fast with 3.0 V and at sf with 3.6 V the figure reads 0.0106, 0.0281 and 0.0021 nA/mV, with T1 0.084 to 0.140 V above its VDSsat (runs `x30_vout_fs`, `x30_vout_fast`, `x36_vout_sf`).
+
 The bench prints these margins at both pin ends (`t1_margin_low_v`, `casc_margin_low_v`, `boost_low_v` and their `_high_` partners) as well as the values of every held level.
 
 ## Booster loop
@@ -70,7 +72,17 @@ The booster only sets T1's drain, so it enters the storage loop through gds1 alo
 
 The booster has one operating point. With boost at vss the cascode is off, drain1 falls, xmb's gate falls to VSG(xmf) and the load pulls boost up. With boost at vdd drain1 follows the bus, xmb turns on hard and pulls boost down. Both of its current sources come up with vbp.
 
-In a gap a bus that falls pulls the cascode into triode, and boost can slew up at 2.5 uA into the cascode's gate. The held current is read at the phase end, after the booster has settled for more than 200 ns.
+In a gap a bus that falls pulls the cascode into triode, and boost can slew up at 2.5 uA into the cascode's gate. The held current is read at the phase end, after the booster has settled for more than 200 ns. The smaller cascode leaves less capacitance on the bus, so the gap swing printed by the vout bench grew by 0.04 to 0.08 V (1.32 to 1.73 V from VBR over the corners, against 1.28 to 1.65 V before). At the phase ends every source and bus node stays within 0.32 V of VBR.
+
+The sine bench starts from a supply ramp and meets its row at every corner (27.2 to 38.3 nA, runs `a2_sine_CORNER`), so the booster comes up by itself.
+
+## Settling
+
+The settle bench at slow and 3.0 V reads 90 ns at -20 C and 130 ns at 85 C (runs `a2cold_settle_slow`, `a2hot_settle_slow`), against 90 and 110 ns before. The rise at 85 C is in the upward step (100 ns downward). It was not traced further.
+
+## Supply ripple through the booster
+
+Both booster currents are mirrored from vbp without a cascode, so they follow the I0 sources' own ripple. A plain ngspice block run at tt (bias generator, one I0 source, the cell in hold with G and the bus forced, 100 mV at 1 MHz on vdd) moved T1's drain by 1.48 mV and the cell current by 13.1 nA peak to peak, while the I0 source moved by 241 nA. Cascoding the two mirrors with vcp changed this only to 1.32 mV and 11.8 nA, so they are left plain. The booster part scales with the I0 sources' ripple and shrinks with the bias-line fix.
 
 ## Power
 
