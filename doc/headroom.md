@@ -78,7 +78,7 @@ The sine bench starts from a supply ramp and meets its row at every corner (27.2
 
 ## Settling
 
-The settle bench at slow and 3.0 V reads 90 ns at -20 C and 130 ns at 85 C (runs `a2cold_settle_slow`, `a2hot_settle_slow`), against 90 and 110 ns before. The rise at 85 C is in the upward step (100 ns downward). It was not traced further.
+The settle bench at slow and 3.0 V reads 90 ns at -20 C and 130 ns at 85 C (runs `a2cold_settle_slow`, `a2hot_settle_slow`), against 90 and 110 ns before. The rise at 85 C is in the upward step (100 ns downward), where the held current overshoots by 15 nA after a 100 ns track and decays with a time constant near 20 ns. A plain ngspice rerun of the same deck with the booster's current and xmb's width doubled gave the same tail (130 ns, run folder `/tmp/runs/headroom/exp_b2`), so it is not the booster's own settling. It was not traced further.
 
 ## Supply ripple through the booster
 
