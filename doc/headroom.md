@@ -72,7 +72,7 @@ The booster only sets T1's drain, so it enters the storage loop through gds1 alo
 
 The booster has one operating point. With boost at vss the cascode is off, drain1 falls, xmb's gate falls to VSG(xmf) and the load pulls boost up. With boost at vdd drain1 follows the bus, xmb turns on hard and pulls boost down. Both of its current sources come up with vbp.
 
-In a gap a bus that falls pulls the cascode into triode, and boost can slew up at 2.5 uA into the cascode's gate. The held current is read at the phase end, after the booster has settled for more than 200 ns. The smaller cascode leaves less capacitance on the bus, so the gap swing printed by the vout bench grew by 0.04 to 0.08 V (1.32 to 1.73 V from VBR over the corners, against 1.28 to 1.65 V before). At the phase ends every source and bus node stays within 0.32 V of VBR.
+In a gap a bus that falls pulls the cascode into triode, and boost can slew up at 2.5 uA into the cascode's gate. The held current is read at the phase end, after the booster has settled for more than 200 ns. The gap swing printed by the vout bench grew by 0.04 to 0.08 V (1.32 to 1.73 V from VBR over the corners, against 1.28 to 1.65 V before), most likely because the smaller cascode leaves less capacitance on the bus. At the phase ends every source and bus node stays within 0.32 V of VBR.
 
 The sine bench starts from a supply ramp and meets its row at every corner (27.2 to 38.3 nA, runs `a2_sine_CORNER`), so the booster comes up by itself.
 
