@@ -82,7 +82,7 @@ The settle bench at slow and 3.0 V reads 90 ns at -20 C and 130 ns at 85 C (runs
 
 ## Supply ripple through the booster
 
-Both booster currents are mirrored from vbp without a cascode, so they follow the I0 sources' own ripple. A plain ngspice block run at tt (bias generator, one I0 source, the cell in hold with G and the bus forced, 100 mV at 1 MHz on vdd) moved T1's drain by 1.48 mV and the cell current by 13.1 nA peak to peak, while the I0 source moved by 241 nA. Cascoding the two mirrors with vcp changed this only to 1.32 mV and 11.8 nA, so they are left plain. The booster part scales with the I0 sources' ripple and shrinks with the bias-line fix.
+Both booster currents are mirrored from vbp without a cascode, so they follow the I0 sources' own ripple. A plain ngspice block run at tt (bias generator, one I0 source, the cell in hold with G and the bus forced, 100 mV at 1 MHz on vdd) moved T1's drain by 1.48 mV and the cell current by 13.1 nA peak to peak, while the I0 source moved by 241 nA. Cascoding the two mirrors with vcp changed this only to 1.32 mV and 11.8 nA, so they are left plain. The booster part scales with the I0 sources' ripple and shrinks with the bias-line fix. The ripple bench at tt reads 312 nA with the booster (0 degree phase 312 nA, 90 degree phase 22 nA, run `a2_ripple_tt`), against 305 nA and 12.5 nA before.
 
 ## Power
 
