@@ -45,7 +45,7 @@ These three attempts kept the plain cascode and are all taken back. The stack wa
 
 With the regulated cascode the copy bench reads 27.4 to 38.7 nA over the five corners (runs `a2_copy_CORNER`), against 8.5 to 14.4 nA before. The row (40 nA) is still met, the stretch row (20 nA) no longer is. The error is a clean gain error of +0.16 % at tt (32.3 nA at ±20 uA, 0.0 nA at zero), and the sine bench reads the same gain error (32.0 nA at tt, run `a2_sine_tt`).
 
-The vout bench shows why. The first stack had a fitted output conductance of 0.084 nA/mV at tt, and a cell in hold sees its bus move by about 0.2 V between its own VBR and the other cell's VBR at ±20 uA, which is about 17 nA per cell. The copy figure rose by about 20 nA, which matches, so the old output conductance had the opposite sign to the rest of the gain error and hid part of it. The regulated stack has 0.002 nA/mV, so the rest now shows in full. A plain ngspice rerun of the same copy deck at tt with T5 twice as wide (1/0.45 um, run folder `/tmp/runs/headroom/exp_t5`) read 77.1 nA, so T5's charge on C4 is the largest part of what is left. The margin left at fast (1.3 nA) is thin, and the fix belongs in the Miller amplifier.
+The vout bench shows why. The first stack had a fitted output conductance of 0.084 nA/mV at tt, and a cell in hold sees its bus move by about 0.2 V between its own VBR and the other cell's VBR at ±20 uA, which is about 17 nA per cell. The copy figure rose by about 20 nA, which matches, so the old output conductance had the opposite sign to the rest of the gain error and hid part of it. The regulated stack has 0.002 nA/mV, so the rest now shows in full. A plain ngspice rerun of the same copy deck at tt with T5 twice as wide (1/0.45 um, run folder `/tmp/runs/headroom/exp_t5`) read 77.1 nA, so T5's charge on C4 is the largest part of what is left. The margin left at fast (1.3 nA) is thin. At the crossing of fast with 3.0 V the copy bench reads 39.5 nA (run `x30_copy_fast`), and sf with 3.6 V reads 31.8 nA (run `x36_copy_sf`). The fix belongs in the Miller amplifier.
 
 ## Held-current ripple
 
