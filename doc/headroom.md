@@ -4,7 +4,7 @@ The output-voltage row asks for at most 0.1 nA/mV of held current against the ou
 
 ## Regulated cascode
 
-A booster inside sc_memcell holds T1's drain (drain1) near VDSsat1 plus 0.1 V, and drives the cascode gate (boost). The cascode may then run close to or inside triode at the low pin end, because the booster's gain makes up for its low gm/gds. T1's drain sits at VGS(xmb) - VSG(xmf), an nMOS gate-source voltage in strong inversion less a pMOS one in weak inversion.
+A booster inside sc_memcell holds T1's drain (drain1) near VDSsat1 plus 0.1 V, and drives the cascode gate (boost). The cascode may then run close to or inside triode at the low pin end, because the booster's gain makes up for its low gm/gds. T1's drain sits at VGS(xmb) - VSG(xmf), an nMOS gate-source voltage in strong inversion less a pMOS one in moderate inversion.
 
 | Device | d g s b | Size | Current | Role |
 |---|---|---|---|---|
@@ -12,12 +12,12 @@ A booster inside sc_memcell holds T1's drain (drain1) near VDSsat1 plus 0.1 V, a
 | xmc | bus boost drain1 vss | 30/1 um, 2 fingers | 30 to 70 uA | cascode |
 | xmf | vss drain1 shift shift | 10/1 um | 5 uA | level shift, in its own n-well tied to its source |
 | xmfs | shift vbp vdd vdd | 1.6/2 um | 5 uA | a tenth of the I0 device |
-| xmb | boost shift vss vss | 0.5/5 um | 2.5 uA | booster, overdrive near 0.65 V |
+| xmb | boost shift vss vss | 0.5/5 um | 2.5 uA | common-source booster |
 | xmbs | boost vbp vdd vdd | 0.8/2 um | 2.5 uA | a twentieth of the I0 device |
 
 The level shift must not share the vdd n-well. With its body on vdd its VSB would be near 1.7 V, its VSG would rise by about 0.6 V, and T1's drain would be pulled to ground.
 
-The cascode keeps the W/L of the first cut (60/2 um) at half the width. This halves its gate capacitance, which is the booster's load, and its drain junction on the bus.
+The cascode keeps the W/L of the first cut (60/2 um) at half the width. This halves its gate capacitance, which is the booster's load.
 
 The booster is biased from vbp alone, so the cell needs vdd and vbp and no longer uses vcn.
 
@@ -50,6 +50,8 @@ We note the following:
 - At fast and fs the cascode is 0.14 and 0.04 V inside triode at this point. The booster output then rises by 51 and 20 mV over the pin range and stays more than 1.4 V from vss and from vdd.
 - drain1 rises by 0.13 V from slow to fast, while VDSsat1 rises by 0.06 V. This temperature slope sets the length of xmb. At 5.5 um the cascode went 0.22 V into triode at fast and read 0.22 nA/mV (doc/failures.md), and a block study at 4.5 um left T1 only 0.03 V above VDSsat1 at slow.
 
+The crossings that move the supply against the process were run once on the same bench. At fs and fast with 3.0 V and at sf with 3.6 V the figure reads 0.0106, 0.0281 and 0.0021 nA/mV, with T1 0.084 to 0.140 V above its VDSsat (runs `x30_vout_fs`, `x30_vout_fast`, `x36_vout_sf`).
+
 The bench prints these margins at both pin ends (`t1_margin_low_v`, `casc_margin_low_v`, `boost_low_v` and their `_high_` partners) as well as the values of every held level.
 
 ## Booster loop
@@ -70,7 +72,17 @@ The booster only sets T1's drain, so it enters the storage loop through gds1 alo
 
 The booster has one operating point. With boost at vss the cascode is off, drain1 falls, xmb's gate falls to VSG(xmf) and the load pulls boost up. With boost at vdd drain1 follows the bus, xmb turns on hard and pulls boost down. Both of its current sources come up with vbp.
 
-In a gap a bus that falls pulls the cascode into triode, and boost can slew up at 2.5 uA into the cascode's gate. The held current is read at the phase end, after the booster has settled for more than 200 ns.
+In a gap a bus that falls pulls the cascode into triode, and boost can slew up at 2.5 uA into the cascode's gate. The held current is read at the phase end, after the booster has settled for more than 200 ns. The gap swing printed by the vout bench grew by 0.04 to 0.08 V (1.32 to 1.73 V from VBR over the corners, against 1.28 to 1.65 V before), most likely because the smaller cascode leaves less capacitance on the bus. At the phase ends every source and bus node stays within 0.32 V of VBR.
+
+The sine bench starts from a supply ramp and meets its row at every corner (27.2 to 38.3 nA, runs `a2_sine_CORNER`), so the booster comes up by itself.
+
+## Settling
+
+The settle bench at slow and 3.0 V reads 90 ns at -20 C and 130 ns at 85 C (runs `a2cold_settle_slow`, `a2hot_settle_slow`), against 90 and 110 ns before. The rise at 85 C is in the upward step (100 ns downward), where the held current overshoots by 15 nA after a 100 ns track and decays with a time constant near 20 ns. A plain ngspice rerun of the same deck with the booster's current and xmb's width doubled gave the same tail (130 ns, run folder `/tmp/runs/headroom/exp_b2`), so it is not the booster's own settling. It was not traced further.
+
+## Supply ripple through the booster
+
+Both booster currents are mirrored from vbp without a cascode, so they follow the I0 sources' own ripple. A plain ngspice block run at tt (bias generator, one I0 source, the cell in hold with G and the bus forced, 100 mV at 1 MHz on vdd) moved T1's drain by 1.48 mV and the cell current by 13.1 nA peak to peak, while the I0 source moved by 241 nA. Cascoding the two mirrors with vcp changed this only to 1.32 mV and 11.8 nA, so they are left plain. The booster part scales with the I0 sources' ripple and shrinks with the bias-line fix. The ripple bench at tt reads 312 nA with the booster (0 degree phase 312 nA, 90 degree phase 22 nA, run `a2_ripple_tt`), against 305 nA and 12.5 nA before.
 
 ## Power
 
