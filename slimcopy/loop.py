@@ -135,14 +135,18 @@ def add_ports(lines, name, ports):
 
 
 def cascode_on_bus(lines, switch_index):
+    # An extracted cell gives each finger of the cascode its own line, drain and source in
+    # either order, so every device on the bus beside the switch is taken, sharing one gate.
     matches = [
         (index, fields)
         for index, fields in mos_lines(lines)
         if index != switch_index and "bus" in (fields[1].lower(), fields[3].lower())
     ]
-    if len(matches) != 1:
-        raise LoopError(f"expected one cascode on the bus beside the track switch, found {len(matches)}")
-    return matches[0]
+    gates = {fields[2].lower() for _, fields in matches}
+    if not matches or len(gates) != 1:
+        raise LoopError(f"expected the cascode on the bus beside the track switch, found {len(matches)} devices "
+                        f"with gates {', '.join(sorted(gates)) or 'none'}")
+    return matches
 
 
 def broken_memcell(block):
@@ -152,12 +156,13 @@ def broken_memcell(block):
     index, fields = switch_on(lines, "phi")
     retarget(lines, index, fields, "gate", "gate_sw")
 
-    index, fields = cascode_on_bus(lines, index)
-    booster = fields[2].lower()
+    cascode = cascode_on_bus(lines, index)
+    booster = cascode[0][1][2].lower()
     if booster in {port.lower() for port in lines[0].split()[2:]}:
         raise LoopError(f"the cascode's gate is port {booster}, so the cell has no booster to break")
-    fields[2] = f"{booster}_c"
-    lines[index] = " ".join(fields)
+    for index, fields in cascode:
+        fields[2] = f"{booster}_c"
+        lines[index] = " ".join(fields)
     return add_ports(lines, "sc_memcell_loop", ["gate_sw", booster, f"{booster}_c"])
 
 

@@ -194,9 +194,19 @@ def test_cascode_on_a_bias_port_is_refused():
         loop.broken_memcell(MEMCELL_PLAIN)
 
 
-def test_two_devices_on_the_bus_are_refused():
-    doubled = MEMCELL.replace(".ends", "xmc2 bus boost drain1 vss sg13_hv_nmos w=30u l=1u ng=2\n.ends")
-    with pytest.raises(loop.LoopError, match="one cascode"):
+def test_extracted_fingers_all_move():
+    # An extracted cell lists each finger, with drain and source in either order
+    fingers = MEMCELL.replace("xmc bus boost drain1 vss sg13_hv_nmos w=30u l=1u ng=2",
+                              "X1 drain1 boost bus vss sg13_hv_nmos w=15u l=1u\nX8 bus boost drain1 vss sg13_hv_nmos w=15u l=1u")
+    assert fingers != MEMCELL
+    text = loop.broken_memcell(fingers)
+    assert "X1 drain1 boost_c bus vss" in text
+    assert "X8 bus boost_c drain1 vss" in text
+
+
+def test_bus_devices_with_two_gates_are_refused():
+    doubled = MEMCELL.replace(".ends", "xmc2 bus vcn drain1 vss sg13_hv_nmos w=30u l=1u ng=2\n.ends")
+    with pytest.raises(loop.LoopError, match="cascode on the bus"):
         loop.broken_memcell(doubled)
 
 
