@@ -23,6 +23,7 @@ class Device:
     label: str  # instance path below the stage, as xcellm.xm1
     model: str
     role: str  # switch, triode or saturated
+    alias: str = ""  # the schematic's name of an extracted device
 
     @property
     def path(self):
@@ -54,22 +55,34 @@ def triode_devices(schematics):
     return found
 
 
-def mos_devices(cell, block, gate_nets, triode):
+def schematic_names(block):
+    # An extracted finger is known by its model, gate and channel nets
+    names = {}
+    for fields, _ in mos_lines(block):
+        names[(fields[5].lower(), fields[2].lower(), frozenset((fields[1].lower(), fields[3].lower())))] = fields[0].lower()
+    return names
+
+
+def mos_devices(cell, block, gate_nets, triode, schematic=""):
+    known = schematic_names(schematic) if schematic else {}
     devices = []
     for fields, _ in mos_lines(block):
         name = fields[0].lower()
+        alias = known.get((fields[5].lower(), fields[2].lower(), frozenset((fields[1].lower(), fields[3].lower()))), "")
+        alias = "" if alias == name else alias
         if fields[2].lower() in gate_nets:
             role = "switch"
-        elif (cell, name) in triode:
+        elif (cell, alias or name) in triode:
             role = "triode"
         else:
             role = "saturated"
-        devices.append((name, fields[5].lower(), role))
+        devices.append((name, fields[5].lower(), role, alias))
     return devices
 
 
-def stage_devices(cells, triode):
+def stage_devices(cells, triode, schematics=None):
     # Switches are the devices gated by a clock phase.
+    schematics = schematics or {}
     if TOP not in cells:
         raise MarginError(f"no {TOP} subcircuit among the cells")
     devices = []
@@ -79,10 +92,11 @@ def stage_devices(cells, triode):
             continue
         name, master = fields[0].lower(), fields[-1].lower()
         if master in cells:
-            for device, model, role in mos_devices(master, cells[master], {"phi"}, triode):
-                devices.append(Device(f"{name}.{device}", model, role))
-    for device, model, role in mos_devices(TOP, cells[TOP], {"phi1", "phi2", "phi1d", "phi2d"}, triode):
-        devices.append(Device(device, model, role))
+            for device, model, role, alias in mos_devices(master, cells[master], {"phi"}, triode,
+                                                          schematics.get(master, "")):
+                devices.append(Device(f"{name}.{device}", model, role, alias))
+    for device, model, role, alias in mos_devices(TOP, cells[TOP], {"phi1", "phi2", "phi1d", "phi2d"}, triode):
+        devices.append(Device(device, model, role, alias))
     if not any(device.role == "saturated" for device in devices):
         raise MarginError("the stage holds no device to hold to saturation")
     return devices
@@ -164,7 +178,8 @@ def report(values, devices):
             text = f"VGS - VT {vgt:.3f} V"
             if device.role != "switch":
                 text += f", VDS - VDSsat {saturation_margin(vds, vdss):.3f} V"
-            lines.append(f"# {device.label} ({device.role}) with each cell at {50 + signal} uA: {text}")
+            name = f"{device.label}, {device.alias} in the schematic" if device.alias else device.label
+            lines.append(f"# {name} ({device.role}) with each cell at {50 + signal} uA: {text}")
     return "\n".join(lines) + "\n"
 
 
@@ -176,7 +191,7 @@ def measure(header, netlist, folder):
         schematics.update(loop.subcircuits(path.read_text()))
     cells = {name: block for name, block in loop.netlist_cells(netlist).items() if name in loop.LEAVES}
     cells[TOP] = schematics[TOP]
-    devices = stage_devices(cells, triode_devices(schematics))
+    devices = stage_devices(cells, triode_devices(schematics), schematics)
     t5 = t5_devices(devices, cells)
     cells_text = "\n".join(cells.values())
     log = loop.run_ngspice(folder, "margins.sp", deck_text(Path(header).resolve(), cells_text, devices))

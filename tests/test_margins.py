@@ -44,6 +44,16 @@ def test_roles(cells):
     assert devices[0].path == "n.xdut.xa.xn1.nsg13_hv_nmos"
 
 
+def test_extracted_fingers_take_schematic_names(cells):
+    extracted = dict(cells)
+    extracted["leaf"] = LEAF.replace("xn1 mid gate vss vss", "X4 vss gate mid vss").replace(
+        "xp1 ref ref vdd vdd", "X7 ref ref vdd vdd")
+    devices = margins.stage_devices(extracted, margins.triode_devices(cells), cells)
+    found = {device.label: (device.alias, device.role) for device in devices}
+    assert found["xa.x4"] == ("xn1", "saturated")
+    assert found["xa.x7"] == ("xp1", "triode")
+
+
 def test_no_top(cells):
     del cells["slimcopy"]
     with pytest.raises(margins.MarginError):
