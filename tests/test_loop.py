@@ -233,3 +233,53 @@ def test_stage_brings_out_both_cells():
     assert ports == ["gatem", "gatem_sw", "ampm", "ampm_c", "gatem_g4", "gatem_t4",
                      "gates", "gates_sw", "amps", "amps_c", "gates_g4", "gates_t4"]
     assert "xcellm iin gatem ampm_c vcn phi1d vss gatem_sw sc_memcell_loop" in text
+
+
+# LINE LOOPS
+
+BIASGEN = """.subckt sc_biasgen iref vbp vcp vcl vcn vdd vss vd3 vbn
+xn1 sink1 vbn vss vss sg13_hv_nmos w=10u l=2u ng=2
+xn1c pd vcn sink1 vss sg13_hv_nmos w=10u l=2u ng=2
+xpb pd vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1
+xpf vss pd vbp vbp sg13_hv_pmos w=20u l=1u ng=2 ; follower
++ dta=0
+xpu vbp vbp vdd vdd sg13_hv_pmos w=0.4u l=2u ng=1
+xcpd pd vdd cap_cmim w=18.3u l=18.3u
+.ends sc_biasgen"""
+
+
+def test_biasgen_break_moves_the_follower_gate():
+    text, sensed = loop.broken_biasgen(BIASGEN)
+    assert sensed == ["pd"]
+    assert text.splitlines()[0] == ".subckt sc_biasgen_loop iref vbp vcp vcl vcn vdd vss vd3 vbn pd pd_f"
+    assert "xpf vss pd_f vbp vbp sg13_hv_pmos w=20u l=1u ng=2 dta=0" in text
+    assert "xpb pd vbp vdd vdd" in text
+    assert "xcpd pd vdd" in text
+
+
+def test_biasgen_without_follower_is_refused():
+    plain = BIASGEN.replace("xpf vss pd vbp vbp", "xpf vss pd vbp vdd")
+    with pytest.raises(loop.LoopError, match="no line follower"):
+        loop.broken_biasgen(plain)
+
+
+def test_biasgen_with_two_followers_on_one_node_is_refused():
+    doubled = BIASGEN.replace(".ends", "xpf2 vss pd vcp vcp sg13_hv_pmos w=4u l=1u ng=1\n.ends")
+    with pytest.raises(loop.LoopError, match="two followers"):
+        loop.broken_biasgen(doubled)
+
+
+def test_lines_deck_breaks_each_follower():
+    found = {"sc_biasgen": BIASGEN, "sc_pbias": ".subckt sc_pbias out vbp vcp vdd\n.ends sc_pbias"}
+    lines, probes = loop.lines_deck("header.spice", found, ["pd"])
+    assert probes == ["bpd"]
+    assert "xbias iref vbp vcp vcl vcn vdd 0 vd3 vbn pd pd_f sc_biasgen_loop" in lines
+    assert "vbpd pd_f pd dc 0 ac 0" in lines
+    assert "xsrc2 load2 vbp vcp vdd sc_pbias" in lines
+
+
+def test_line_figures_take_the_worst():
+    results = [("bpd", 64.0, 2e7), ("bvcp", 58.5, 3e7)]
+    assert loop.line_figures(results) == {"pm_lines_deg": 58.5}
+    with pytest.raises(loop.LoopError):
+        loop.line_figures([])
