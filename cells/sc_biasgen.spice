@@ -32,8 +32,8 @@ xpc1 midp vcp vdd vdd sg13_hv_pmos w=2u l=2u ng=1         ; triode, sets the I0 
 xpc2 vcp vcp midp vdd sg13_hv_pmos w=8u l=1u ng=2         ; at the I0 cascode's density
 
 * VCL STACK
-xpl1 midl vcl vdd vdd sg13_hv_pmos w=0.9u l=2.7u ng=1     ; triode, sets T4's VSD near 0.95 V, leaves the vcl sink's cascode saturated at slow
-xpl2 vcl vcl midl vdd sg13_hv_pmos w=1.6u l=1u ng=1       ; at T4's cascode density at 105 uA
+xpl1 midl vcl vdd vdd sg13_hv_pmos w=0.5u l=2.7u ng=1     ; triode, sets T4's VSD near 1.05 V at 105 uA, out of triode at slow
+xpl2 vcl vcl midl vdd sg13_hv_pmos w=3.2u l=1u ng=1       ; at T4's cascode density at 105 uA
 
 * VCN STACK
 xp5 vcn vbp vdd vdd sg13_hv_pmos w=1.6u l=2u ng=1         ; 5 uA from vbp

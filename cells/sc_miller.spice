@@ -6,7 +6,7 @@ xm3c amp vcn drain3 vss sg13_hv_nmos w=40u l=1u ng=4     ; cascode at gm/ID 9 (n
 
 * TRACKING LOAD
 xm4 drain4 g4 vdd vdd sg13_hv_pmos w=5u l=1u ng=1         ; T4, gm/ID 2.3 at 45 uA, VSG 1.5 V keeps T5 on at the low end
-xm4c amp vcl drain4 vdd sg13_hv_pmos w=16u l=1u ng=2      ; gm/ID 3 at 105 uA (pmos tt L=1: 6.0 uA/um), small drain on D3 because D3 sees its junction in hold
+xm4c amp vcl drain4 vdd sg13_hv_pmos w=32u l=1u ng=2      ; gm/ID 4.5 at 105 uA (pmos tt L=1: 3.3 uA/um), low VSG leaves room for T4's VSD at slow
 xm5 ea phi g4 vss sg13_hv_nmos w=0.5u l=0.45u ng=1        ; T5, small to keep its charge on C4 low
 xc4 g4 c4 cap_cmim w=40u l=40u                            ; C4 2.4 pF, bottom plate to vdd through xrc4, so 1.6 fF of ground load on the gate line moves VSG4 by 67 uV for 100 mV
 xrc4 c4 vdd vss rhigh w=1u l=7u                           ; about 10 kOhm, zero of the D3 loop near 7 MHz, on the vdd side so its body load stays off the gate line
