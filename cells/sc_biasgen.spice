@@ -9,8 +9,7 @@ xn1 sink1 iref vss vss sg13_hv_nmos w=10u l=2u ng=2        ; 25 uA into the vbp 
 xn1c pd vbc sink1 vss sg13_hv_nmos w=10u l=2u ng=2        ; at xn0c's density
 xn2 sink2 iref vss vss sg13_hv_nmos w=10u l=2u ng=2        ; 25 uA into the vcp stack
 xn2c vcp vbc sink2 vss sg13_hv_nmos w=10u l=2u ng=2       ; as xn1c
-xn3 sink3 iref vss vss sg13_hv_nmos w=4u l=2u ng=1         ; 10 uA into the vcl stack
-xn3c vcl vbc sink3 vss sg13_hv_nmos w=4u l=2u ng=1        ; as xn1c
+xn3 vcl iref vss vss sg13_hv_nmos w=8u l=4u ng=2           ; 10 uA into the vcl stack, plain because vcl sits near 0.5 V at slow, L = 4 um for half the output conductance
 
 * CASCODE LINE
 xp6 vbc vbp vdd vdd sg13_hv_pmos w=0.8u l=2u ng=1         ; 2.5 uA from vbp
@@ -32,7 +31,7 @@ xpc1 midp vcp vdd vdd sg13_hv_pmos w=2u l=2u ng=1         ; triode, sets the I0 
 xpc2 vcp vcp midp vdd sg13_hv_pmos w=8u l=1u ng=2         ; at the I0 cascode's density
 
 * VCL STACK
-xpl1 midl vcl vdd vdd sg13_hv_pmos w=0.5u l=2.7u ng=1     ; triode, sets T4's VSD near 1.05 V at 105 uA, out of triode at slow
+xpl1 midl vcl vdd vdd sg13_hv_pmos w=0.6u l=2.7u ng=1     ; triode, sets T4's VSD near 1.0 V at 105 uA, out of triode at slow
 xpl2 vcl vcl midl vdd sg13_hv_pmos w=3.2u l=1u ng=1       ; at T4's cascode density at 105 uA
 
 * VCN STACK
