@@ -3,13 +3,14 @@
 * REFERENCE
 xn0 n0 iref vss vss sg13_hv_nmos w=4u l=2u ng=1           ; 10 uA at gm/ID 6 (nmos tt L=2 table)
 xn0c iref vbc n0 vss sg13_hv_nmos w=4u l=2u ng=1           ; cascode on vbc, so the reference runs at the sinks' VDS
+
 * CASCODED SINKS
 * The cascodes sit on their own line vbc, so the charge they couple from the rippling lines stays off iref and vcn.
 xn1 sink1 iref vss vss sg13_hv_nmos w=10u l=2u ng=2        ; 25 uA into the vbp diode
 xn1c pd vbc sink1 vss sg13_hv_nmos w=10u l=2u ng=2        ; at xn0c's density
 xn2 sink2 iref vss vss sg13_hv_nmos w=10u l=2u ng=2        ; 25 uA into the vcp stack
 xn2c vcp vbc sink2 vss sg13_hv_nmos w=10u l=2u ng=2       ; as xn1c
-xn3 vcl iref vss vss sg13_hv_nmos w=8u l=4u ng=2           ; 10 uA into the vcl stack, plain because vcl sits near 0.5 V at slow, L = 4 um for half the output conductance
+xn3 vcl iref vss vss sg13_hv_nmos w=8u l=4u ng=2          ; 10 uA into the vcl stack, plain because vcl sits near 0.5 V at slow, L = 4 um for half the output conductance
 
 * CASCODE LINE
 xp6 vbc vbp vdd vdd sg13_hv_pmos w=0.8u l=2u ng=1         ; 2.5 uA from vbp
@@ -22,8 +23,8 @@ xpb pd vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1            ; half of the I0 devic
 xpf vss pd vbp vbp sg13_hv_pmos w=20u l=1u ng=2           ; follower in its own n-well, 1.2 uA near weak inversion for pd headroom
 xpu vbp vbp vdd vdd sg13_hv_pmos w=0.4u l=2u ng=1         ; follower current, a twentieth of the diode
 xcpd pd vdd cap_cmim w=26u l=26u                          ; 1 pF on vdd, dominant pole of the line loop
-* pd follows vdd, so its ground load (mostly the follower's gate overlap) draws a current that the diode
-* must supply. xcx feeds the same current into the cascode's source from vdd.
+* pd follows vdd, so its ground load (the sink cascode's drain and the follower's gate overlap) draws a
+* current that the diode must supply. xcx feeds the same current into the cascode's source from vdd.
 xcx sink1 vdd cap_cmim w=3.1u l=3.1u                      ; 14.4 fF, set by a sweep of the I0 block run over the corners
 
 * VCP STACK

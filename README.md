@@ -2,7 +2,7 @@
 
 slimcopy is a switched-current sample-and-delay stage for a current-mode algorithmic ADC, drawn at transistor level on IHP SG13G2 with the sg13_hv MOS devices and cap_cmim capacitors. A master memory cell samples the input current at the end of phi1 and a slave cell copies it at the end of phi2, so the current delivered at iout during the next phi1 is the input of one clock period earlier. The signal spans ±20 uA on a 50 uA bias at a 2 MHz clock, from a 3.0 to 3.6 V supply over -20 to 85 C.
 
-Each cell holds its current on a Miller-enhanced storage gate. The storage gate G of the nMOS storage transistor T1 carries a Miller capacitor CM to the drain D3 of a cascoded amplifier T3. T3's load is a cascoded pMOS T4 that is a diode in track (through switch T5) and holds its own current on C4 in hold, so the load tracks the stored current and the effective gate capacitance stays steady across the signal. Every current source is cascoded.
+Each cell holds its current on a Miller-enhanced storage gate. The storage gate G of the nMOS storage transistor T1 carries a Miller capacitor CM to the drain D3 of a cascoded amplifier T3. T3's load is a cascoded pMOS T4 whose gate is driven in track, through switch T5, by a differential pair that holds D3 at a ground-referenced level, and which holds its own current on C4 in hold. The load therefore tracks the stored current, the effective gate capacitance stays steady across the signal, and CM carries no supply ripple into the storage gate in track. Every current source is cascoded.
 
 ```
             vdd ──────────────┬────────────────────────────┬──────────────
@@ -12,7 +12,7 @@ Each cell holds its current on a Miller-enhanced storage gate. The storage gate 
             sc_memcell ── sc_miller          sc_memcell ── sc_miller
           (track phi1d)  (T5 on phi1)       (track phi2d)  (T5 on phi2)
                  │                                │
-            vss ─┴───────── sc_biasgen (iref) ────┴── vbp vcp vcl vcn
+            vss ─┴───────── sc_biasgen (iref) ────┴── vbp vcp vcl vcn vd3
 ```
 
 ## Blocks
@@ -21,9 +21,9 @@ Each cell holds its current on a Miller-enhanced storage gate. The storage gate 
 |---|---|---|
 | slimcopy | both cells with their amplifiers and sources, the bias generator, the transfer (phi2) and output (phi1) switches, the two gate-delay resistors | vdd vss iin iout iref phi1 phi2 |
 | sc_memcell | T1 (8/2 um), its cascode, the track switch, CM (0.2 pF) | bus gate amp vcn phi vss |
-| sc_miller | T3 (1.5 times T1, k = 2/3) with its cascode, T4 with its cascode, T5, C4 (1.2 pF, bottom plate on vdd) | gate amp phi vcn vcl vdd vss |
+| sc_miller | T3 (1.5 times T1, k = 2/3) with its cascode, T4 with its cascode, T5, C4 (2.4 pF, bottom plate to vdd through the 10 kOhm zero resistor), the D3 amplifier (20 uA) | gate amp phi vcn vcl vdd vss vd3 vbn |
 | sc_pbias | cascoded pMOS source of I0 = 50 uA | out vbp vcp vdd |
-| sc_biasgen | wide-swing cascode bias from the 10 uA reference | iref vbp vcp vcl vcn vdd vss |
+| sc_biasgen | cascoded reference and sinks from the 10 uA reference, vbp driven by a follower loop, the vd3 level, a start-up device | iref vbp vcp vcl vcn vdd vss vd3 |
 
 The sizes come from the gm/ID tables in `sizing/tables`, which `sizing/gmid.py` generates from ngspice sweeps of the kit's devices (`make tables`). The comment beside a device gives its table point or the reason for its size.
 

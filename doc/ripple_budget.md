@@ -55,3 +55,38 @@ With vbp and vcp replaced by ideal lines that follow vdd, the same source at tt 
 - The D3 side in hold is about 40 nA on its own. In hold every femtofarad from D3 to vdd injects its current into T3, and k times that is stored. The main contributors are T4's cascode (drain junction in a vdd well, overlap to vcl) and the ground load on T4's gate (1 fF against 1.2 pF, about 83 uV of VSG4 for 100 mV). Both the cascode's width and the gate line's load are set against this path.
 
 Only tt was run for the split. The corners were run for the I0 source alone.
+
+## The circuit after the change
+
+We kept T4, C4 and T4's gate on vdd and changed the three paths as follows:
+
+- A differential pair in each sc_miller (20 uA tail from iref, pMOS mirror) holds D3 at vd3 in track and drives T4's gate through T5. vd3 is vcn through a 44 kOhm and 0.2 pF filter, near 1.5 V at every corner. C4 is 2.4 pF with a 10 kOhm rhigh in series on its vdd side, which gives the loop its zero near 7 MHz and carries no current in hold.
+- The vbp diode senses its own drain pd, and a pMOS follower in its own n-well drives the line. The sinks are cascoded from their own line vbc, set by two weak-inversion diodes fed from vbp, and the reference runs with its cascode on the same line. A small nMOS lifts vbc from vdd when the bias is off. A 14.4 fF capacitor from vdd into the pd sink's cascode source supplies the current that pd's ground load draws.
+- The I0 cascode and T4's cascode are 16 um and 32 um (40 um before), which shrinks their drain junctions on the buses and on D3.
+
+T4's headroom sets the vcl stack. With D3 held near 1.5 V, the vcl triode device is sized so that T4 stays out of triode at 105 uA at slow. Operating points of the stage with phi1 high, the master holding 30 or 70 uA (plain ngspice runs with the `signoff sim` headers):
+
+| Corner | Held | VDS T3 | VDS T3 cascode | VSD T4 | VSD T4 cascode | VSG4 | vcl |
+|---|---|---|---|---|---|---|---|
+| slow, 3.0 V, -20 C | 30 uA | 0.530 | 0.958 | 1.034 | 0.478 | 1.469 | 0.515 |
+| slow, 3.0 V, -20 C | 70 uA | 0.463 | 1.022 | 0.915 | 0.600 | 1.894 | 0.515 |
+| fast, 3.6 V, 85 C | 30 uA | 0.641 | 0.830 | 1.312 | 0.818 | 1.363 | 0.929 |
+| fast, 3.6 V, 85 C | 70 uA | 0.564 | 0.905 | 1.173 | 0.959 | 1.835 | 0.929 |
+| fs, 3.6 V, 85 C | 30 uA | 0.647 | 0.858 | 1.337 | 0.758 | 1.472 | 0.784 |
+| fs, 3.6 V, 85 C | 70 uA | 0.570 | 0.933 | 1.194 | 0.903 | 1.970 | 0.784 |
+
+All voltages are in volts. At slow with 70 uA, VSG4 is 1.89 V against 0.92 V of VSD, so T4 is close to the edge of saturation. We printed no VDSsat, so the margins are read from the table only.
+
+## Figures after the change
+
+| Corner | ripple_na | at 0 deg | at 90 deg | i0_ripple_na |
+|---|---|---|---|---|
+| tt | 32.3 | 22.0 | 26.5 | 1.8 |
+| slow | 61.1 | 37.9 | 57.6 | 8.7 |
+| fast | 33.7 | 16.6 | 29.3 | 8.0 |
+| sf | 54.4 | 27.1 | 51.3 | 2.0 |
+| fs | 22.0 | 19.9 | 11.7 | 6.2 |
+
+The ripple figures come from `signoff sim` runs of the ripple bench on the schematic (run folders /tmp/runs/ripple/h_ripple_CORNER, not kept in the repository). The I0 figures come from `signoff sim` runs of `benches/source_ripple.sp`. The row is met at tt, fast and fs and missed at slow and sf, the two corners at 3.0 V and -20 C. The I0 block run is under 4 nA at tt and sf only.
+
+We did not split the paths again after the change. The attempts and what we think is left are in `doc/failures.md`.
