@@ -1,0 +1,92 @@
+# Ripple budget
+
+The ripple row asks for at most 40 nA of held output for 100 mV, 1 MHz on the stage supply, read as the root sum of squares of the 0 and 90 degree runs at the same output sample. We split it over three paths, 10 nA each, which leaves 10 nA of margin:
+
+| Path | Budget |
+|---|---|
+| CM and D3 in track | 10 nA |
+| bias lines (vbp, vcp, vcl, T4's gate) | 10 nA |
+| junctions on the buses and at D3 | 10 nA |
+| total, every corner | 30 nA |
+
+## Paths in the first circuit
+
+We measured the paths of the first circuit at tt on the schematic, before any change. Each path was removed in turn by an ideal stand-in in a copy of the ripple bench, run in plain ngspice with the header that `signoff sim` writes. The stand-ins exist only in those study decks:
+
+- ideal lines: vbp, vcp and vcl are driven by behavioural sources that follow vdd exactly, at the voltages of a second bias generator on a ripple-free supply, and vcn comes from that generator as well;
+- ideal D3 loop: T5 joins T4's gate to a behavioural transconductor (60 uS, at most 10 uA) that compares D3 with a fixed 1.5 V, and C4 gets 11 kOhm in series, so D3 is held in track while T4 stays on vdd;
+- clean sources: the two sc_pbias cells and their lines are moved to the ripple-free supply, which removes the ripple on the bus junctions of the I0 cascodes.
+
+| Run, tt, schematic | ripple_na | at 0 deg | at 90 deg |
+|---|---|---|---|
+| first circuit (`signoff sim` of the ripple bench) | 305.3 | 305.3 | 20.4 |
+| ideal lines | 350.9 | 266.8 | 228.2 |
+| ideal D3 loop | 217.5 | 43.4 | 216.1 |
+| ideal lines and ideal D3 loop | 35.9 | 12.9 | 33.5 |
+| ideal lines, ideal D3 loop, clean sources | 41.6 | 25.0 | 35.6 |
+
+The paths do not add in a straight line, because at 90 degrees the line path and the CM path nearly cancel in the first circuit. Read one at a time, with the other two removed:
+
+| Path | Held output | Runs |
+|---|---|---|
+| CM and D3 in track | about 350 nA | ideal lines (350.9 nA) against ideal lines and ideal D3 loop (35.9 nA) |
+| bias lines | about 215 nA | ideal D3 loop (217.5 nA) against ideal lines and ideal D3 loop (35.9 nA) |
+| junctions and strays at D3 and T4's gate | about 40 nA | ideal lines, ideal D3 loop, clean sources (41.6 nA) |
+| junctions on the buses | a few nA, partly cancelling the D3 side | 35.9 nA with the buses rippled against 41.6 nA without |
+
+## One I0 source
+
+The block run `benches/source_ripple.sp` drives one sc_pbias from sc_biasgen into a fixed 1.1 V, with a second sc_pbias loading the lines as in the stage, and prints the peak movement of the output current (`i0_ripple_na`). The output sees about twice this figure, since both sources share vbp and each cell reads its source at two instants a quarter of the ripple period apart.
+
+| Corner | i0_ripple_na, first circuit |
+|---|---|
+| tt | 127.0 |
+| slow | 145.5 |
+| fast | 116.2 |
+| sf | 143.1 |
+| fs | 114.1 |
+
+With vbp and vcp replaced by ideal lines that follow vdd, the same source at tt moves by 7.4 nA. That remainder is the I0 cascode's drain junction to its n-well and its gate overlap, which inject straight into the bus.
+
+## What the figures ask for
+
+- CM and D3 in track must drop by a factor of about 35. A loop that holds D3 at a ground-referenced level in track, with a gain of at least 40 at 1 MHz, does that.
+- The bias lines must drop by a factor of about 20. One I0 source must stay under about 4 nA, which includes its own bus junction, so the I0 cascode's drain must shrink as well.
+- The D3 side in hold is about 40 nA on its own. In hold every femtofarad from D3 to vdd injects its current into T3, and k times that is stored. The main contributors are T4's cascode (drain junction in a vdd well, overlap to vcl) and the ground load on T4's gate (1 fF against 1.2 pF, about 83 uV of VSG4 for 100 mV). Both the cascode's width and the gate line's load are set against this path.
+
+Only tt was run for the split. The corners were run for the I0 source alone.
+
+## The circuit after the change
+
+We kept T4, C4 and T4's gate on vdd and changed the three paths as follows:
+
+- A differential pair in each sc_miller (20 uA tail from iref, pMOS mirror) holds D3 at vd3 in track and drives T4's gate through T5. vd3 is vcn through a 44 kOhm and 0.2 pF filter, near 1.5 V at every corner. C4 is 2.4 pF with a 10 kOhm rhigh in series on its vdd side, which gives the loop its zero near 7 MHz and carries no current in hold.
+- The vbp diode senses its own drain pd, and a pMOS follower in its own n-well drives the line. The sinks are cascoded from their own line vbc, set by two weak-inversion diodes fed from vbp, and the reference runs with its cascode on the same line. A small nMOS lifts vbc from vdd when the bias is off. A 14.4 fF capacitor from vdd into the pd sink's cascode source supplies the current that pd's ground load draws.
+- The I0 cascode and T4's cascode are 16 um and 32 um (40 um before), which shrinks their drain junctions on the buses and on D3.
+
+T4's headroom sets the vcl stack. With D3 held near 1.5 V, the vcl triode device is sized so that T4 stays out of triode at 105 uA at slow. Operating points of the stage with phi1 high, the master holding 30 or 70 uA (plain ngspice runs with the `signoff sim` headers):
+
+| Corner | Held | VDS T3 | VDS T3 cascode | VSD T4 | VSD T4 cascode | VSG4 | vcl |
+|---|---|---|---|---|---|---|---|
+| slow, 3.0 V, -20 C | 30 uA | 0.530 | 0.958 | 1.034 | 0.478 | 1.469 | 0.515 |
+| slow, 3.0 V, -20 C | 70 uA | 0.463 | 1.022 | 0.915 | 0.600 | 1.894 | 0.515 |
+| fast, 3.6 V, 85 C | 30 uA | 0.641 | 0.830 | 1.312 | 0.818 | 1.363 | 0.929 |
+| fast, 3.6 V, 85 C | 70 uA | 0.564 | 0.905 | 1.173 | 0.959 | 1.835 | 0.929 |
+| fs, 3.6 V, 85 C | 30 uA | 0.647 | 0.858 | 1.337 | 0.758 | 1.472 | 0.784 |
+| fs, 3.6 V, 85 C | 70 uA | 0.570 | 0.933 | 1.194 | 0.903 | 1.970 | 0.784 |
+
+All voltages are in volts. At slow with 70 uA, VSG4 is 1.89 V against 0.92 V of VSD, so T4 is close to the edge of saturation. We printed no VDSsat, so the margins are read from the table only.
+
+## Figures after the change
+
+| Corner | ripple_na | at 0 deg | at 90 deg | i0_ripple_na |
+|---|---|---|---|---|
+| tt | 32.3 | 22.0 | 26.5 | 1.8 |
+| slow | 61.1 | 37.9 | 57.6 | 8.7 |
+| fast | 33.7 | 16.6 | 29.3 | 8.0 |
+| sf | 54.4 | 27.1 | 51.3 | 2.0 |
+| fs | 22.0 | 19.9 | 11.7 | 6.2 |
+
+The ripple figures come from `signoff sim` runs of the ripple bench on the schematic (run folders /tmp/runs/ripple/h_ripple_CORNER, not kept in the repository). The I0 figures come from `signoff sim` runs of `benches/source_ripple.sp`. The row is met at tt, fast and fs and missed at slow and sf, the two corners at 3.0 V and -20 C. The I0 block run is under 4 nA at tt and sf only.
+
+We did not split the paths again after the change. The attempts and what we think is left are in `doc/failures.md`.
