@@ -61,13 +61,15 @@ The second design follows the path budget in `doc/ripple_budget.md`. In track a 
 1. D3 loop alone, first-cut bias generator, zero resistor 10 kOhm (`signoff sim` ripple bench, tt): 213.1 nA, of which 211.9 nA at 90 degrees, the I0 sources through vbp as the budget said. The loop bench read 50.1 degrees for the T4 loop at tt. A 16 kOhm resistor put it at 60.0 degrees.
 2. vbp follower loop, sinks cascoded on iref behind a 44 kOhm drop (a wide-swing reference), I0 cascode and T4's cascode from 40 um to 16 um. The I0 block run first read 101 nA, because the sink cascode sat at the edge of triode and turned the 100 mV swing of the diode drain pd into current. With the cascodes moved to vcn the full stage read 150.6 nA. An ac run of the stage at 1 MHz showed why: vcl moved 3.7 mV for 100 mV (its plain 5 uA sink, and T4's cascode gate now loads it against a quiet D3), and the sink cascodes coupled 0.65 mV onto vcn and so onto vd3. With C4 at 2.4 pF and the 10 uA amplifier the stage read 286 nA, so that step was taken back at once.
 3. vcl sink cascoded and its stack at 10 uA, the sink cascodes on their own line vbc, and a 14 to 20 fF capacitor (xcx) from vdd into the pd sink's cascode source, which feeds the current that pd's ground load draws. With vbc from a resistor copy of the reference the stage read 63.6 nA, but the I0 block run read 49 nA at slow and 19.6 nA at fast, because the rhigh spread at the passive corners moved the sinks' VDS by about 0.15 V. With the reference cascode on vbc and vbc from two weak-inversion diodes the I0 block run read 1.8 to 8.7 nA over the corners and the stage 59.2 nA. C4's series resistor was moved to the vdd side of C4, since the model warned of its body voltage when the body sat on vdd (59.8 nA, no change).
-4. C4 at 2.4 pF with a 20 uA amplifier and a 10 kOhm zero resistor: 53.0 nA at tt, T4 loop 59.5 degrees, line loop 62.1 degrees. The other corners then showed 131.3 nA at slow and 46.8 nA at fast, and the copy bench read 32.4 nA at tt and 33.7 nA at slow (12.6 and 14.4 nA in the first circuit). Operating points at slow with 70 uA held gave VSG4 = 1.97 V and VSD4 = 0.61 V, so T4 was in triode at 105 uA. The wider vcl triode device of attempt 3 had taken 0.1 to 0.15 V from T4's VSD, which the first circuit hid because T4 was a diode in track. A triode T4 loses its output resistance, so the Miller gain fell (copy error) and vcl ripple reached T4's current in hold. T4's cascode went to 32 um (lower VSG), the vcl triode device to 0.6 um, and the vcl sink back to a plain device (L = 4 um), since the cascoded sink itself went into triode at slow with vcl near 0.4 V. With these the stage reads 32.3 nA at tt and 61.1 nA at slow, and copy 8.4 nA at tt. This is the state handed back, and its figures at every corner are in `doc/ripple_budget.md`.
+4. C4 at 2.4 pF with a 20 uA amplifier and a 10 kOhm zero resistor: 53.0 nA at tt, T4 loop 59.5 degrees, line loop 62.1 degrees. The other corners then showed 131.3 nA at slow and 46.8 nA at fast, and the copy bench read 32.4 nA at tt and 33.7 nA at slow (12.6 and 14.4 nA in the first circuit). Operating points at slow with 70 uA held gave VSG4 = 1.97 V and VSD4 = 0.61 V, so T4 was in triode at 105 uA. The wider vcl triode device of attempt 3 had taken 0.1 to 0.15 V from T4's VSD, which the first circuit hid because T4 was a diode in track. A triode T4 loses its output resistance, so the Miller gain fell (copy error) and vcl ripple reached T4's current in hold. T4's cascode went to 32 um (lower VSG), the vcl triode device to 0.6 um, and the vcl sink back to a plain device (L = 4 um), since the cascoded sink itself went into triode at slow with vcl near 0.4 V. With these the stage reads 32.3 nA at tt and 61.1 nA at slow, and copy 8.4 nA at tt. This is the state handed back, and its ripple figures at every corner are in `doc/ripple_budget.md`.
+
+The settle bench then failed at slow, at both 85 C and -20 C: no track shorter than the full 245 ns came within 8 nA, where the first circuit read 110 ns and 90 ns. The bench's own reference runs (full tracks) already differ by 9.7 nA at -20 C and 0.9 nA at 85 C. Two changes did not move it. C4 back at 1.2 pF with the 10 uA amplifier still read 245 ns. A wider vcl triode device (0.75 um), which gives T4's cascode 0.25 to 0.39 V at slow and 85 C instead of 0.17 to 0.31 V, also read 245 ns and raised the slow ripple figure to 70.5 nA. The cause is not found yet. Operating points at slow and 85 C show the stack does not fit at 3.0 V with D3 held at vcn (1.61 V hot): T4 needs about 1 V of VSD at 105 uA when cold, and T4's cascode runs out of room when hot because the vcl triode drop grows with temperature. A lower D3 level (near 1.1 V, which needs a pMOS input pair) is the change we would try first.
 
 The row still misses at slow. What is left, from the budget runs and the ac runs:
 
 - T4's gate line in hold. Its ground load (1 fF of wire and T5's junction) against C4 sets VSG4, and T4's current reaches the held output at k. In a study run with ideal lines and C4 at 1.2 pF, removing the 1 fF wire load took the figure from 40.5 nA to 29.4 nA.
 - The D3 side in hold. T4's cascode drain junction and its overlap to vcl, and the pair's overlap to its mirror node, all tie D3 to vdd, and T3 absorbs their current.
-- The I0 line at the passive corners, 6 to 9 nA per source at slow, fast and fs, set by the cancellation of pd's ground load, which holds only within about 20 % of xcx.
+- The I0 line, 6.7 to 13.4 nA per source over the corners. The cancellation of pd's ground load holds only within about 20 % of xcx, and the plain vcl sink's gate overlap couples vcl into iref.
 - vcl, whose plain sink turns the supply swing into a line error that T4's output conductance passes on in hold.
 
 The next step we see is to take pd's ground load down at its source rather than cancel it, to give vcl a loop like vbp's, and to give T4's gate line a shield that moves with vdd.

@@ -81,12 +81,24 @@ All voltages are in volts. At slow with 70 uA, VSG4 is 1.89 V against 0.92 V of 
 
 | Corner | ripple_na | at 0 deg | at 90 deg | i0_ripple_na |
 |---|---|---|---|---|
-| tt | 32.3 | 22.0 | 26.5 | 1.8 |
-| slow | 61.1 | 37.9 | 57.6 | 8.7 |
-| fast | 33.7 | 16.6 | 29.3 | 8.0 |
-| sf | 54.4 | 27.1 | 51.3 | 2.0 |
-| fs | 22.0 | 19.9 | 11.7 | 6.2 |
+| tt | 32.3 | 22.0 | 26.5 | 6.7 |
+| slow | 61.1 | 37.9 | 57.6 | 13.4 |
+| fast | 33.7 | 16.6 | 29.3 | 12.1 |
+| sf | 54.4 | 27.1 | 51.3 | 7.7 |
+| fs | 22.0 | 19.9 | 11.7 | 9.5 |
 
-The ripple figures come from `signoff sim` runs of the ripple bench on the schematic (run folders /tmp/runs/ripple/h_ripple_CORNER, not kept in the repository). The I0 figures come from `signoff sim` runs of `benches/source_ripple.sp`. The row is met at tt, fast and fs and missed at slow and sf, the two corners at 3.0 V and -20 C. The I0 block run is under 4 nA at tt and sf only.
+The ripple figures come from `signoff sim` runs of the ripple bench on the schematic, made while designing. The I0 figures come from `signoff sim` runs of `benches/source_ripple.sp`. The row is met at tt, fast and fs and missed at slow and sf, the two corners at 3.0 V and -20 C. The I0 block run misses its 4 nA target at every corner. It read 1.8 to 8.7 nA before the vcl sink became a plain 8/4 um device, whose gate overlap now couples the rippling vcl into iref.
 
 We did not split the paths again after the change. The attempts and what we think is left are in `doc/failures.md`.
+
+Other rows on the same circuit, from `signoff sim` runs on the schematic:
+
+| Row | Figure |
+|---|---|
+| copy_error | 8.4 nA at tt, 27.5 nA at slow |
+| function and power (sine, tt) | 4.3 nA, 1.217 mW |
+| pm_track, pm_hold, pm_lines_deg (loop, tt) | 60.8, 71.8 and 62.1 degrees |
+| pm_track, pm_hold, pm_lines_deg (loop, slow) | 61.8, 74.7 and 65.3 degrees |
+| settling (slow, 85 C and -20 C) | 245 ns at both, missed (110 and 90 ns in the first circuit) |
+
+The other corners of copy, sine and loop were not run on this circuit.
