@@ -99,6 +99,7 @@ Other rows on the same circuit, from `signoff sim` runs on the schematic:
 | function and power (sine, tt) | 4.3 nA, 1.217 mW |
 | pm_track, pm_hold, pm_lines_deg (loop, tt) | 60.8, 71.8 and 62.1 degrees |
 | pm_track, pm_hold, pm_lines_deg (loop, slow) | 61.8, 74.7 and 65.3 degrees |
+| pm_track, pm_hold, pm_lines_deg (loop, fast) | 51.8, 77.3 and 57.8 degrees |
 | settling (slow, 85 C and -20 C) | 245 ns at both, missed (110 and 90 ns in the first circuit) |
 
-The other corners of copy, sine and loop were not run on this circuit.
+Copy at fast, sf and fs, sine at slow, fast, sf and fs, and loop at sf and fs were not run on this circuit.
