@@ -33,18 +33,25 @@ isig 0 src pwl(0 -20u
 + {tstep+8*tclk} 20u {tstep+8*tclk+1n} -20u {tstep+9*tclk} -20u {tstep+9*tclk+1n} 0
 + {tstep+10*tclk} 0 {tstep+10*tclk+1n} 20u {tstep+11*tclk} 20u {tstep+11*tclk+1n} -20u)
 
+* PRECISION
+* reltol is set again in the control block from this parameter, so that a rerun can tighten it.
+.param precision=1e-6
+.csparam precision={precision}
 .options method=gear reltol=1e-6 vntol=1e-8 abstol=1e-13
 .tran 2n {tstop}
 .control
+option reltol=$&precision
 save v(phi1) v(phi2) i(viin) i(viout)
 run
 write ripple_off.raw v(phi1) v(phi2) i(viin) i(viout)
 alterparam ripple=0.1
 reset
+option reltol=$&precision
 run
 write ripple_0.raw v(phi1) v(phi2) i(viin) i(viout)
 alterparam rphase=90
 reset
+option reltol=$&precision
 run
 write ripple_90.raw v(phi1) v(phi2) i(viin) i(viout)
 quit

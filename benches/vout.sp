@@ -48,8 +48,13 @@ vpin pin 0 pwl(0 {vbr-0.30}
 + {t0+44*tclk} {vbr+0.10} {t0+44*tclk+tedge} {vbr+0.15} {t0+45*tclk} {vbr+0.15} {t0+45*tclk+tedge} {vbr+0.20}
 + {t0+46*tclk} {vbr+0.20} {t0+46*tclk+tedge} {vbr+0.25} {t0+47*tclk} {vbr+0.25} {t0+47*tclk+tedge} {vbr+0.30})
 
+* PRECISION
+* reltol is set again in the control block from this parameter, so that a rerun can tighten it.
+.param precision=1e-6
+.csparam precision={precision}
 .options method=gear reltol=1e-6 vntol=1e-8 abstol=1e-13
 .control
+option reltol=$&precision
 save v(iin)
 
 * REFERENCE BUS VOLTAGE
@@ -60,37 +65,36 @@ meas tran vbr_found find v(iin) at=1.93u
 set vbr_value = $&vbr_found
 alterparam vbr = $vbr_value
 reset
+option reltol=$&precision
 
 * PIN SWEEP
 * A reset clears the save list, so the vectors for the sweep are named here.
 save v(phi1) v(phi2) i(viin) i(viout) v(iout) v(iin) v(src) v(vdd) v(xdut.bus2) v(xdut.xcells.drain1) v(xdut.xcells.boost)
-save @n.xdut.xcells.xm1.nsg13_hv_nmos[vdss] @n.xdut.xcells.xmc.nsg13_hv_nmos[vdss]
 
 tran 2n 23.95u
 meas tran vbr_check find v(iin) at=15.43u
 
 * STACK MARGINS AT BOTH PIN ENDS
 * Windows 7, 33 and 35 sit at vbr - 0.3 V, windows 19, 21 and 47 at vbr + 0.3 V. The slave holds
-* 70, 50 and 30 uA in the m, z and p windows. VDSsat is the model's own (PSP vdss).
+* 70, 50 and 30 uA in the m, z and p windows. Only node voltages are read, because the extracted
+* cell renames its devices. The margins bench gives VDSsat in track.
 let d1 = v(xdut.xcells.drain1)
 let casc = v(xdut.bus2) - v(xdut.xcells.drain1)
-let t1_sat = @n.xdut.xcells.xm1.nsg13_hv_nmos[vdss]
-let casc_sat = @n.xdut.xcells.xmc.nsg13_hv_nmos[vdss]
 let boost = v(xdut.xcells.boost)
 let pside = v(vdd) - v(xdut.bus2)
 set windows = ( low_m low_z low_p high_m high_z high_p )
 set instants = ( 3.93u 16.93u 17.93u 9.93u 10.93u 23.93u )
 let k = 1
 foreach window $windows
-  foreach quantity d1 casc t1_sat casc_sat boost pside
+  foreach quantity d1 casc boost pside
     meas tran {$quantity}_$window find $quantity at=$instants[$&k]
   end
   let k = k + 1
 end
-let t1_margin_low_v = min(min(d1_low_m - t1_sat_low_m, d1_low_z - t1_sat_low_z), d1_low_p - t1_sat_low_p)
-let t1_margin_high_v = min(min(d1_high_m - t1_sat_high_m, d1_high_z - t1_sat_high_z), d1_high_p - t1_sat_high_p)
-let casc_margin_low_v = min(min(casc_low_m - casc_sat_low_m, casc_low_z - casc_sat_low_z), casc_low_p - casc_sat_low_p)
-let casc_margin_high_v = min(min(casc_high_m - casc_sat_high_m, casc_high_z - casc_sat_high_z), casc_high_p - casc_sat_high_p)
+let t1_vds_low_v = min(min(d1_low_m, d1_low_z), d1_low_p)
+let t1_vds_high_v = min(min(d1_high_m, d1_high_z), d1_high_p)
+let casc_vds_low_v = min(min(casc_low_m, casc_low_z), casc_low_p)
+let casc_vds_high_v = min(min(casc_high_m, casc_high_z), casc_high_p)
 * The booster is nearest vdd at the low pin end and nearest vss at the high end.
 let boost_low_v = max(max(boost_low_m, boost_low_z), boost_low_p)
 let boost_high_v = min(min(boost_high_m, boost_high_z), boost_high_p)
@@ -117,15 +121,15 @@ write vout.raw v(phi1) v(phi2) i(viin) i(viout) v(iout)
 echo "vbr_v = $vbr_value"
 echo "vbr_shift_mv = $&vbr_shift_mv"
 foreach window low_m low_p high_m high_p
-  foreach quantity d1 t1_sat casc casc_sat boost
+  foreach quantity d1 casc boost
     let value = {$quantity}_$window
     echo "{$quantity}_{$window}_v = $&value"
   end
 end
-echo "t1_margin_low_v = $&t1_margin_low_v"
-echo "t1_margin_high_v = $&t1_margin_high_v"
-echo "casc_margin_low_v = $&casc_margin_low_v"
-echo "casc_margin_high_v = $&casc_margin_high_v"
+echo "t1_vds_low_v = $&t1_vds_low_v"
+echo "t1_vds_high_v = $&t1_vds_high_v"
+echo "casc_vds_low_v = $&casc_vds_low_v"
+echo "casc_vds_high_v = $&casc_vds_high_v"
 echo "boost_low_v = $&boost_low_v"
 echo "boost_high_v = $&boost_high_v"
 echo "pside_high_v = $&pside_high_v"

@@ -99,4 +99,21 @@ LVS matched on every run of `signoff run signoff/sc_memcell.toml --only drc,lvs,
 
 ## Loop and noise benches on the extracted memory cell
 
-With the regulated stack drawn and extracted, `signoff sim signoff/slimcopy.toml loop --corner tt` and the noise bench stop before simulating: "expected one cascode on the bus beside the track switch, found 2". Their netlist edit breaks the booster at the cascode's gate and looks for exactly one MOS other than the switch with a pin on the bus. Magic writes each finger as its own device, so the two-finger cascode appears as two lines (`X1 drain1 boost bus vss sg13_hv_nmos ... w=15u l=1u` and `X8 bus boost drain1 vss sg13_hv_nmos ... w=15u l=1u`), with drain and source in either order. A fix is a search that accepts every MOS on the bus that shares one gate. With the plain cascode drawn earlier, which had no booster to break, the loop bench ran on the extracted cell and read 77.2 and 71.0 degrees at tt.
+With the regulated stack drawn and extracted, `signoff sim signoff/slimcopy.toml loop --corner tt` and the noise bench stop before simulating: "expected one cascode on the bus beside the track switch, found 2". Their netlist edit breaks the booster at the cascode's gate and looks for exactly one MOS other than the switch with a pin on the bus. Magic writes each finger as its own device, so the two-finger cascode appears as two lines (`X1 drain1 boost bus vss sg13_hv_nmos ... w=15u l=1u` and `X8 bus boost drain1 vss sg13_hv_nmos ... w=15u l=1u`), with drain and source in either order. A fix is a search that accepts every MOS on the bus that shares one gate. With the plain cascode drawn earlier, which had no booster to break, the loop bench ran on the extracted cell and read 77.2 and 71.0 degrees at tt. Fix: the booster break now takes every device on the bus beside the switch, provided they share one gate, and moves all their gates. The loop bench then read 77.5, 71.1 and 81.9 degrees (pm_track, pm_hold, pm_booster) at tt on the extracted cell (`signoff sim` loop at tt, before the D3 loop was merged).
+
+## Transient operating point
+
+Every transient deck reached its operating point only through ngspice's transient fallback, because the storage gates and T4's gates float at t = 0 with both phases low. Fix: the rig holds both phases high until tclock/2 (the settle bench's own slave phase too), so every memory is a diode at t = 0. The operating point then converges by gmin stepping, and the copy bench at tt read 12.614 nA against 12.6 nA before (`signoff sim` at tt, first circuit). The extractor takes an overlap that starts at the record start as this start-up and still refuses any later overlap.
+
+## Stack prints of the vout bench on the extracted cell
+
+The vout bench read VDSsat of T1 and its cascode through device probes (`@n.xdut.xcells.xm1.nsg13_hv_nmos[vdss]`). With sc_memcell extracted the devices are renamed, the probes fail and the run gives no figure, which `make crossings` showed at slow 3.6 V, fast 3.0 V and sf 3.6 V. Fix: the bench prints node voltages only (T1's VDS, the cascode's VDS, the booster output, vdd less the bus), and the margins bench gives VDSsat in track, with extracted devices named by their schematic names. The vout bench then read 0.0318 nA/mV at tt with the cell extracted (`signoff sim` at tt).
+
+## Crossings of the second design
+
+`make crossings` on the merged second design (regulated cascode, D3 loop, vbp follower loop) found two cases outside the locked corners:
+
+- slow and cold at 3.6 V: copy error 59.2 nA against the 40 nA row. At 3.0 V the slow corner reads 27.5 nA.
+- fast and hot at 3.0 V: the reference and sink nMOS of sc_biasgen (xn0, xn1, xn2) sit 29 mV inside triode, since vbc (two weak-inversion diodes) leaves too little VDS when hot, and T4's cascode sits at the edge of saturation (-36 mV at 30 uA). Copy still reads 23.1 nA there and pm_track 51.2 degrees.
+
+Both are listed in signoff/pending. The full record is doc/crossings.md.
