@@ -4,12 +4,13 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "slimcopy.limits.toml"
 BUILD = ROOT / "build" / "records"
-FIGURE_LINE = re.compile(r"^(\w+) ([\w.]+(?: \w+=[-\w.]+)*): (\w+=.*)$")
+FIGURE_LINE = re.compile(r"^([a-z]\w*) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$", re.M | re.I)
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
 
 # The crossings of the supply and temperature ranges that no locked corner reaches, and the
@@ -22,6 +23,9 @@ CROSSINGS = (
     ("ff with wcs passives", "ff_wcs", {}),
 )
 CROSSING_BENCHES = ("copy", "vout", "loop", "margins", "source_ripple")
+SHOWN = ("copy.error_na", "vout.sensitivity_na_per_mv", "loop.pm_track_deg", "loop.pm_hold_deg",
+         "loop.pm_booster_deg", "loop.pm_lines_deg", "margins.saturation_mv", "margins.t5_overdrive_mv",
+         "source_ripple.i0_ripple_na")
 
 # Precision decks, rerun at a tighter reltol. Settling is judged at slow only.
 PRECISION = (("copy", "tt", {}), ("vout", "tt", {}), ("ripple", "tt", {}), ("settle", "slow", {"temp": "85"}))
@@ -47,34 +51,38 @@ def limits():
     return {row["figure"]: row for row in rows if not row.get("stretch")}
 
 
-def simulate(project, config, benches, corner, at, out, jobs=2):
+def simulate(project, config, benches, corner, at, out, jobs=2, reuse=False):
+    out = Path(out)
     command = ["signoff", "sim", config, *benches, "--corner", corner, "--out", str(out), "-j", str(jobs)]
     for name, value in at.items():
         command += ["--at", f"{name}={value}"]
-    result = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=7200)
-    (Path(out).parent / f"{Path(out).name}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RecordError(f"{' '.join(command)} exited with {result.returncode}")
-    return parse(result.stdout)
+    log = out.parent / f"{out.name}.log"
+    if not (reuse and log.exists()):
+        result = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=7200)
+        log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+        # A missed row exits with 1 and still prints its figures.
+        if result.returncode not in (0, 1):
+            raise RecordError(f"{' '.join(command)} exited with {result.returncode}")
+    figures = folder_figures(out)
+    missing = [bench for bench in benches if not any(name.startswith(f"{bench}.") for name in figures)]
+    if missing:
+        raise RecordError(f"no figure from {', '.join(missing)}, see {log}")
+    return figures, rows(log.read_text())
 
 
-def parse(text):
-    figures, rows = {}, {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            bench = match.group(1)
-            for pair in match.group(3).split(", "):
-                name, _, value = pair.partition("=")
-                try:
-                    figures[f"{bench}.{name}"] = float(value)
-                except ValueError:
-                    raise RecordError(f"unparsed figure {pair!r} in {line!r}") from None
-            continue
-        match = ROW_LINE.match(line)
-        if match:
-            rows[match.group(1)] = match.group(2)
-    return figures, rows
+def folder_figures(out):
+    # Figures are read from each run's logs, because the summary line is cut short.
+    figures = {}
+    for bench in sorted((Path(out) / "spec").glob("*")):
+        for name in ("run.log", "post.log", "command.log"):
+            for path in sorted(bench.glob(f"*/{name}")):
+                for match in FIGURE_LINE.finditer(path.read_text(errors="replace")):
+                    figures[f"{bench.name}.{match.group(1)}"] = float(match.group(2))
+    return figures
+
+
+def rows(text):
+    return {match.group(1): match.group(2) for match in map(ROW_LINE.match, text.splitlines()) if match}
 
 
 def commit():
@@ -93,26 +101,46 @@ def judged(figure, value, bounds):
 
 # RECORDS
 
-def crossings(jobs):
+def crossings(jobs, reuse=False):
     bounds = limits()
+    tasks = []
+    for title, corner, at in CROSSINGS:
+        name = corner + "".join(f"_{key}{value}" for key, value in at.items())
+        tasks += [(title, corner, at, bench, BUILD / name / bench) for bench in CROSSING_BENCHES]
+    for task in tasks:
+        task[4].parent.mkdir(parents=True, exist_ok=True)
+
+    def run(task):
+        title, corner, at, bench, out = task
+        try:
+            return simulate(ROOT, "benches/crossings.toml", [bench], corner, at, out, 1, reuse)
+        except RecordError as error:
+            return {}, {bench: f"no figure: {error}"}
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(run, tasks))
+
     lines = [
         "# Crossings",
         "",
         f"Made by `make crossings` (scripts/records.py) on the schematic at commit {commit()}, with",
         "`signoff sim benches/crossings.toml` running each block's shortest bench once at the crossings",
-        "of the supply and temperature ranges that no locked corner reaches. Rows are the specification's.",
+        "of the supply and temperature ranges that no locked corner reaches. sc_memcell is extracted.",
+        "Rows are the specification's. The margins bench prints the least saturation margin of every",
+        "biased device and the least overdrive of T5, in track at both signal ends.",
         "",
     ]
-    for title, corner, at in CROSSINGS:
-        name = corner + "".join(f"_{key}{value}" for key, value in at.items())
-        try:
-            figures, rows = simulate(ROOT, "benches/crossings.toml", CROSSING_BENCHES, corner, at, BUILD / name, jobs)
-        except RecordError as error:
-            figures, rows = {}, {"run": f"failed: {error}"}
+    for title, _, _ in CROSSINGS:
+        figures, states = {}, {}
+        for task, (found, state) in zip(tasks, results):
+            if task[0] == title:
+                figures.update(found)
+                states.update(state)
         lines += [f"## {title}", "", "| Figure | Value | Row |", "|---|---|---|"]
-        for figure, value in sorted(figures.items()):
-            lines.append(f"| {figure} | {value:.4g} | {judged(figure, value, bounds)} |")
-        lines += ["", *[f"- {row}: {state}" for row, state in rows.items()], ""]
+        for figure in SHOWN:
+            if figure in figures:
+                lines.append(f"| {figure} | {figures[figure]:.4g} | {judged(figure, figures[figure], bounds)} |")
+        lines += ["", *[f"- {row}: {state}" for row, state in states.items() if "stretch" not in row], ""]
     (ROOT / "doc" / "crossings.md").write_text("\n".join(lines))
 
 
@@ -194,10 +222,14 @@ def main(argv=None):
         prog="scripts/records.py", description="Runs made outside CI and their records in doc/.")
     parser.add_argument("record", choices=("crossings", "precision", "planted"))
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true", help="read crossing runs already in build/records")
     arguments = parser.parse_args(argv)
     BUILD.mkdir(parents=True, exist_ok=True)
     try:
-        {"crossings": crossings, "precision": precision, "planted": planted}[arguments.record](arguments.jobs)
+        if arguments.record == "crossings":
+            crossings(arguments.jobs, arguments.reuse)
+        else:
+            {"precision": precision, "planted": planted}[arguments.record](arguments.jobs)
     except RecordError as error:
         print(f"records: error: {error}", file=sys.stderr)
         return 2
