@@ -24,7 +24,7 @@ CROSSINGS = (
 )
 CROSSING_BENCHES = ("copy", "vout", "loop", "margins", "source_ripple")
 SHOWN = ("copy.error_na", "vout.sensitivity_na_per_mv", "loop.pm_track_deg", "loop.pm_hold_deg",
-         "loop.pm_booster_deg", "loop.pm_lines_deg", "margins.saturation_mv", "margins.t5_overdrive_mv",
+         "loop.pm_booster_deg", "margins.saturation_mv", "margins.t5_overdrive_mv",
          "source_ripple.i0_ripple_na")
 
 # Precision decks, rerun at a tighter reltol. Settling is judged at slow only.

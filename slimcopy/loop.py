@@ -348,95 +348,6 @@ def gate_deck(header, cells_text, cells):
     return "\n".join(lines) + "\n"
 
 
-# LINE LOOPS
-
-def line_followers(lines):
-    # A line follower sits in its own n-well, so its bulk pin is its source pin.
-    found = []
-    for index, fields in mos_lines(lines):
-        source, bulk = fields[3].lower(), fields[4].lower()
-        if source == bulk and source not in ("vdd", "vss"):
-            found.append((index, fields))
-    return found
-
-
-def broken_biasgen(block):
-    # Each follower's gate pin becomes port <sensed>_f, and the sensed node is brought out.
-    lines = logical_lines(block)
-    found = line_followers(lines)
-    if not found:
-        raise LoopError("the bias generator holds no line follower (a MOS with its bulk on its source)")
-    ports, sensed_nodes = [], []
-    for index, fields in found:
-        sensed = fields[2].lower()
-        if sensed in sensed_nodes:
-            raise LoopError(f"two followers sense {sensed}")
-        fields[2] = f"{sensed}_f"
-        lines[index] = " ".join(fields)
-        ports += [sensed, f"{sensed}_f"]
-        sensed_nodes.append(sensed)
-    return add_ports(lines, "sc_biasgen_loop", ports), sensed_nodes
-
-
-def subcircuit_ports(block):
-    return logical_lines(block)[0].split()[2:]
-
-
-def lines_deck(header, found, sensed_nodes, bus_voltage=1.1):
-    # The bias generator and both I0 sources alone, each source into a fixed bus voltage.
-    biasgen_text, _ = broken_biasgen(found["sc_biasgen"])
-    ports = subcircuit_ports(found["sc_biasgen"])
-    if ports[0].lower() != "iref" or "vdd" not in ports or "vss" not in ports:
-        raise LoopError(f"unexpected sc_biasgen ports {' '.join(ports)}")
-    nets = ["0" if port == "vss" else port for port in ports]
-    lines = ["* loop gain of the bias line followers", f".include {header}", found["sc_pbias"], biasgen_text,
-             "vdd vdd 0 {vdd}", "iref vdd iref 10u"]
-    breaks = []
-    for sensed in sensed_nodes:
-        breaks += [sensed, f"{sensed}_f"]
-    lines.append(f"xbias {' '.join(nets)} {' '.join(breaks)} sc_biasgen_loop")
-    for number in (1, 2):
-        source_nets = [f"load{number}" if port == "out" else port for port in subcircuit_ports(found["sc_pbias"])]
-        lines += [f"xsrc{number} {' '.join(source_nets)} sc_pbias", f"vload{number} load{number} 0 {bus_voltage}"]
-
-    probes = []
-    for sensed in sensed_nodes:
-        probe = f"b{sensed}"
-        x, y = f"{sensed}_f", sensed
-        lines += [f"v{probe} {x} {y} dc 0 ac 0", f"i{probe} 0 {x} dc 0 ac 0"]
-        lines += [f"e{probe}_x {probe}_x 0 {x} 0 1", f"e{probe}_y {probe}_y 0 {y} 0 1"]
-        probes.append(probe)
-    return lines, probes
-
-
-def measure_lines(header, netlist, folder):
-    folder = Path(folder)
-    header = Path(header).resolve()
-    found = netlist_cells(netlist)
-    _, sensed_nodes = broken_biasgen(found["sc_biasgen"])
-    lines, probes = lines_deck(header, found, sensed_nodes)
-    run_ngspice(folder, "loop_lines.sp", "\n".join(lines + control_lines(probes, "lines")) + "\n")
-    results = []
-    for probe in probes:
-        voltage_run = read_raw(folder / f"lines_{probe}_v.raw")[-1]
-        current_run = read_raw(folder / f"lines_{probe}_i.raw")[-1]
-        frequency, gain = loop_gain_from_runs(voltage_run, current_run, probe)
-        margin, unity = phase_margin(frequency, gain)
-        results.append((probe, margin, unity))
-    return results
-
-
-def line_figures(results):
-    if not results:
-        raise LoopError("no line loop was measured")
-    return {"pm_lines_deg": min(row[1] for row in results)}
-
-
-def line_report(results):
-    return "".join(f"# line loop at {probe[1:]}: {margin:.2f} deg at {unity / 1e6:.4g} MHz\n"
-                   for probe, margin, unity in results)
-
-
 # SIMULATION
 
 def spice_init(folder):
@@ -568,14 +479,11 @@ def main(argv=None):
         results = measure(arguments.header, arguments.netlist, arguments.folder)
         values = figures(results)
         values.update(booster_figures(results))
-        line_results = measure_lines(arguments.header, arguments.netlist, arguments.folder)
-        values.update(line_figures(line_results))
     except (ExtractError, OSError, subprocess.TimeoutExpired) as error:
         print(f"slimcopy.loop: error: {error}", file=sys.stderr)
         return 2
 
     sys.stdout.write(report(results))
-    sys.stdout.write(line_report(line_results))
     sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in values.items()))
     return 0
 
