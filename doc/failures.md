@@ -47,6 +47,8 @@ With the regulated cascode the copy bench reads 27.4 to 38.7 nA over the five co
 
 The vout bench shows why. The first stack had a fitted output conductance of 0.084 nA/mV at tt, and a cell in hold sees its bus move by about 0.2 V between its own VBR and the other cell's VBR at ±20 uA, which is about 17 nA per cell. The copy figure rose by about 20 nA, which matches, so the old output conductance had the opposite sign to the rest of the gain error and hid part of it. The regulated stack has 0.002 nA/mV, so the rest now shows in full. A plain ngspice rerun of the same copy deck at tt with T5 twice as wide (1/0.45 um, run folder `/tmp/runs/headroom/exp_t5`) read 77.1 nA, so T5's charge on C4 is the largest part of what is left. The margin left at fast (1.3 nA) is thin. At the crossing of fast with 3.0 V the copy bench reads 39.5 nA (run `x30_copy_fast`), and sf with 3.6 V reads 31.8 nA (run `x36_copy_sf`). The fix belongs in the Miller amplifier.
 
+Fix: C4 went from 1.2 to 1.5 pF, which divides T5's charge by a larger capacitor. With the cell extracted, the copy bench at fast read 30.1 nA against 38.7 nA, and the settle bench at slow read 110 ns at -20 C and 120 ns at 85 C against 90 and 130 ns (`signoff sim` runs at fast and slow, made while designing). The copy stretch row (20 nA) stays missed.
+
 ## Held-current ripple
 
 The ripple bench reads 305 nA at tt in the sign-off run (269 to 339 nA over the five corners) against the 40 nA row. Block runs at tt show three paths from vdd to the held current:
@@ -117,3 +119,15 @@ The vout bench read VDSsat of T1 and its cascode through device probes (`@n.xdut
 - fast and hot at 3.0 V: the reference and sink nMOS of sc_biasgen (xn0, xn1, xn2) sit 29 mV inside triode, since vbc (two weak-inversion diodes) leaves too little VDS when hot, and T4's cascode sits at the edge of saturation (-36 mV at 30 uA). Copy still reads 23.1 nA there and pm_track 51.2 degrees.
 
 Both are listed in signoff/pending. The full record is doc/crossings.md.
+
+## Settling with the D3 loop
+
+The second ripple design (a differential pair holding D3 in track, C4 at 2.4 pF with a 10 kOhm zero resistor, the vbp follower loop) read 245 ns on the settle bench at slow, at both 85 C and -20 C, so no track length settled, against 110 and 90 ns before. Copies of the deck that save the slave's inner nodes showed three causes:
+
+- In hold, C4's node c4 relaxes to vdd through the zero resistor and carries g4 with it, so any voltage left on the resistor at the end of a track moves VSG4. The slewing tail leaves about 0.2 V there, and RC4 is about 29 ns. This is the slow one-sided tail at -20 C (1103 nA at 100 ns, 91 nA at 200 ns).
+- At 85 C T5 drops about 1.2 V and passes only a few uA. Its resistance lies outside the zero resistor, so the loop is under-damped and rings (errors of several uA of both signs up to 160 ns).
+- vd3 was vcn filtered, and T3's cascode gates kick vcn by about 0.15 V at each track start. D3 follows into the storage gate through CM.
+
+Attempts, all at slow on the schematic: a 20 kOhm resistor (ringing gone, but about 1 uA left even on full tracks), vd3 from its own copy of the vcn stack (flat within 1 mV after 60 ns), 6 kOhm with that copy (245 ns, rings harder), 10 kOhm with that copy (245 ns, and ripple at tt rose from 32.3 to 33.1 nA). The zero resistor cannot be small enough for the cold tail and large enough against T5's resistance when hot.
+
+Fix: the D3 loop and the bias-line loops were taken back, since the settling row was met before them and must stay met. Their best ripple figures (32.3 nA at tt, 22.0 to 61.1 nA over the corners) and the I0 block run (6.7 to 13.4 nA) stay on record above. A next design needs a zero that is not in series with C4 in hold, a T5 that conducts when hot, and a vd3 that the cascode gates do not kick.
