@@ -196,6 +196,7 @@ def planted(jobs):
         shutil.copytree(ROOT, copy, symlinks=True, ignore=shutil.ignore_patterns("build", ".git"))
         (copy / "build").mkdir()
         (copy / "build" / "venv").symlink_to(ROOT / "build" / "venv")
+        shutil.copytree(ROOT / "build" / "gds", copy / "build" / "gds")
         patch = ROOT / "tests" / "faults" / f"{case}.patch"
         result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
         if result.returncode != 0:
