@@ -118,7 +118,7 @@ The vout bench read VDSsat of T1 and its cascode through device probes (`@n.xdut
 - slow and cold at 3.6 V: copy error 59.2 nA against the 40 nA row. At 3.0 V the slow corner reads 27.5 nA.
 - fast and hot at 3.0 V: the reference and sink nMOS of sc_biasgen (xn0, xn1, xn2) sit 29 mV inside triode, since vbc (two weak-inversion diodes) leaves too little VDS when hot, and T4's cascode sits at the edge of saturation (-36 mV at 30 uA). Copy still reads 23.1 nA there and pm_track 51.2 degrees.
 
-Both are listed in signoff/pending. The full record is doc/crossings.md.
+That design was taken back (see "Settling with the D3 loop"). On the circuit kept, with C4 at 1.5 pF, `make crossings` met every row at every crossing (19.9 to 31.0 nA of copy error, at most 0.028 nA/mV), and doc/crossings.md holds that record.
 
 ## Settling with the D3 loop
 
