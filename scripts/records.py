@@ -178,7 +178,7 @@ def precision(jobs):
     (ROOT / "doc" / "precision.md").write_text("\n".join(lines) + "\n")
 
 
-def planted(jobs):
+def planted(jobs, reuse=False):
     bounds = limits()
     lines = [
         "# Planted cases outside CI",
@@ -205,7 +205,7 @@ def planted(jobs):
         for project, label in ((ROOT, "clean"), (copy, case)):
             try:
                 figures, _ = simulate(project, "signoff/slimcopy.toml", [bench], corner, at,
-                                      BUILD / f"planted_{case}_{label}_run", jobs)
+                                      BUILD / f"planted_{case}_{label}_run", jobs, reuse)
                 values.append(figures.get(f"{bench}.{PRECISION_FIGURES[bench]}"))
             except RecordError as error:
                 values.append(None)
@@ -223,14 +223,14 @@ def main(argv=None):
         prog="scripts/records.py", description="Runs made outside CI and their records in doc/.")
     parser.add_argument("record", choices=("crossings", "precision", "planted"))
     parser.add_argument("-j", "--jobs", type=int, default=2)
-    parser.add_argument("--reuse", action="store_true", help="read crossing runs already in build/records")
+    parser.add_argument("--reuse", action="store_true", help="read crossing and planted runs already in build/records")
     arguments = parser.parse_args(argv)
     BUILD.mkdir(parents=True, exist_ok=True)
     try:
-        if arguments.record == "crossings":
-            crossings(arguments.jobs, arguments.reuse)
+        if arguments.record == "precision":
+            precision(arguments.jobs)
         else:
-            {"precision": precision, "planted": planted}[arguments.record](arguments.jobs)
+            {"crossings": crossings, "planted": planted}[arguments.record](arguments.jobs, arguments.reuse)
     except RecordError as error:
         print(f"records: error: {error}", file=sys.stderr)
         return 2
