@@ -52,7 +52,7 @@ We note the following:
 
 The crossings that move the supply against the process were run once on the same bench. At fs and fast with 3.0 V and at sf with 3.6 V the figure reads 0.0106, 0.0281 and 0.0021 nA/mV, with T1 0.084 to 0.140 V above its VDSsat (runs `x30_vout_fs`, `x30_vout_fast`, `x36_vout_sf`).
 
-The bench prints these margins at both pin ends (`t1_margin_low_v`, `casc_margin_low_v`, `boost_low_v` and their `_high_` partners) as well as the values of every held level.
+The VDSsat columns above come from device probes in those schematic runs. The vout bench now prints node voltages only (`t1_vds_low_v`, `casc_vds_low_v`, `boost_low_v` and their `_high_` partners, and every held level), because the extracted cell renames its devices. The margins bench gives VDSsat of every device in track.
 
 ## Booster loop
 

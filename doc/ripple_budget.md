@@ -56,7 +56,9 @@ With vbp and vcp replaced by ideal lines that follow vdd, the same source at tt 
 
 Only tt was run for the split. The corners were run for the I0 source alone.
 
-## The circuit after the change
+## The second design, taken back
+
+The design below met the row at tt, fast and fs, but broke the settling row at slow (245 ns at both temperature ends, doc/failures.md), so the stage keeps the first circuit's Miller amplifier and bias generator. Its figures stay here as the record of the attempt.
 
 We kept T4, C4 and T4's gate on vdd and changed the three paths as follows:
 
@@ -77,7 +79,7 @@ T4's headroom sets the vcl stack. With D3 held near 1.5 V, the vcl triode device
 
 All voltages are in volts. At slow with 70 uA, VSG4 is 1.89 V against 0.92 V of VSD, so T4 is close to the edge of saturation. We printed no VDSsat, so the margins are read from the table only.
 
-## Figures after the change
+## Figures of the second design
 
 | Corner | ripple_na | at 0 deg | at 90 deg | i0_ripple_na |
 |---|---|---|---|---|
