@@ -1,10 +1,10 @@
 # Planted cases outside CI
 
-Made by `make planted` (scripts/records.py) on the schematic at commit 124efa9-dirty. Each case is
+Made by `make planted` (scripts/records.py) on the schematic at commit 59b74ee. Each case is
 a deliberate test bug under tests/faults, applied to a copy of the project, and its bench must
-miss the row that it guards.
+miss the row that it guards. The c4_reversed runs were read back from the same build folder, made at commit 124efa9 on the same circuit.
 
 | Case | Bench | Corner | Clean figure | Planted figure | Row |
 |---|---|---|---|---|---|
-| unsettled_t4 | settle | slow, temp 85 | 120 | no figure | no figure |
+| unsettled_t4 | settle | slow, temp 85 | 120 | 230 | missed |
 | c4_reversed | ripple | tt | 313.2 | 376.6 | missed |
