@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it by hand. Each finding below is a failing case that was shown in that reading, with the fix that went into the circuit or the benches and the run that covers it. A second reading of the plan added N1 to N3. The state column says what has been run on the schematic so far. Its figures come from the sign-off run on the schematic described in the README, except where a `signoff sim` run is named. No limit was eased for any fix.
+The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it by hand. Each finding below is a failing case that was shown in that reading, with the fix that went into the circuit or the benches and the run that covers it. A second reading of the plan added N1 to N3, and the review of the plan's revision added R14 to R18. The circuit designed for that revision (a D3 loop, bias-line loops and a regulated storage cascode) was read once more before it was built in full, by working cases through it with the gm/ID tables and block runs, which added R19 to R21.
+
+The state column gives the figures of the sign-off run described in the README (commit 59b74ee, sc_memcell extracted, the other cells as schematics), except where another run is named. No limit was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -18,61 +20,61 @@ The plan was reviewed before design work by reading the requirements and the pla
      - high
      - k = 2/3 (T3 is three fingers of T1), C4 = 1.2 pF, CM = 0.2 pF, T4 near gm/ID 2 so that gm4 stays near 100 uS at its lowest current.
      - settle bench at slow, -20 and 85 C, both step directions
-     - shown, settle_ns 90 ns at -20 C and 110 ns at 85 C
+     - shown, settle_ns 110 ns at -20 C and 120 ns at 85 C with C4 at 1.5 pF
    * - R2
      - A settle bench that reads the current in track sees only the fast storage loop and passes while the held current is still moving.
      - high
      - settle_ns is read from the held current after a track of t, against a long track in the same deck.
      - settle bench
-     - shown by the bench, the planted unsettled-T4 run is not done yet
+     - shown, and the planted unsettled-T4 case (C4 at twice its area) reads 230 ns at slow, 85 C (doc/planted.md)
    * - R3
      - T5's threshold is raised by body effect to about 1.1 to 1.2 V, so at the low end of the signal T4 cannot follow a falling current and the stage clips.
      - high
      - The track, transfer and output switches take their phase through a 44 kOhm rhigh resistor (about 1 ns), so T5 can take the raw phase and still open first. T4 runs near gm/ID 2 with VSG4 near 1.5 V.
      - operating points of T5 at both signal ends over the corners, copy bench at sf and slow
-     - resistors built, copy met at sf and slow, the T5 operating-point print is not in a bench yet
+     - shown, T5's VGS - VT is at least 0.40 V at every corner and 0.34 V at sf with 3.6 V (doc/margins.md, doc/crossings.md), copy met at every corner and crossing
    * - R4
      - T4's cascode on vcp leaves T4 in triode at slow, so gm4 falls and vdd reaches the held current.
      - medium
      - sc_biasgen gives T4's cascode its own bias vcl (a triode-referenced pMOS stack at T4's density).
      - operating points of T4 and every cascode at both signal ends, slow and sf
-     - vcl built, the operating-point print is not in a bench yet
+     - shown, every biased device saturated at both signal ends at every corner, T4 at 105 uA keeps 93 mV at slow, a little under the 0.1 V asked (doc/margins.md)
    * - R5
      - The ripple paths do not close. vbp lagging vdd, stray capacitance on T4's gate and C4's bottom plate on T4's gate each give tens of nA of held-current ripple.
      - high
      - C4's bottom plate is on vdd, T4's gate line carries 1 fF to vss, and vbp, vcp, vcl and vcn carry 3 fF to vss each. The vbp and vcp diodes carry 25 uA each.
      - ripple bench at every corner, and once outside CI with C4 reversed
-     - open, the ripple row misses (see N1), the reversed-C4 run is not done yet
+     - open, the ripple row misses (see N1). The planted reversed-C4 case raises ripple at tt from 313 to 377 nA (doc/planted.md)
    * - R6
      - The copying-error budget summed to 49 nA, not 38 nA, with an uncascoded T3 (A near 46).
      - high
      - T3 is cascoded (L = 2 um cascode at T1's cascode density), output conductance is designed to 15 nS per cell, transfer and output switches are under 1 kOhm.
      - copy bench at every corner, staircase and alternating full-scale steps
-     - shown, copy error 8.5 to 14.4 nA over the corners
+     - shown, copy error 21.5 to 30.1 nA over the corners with the regulated cascode
    * - R7
      - At VBR - 0.3 V with 70 uA held, the storage cascode falls into triode and the output conductance rises towards gds1.
      - high
      - The margin is written for the whole stack. T1 runs at gm/ID 4 to raise VBR, and the cascode is wide (gm/ID near 9).
      - vout bench prints VDS - VDSsat of the storage transistor and its cascode at both pin ends
-     - open, vout misses in the lowest pin step (0.21 nA/mV at tt, up to 1.37 nA/mV at fast)
+     - shown, with the regulated cascode vout reads 0.0024 to 0.025 nA/mV over the corners, and the headroom table is in doc/headroom.md
    * - R8
      - The track loop's phase margin is near 47 to 50 degrees when the slave tracks onto both joined buses (about 1 pF in the plan, while the estimated wire loads here are 8 to 10 fF a bus besides the device junctions).
      - medium
      - The track loop is designed for 1.0 to 1.2 pF of joined bus, with a track switch under 4 kOhm.
      - loop bench, storage loop broken at G, both cells, 30, 50 and 70 uA
-     - shown, pm_track 75 to 79 degrees
+     - shown, pm_track 76.6 to 79.8 degrees
    * - R9
      - The T4 diode loop in track (D3, T5, C4, T4) is second order and had no stability check.
      - medium
      - pm_track also covers the T4 loop, broken at T4's gate, and the worse margin is printed.
      - loop bench
-     - shown, the T4 loop has 86 to 88 degrees
+     - shown, within pm_track
    * - R10
      - The bench's current source integrates to a rail between phi1 windows and dumps charge into the master bus, and a lone next-stage master floats in phi2.
      - high
      - The source is steered by kit switches into the previous stage in phi1 and into a dummy cascoded diode in phi2. Previous and next stages are whole slimcopy instances on their own supplies.
      - every transient bench uses the rigs
-     - built, the edge-range assertion on source and bus nodes is not yet in the benches
+     - built, and the copy and vout benches hold source and bus nodes within 0.5 V of VBR at the end of every phase. The gap swing of up to 2.2 V is listed
    * - R11
      - A sine bench with a 25 ns skew fit absorbs the error of a stage that keeps a few percent of its previous sample.
      - high
@@ -84,19 +86,67 @@ The plan was reviewed before design work by reading the requirements and the pla
      - medium
      - Precision decks run with reltol 1e-6, vntol 1e-8 and abstol 1e-13.
      - a make target rerunning the precision decks at reltol 2e-7
-     - tolerances set, the rerun target is not built yet
+     - shown, `make precision` moves no figure by a tenth of its limit (doc/precision.md)
    * - R13
      - Power reaches 1.25 mW if the load stage shares the stage's supply.
      - low
      - Power is read on the stage's own supply over whole periods of the sine bench.
      - sine bench at tt
-     - shown, 1.084 mW at tt
+     - shown, 1.137 mW at tt
+   * - R14
+     - A quiet rail for the Miller loads, fed by a cascoded pMOS source, cuts off with both cells at 70 uA (the loads draw 215 uA), and the master stores about 53 uA for 70 uA at slow.
+     - high
+     - The rail is dropped. T4 stays on vdd, and the ripple fix holds D3 in track with a differential-pair loop that drives T4's gate through T5.
+     - copy bench (alternating section) and settle bench at slow
+     - no rail was built. The D3 loop was built, met the ripple row at tt, fast and fs, and broke settling at slow (245 ns), so it was taken back(doc/failures.md).
+   * - R15
+     - A class-A feed for R14 brings power to 1.36 to 1.40 mW at tt.
+     - medium
+     - As R14. Power is read on the stage's own supply.
+     - sine bench power at tt
+     - shown, 1.137 mW at tt with the regulated cascode (1.217 mW with the D3 loop in a `signoff sim` run)
+   * - R16
+     - A booster level-shift pMOS in a well on vdd sits at VSB near 1.7 V, its VSG rises by about 0.6 V and pulls T1's drain to ground.
+     - high
+     - The level shift of the booster sits in its own n-well tied to its source (xmf, bulk on shift), drawn so in sc_memcell.
+     - vout bench stack prints and the margins bench at every corner
+     - shown, the level shift has its own n-well, T1 stays 72 to 140 mV above its VDSsat at 70 uA at every corner (doc/margins.md), booster loop 81.8 to 82.1 degrees
+   * - R17
+     - With C4 on a separate rail, every fF from T4's gate to vdd puts ripple on VSG4.
+     - medium
+     - Moot once the rail is dropped. C4 and T4's gate stay on vdd, the gate line is shielded by vdd metal, and its ground load stays in the wire-load estimate.
+     - ripple bench, and the planted reversed-C4 case outside CI
+     - shown by the planted reversed-C4 case (313 to 377 nA at tt)
+   * - R18
+     - With cascoded sinks alone one I0 source still moves 23 nA for 100 mV, and both sources share vbp, so the output sees 46 nA.
+     - high
+     - vbp driven by a follower loop from the diode's drain, cascoded sinks, budgeted line capacitance.
+     - source_ripple block run at every corner, ripple bench, loop bench
+     - built with the D3 loop and taken back with it. The block run read 6.7 to 13.4 nA with the loop (against 4 nA) and reads 114 to 146 nA (listed as i0-ripple) without it.
+   * - R19
+     - The D3 loop misses the 50 degree track margin at fast (41.1 degrees at 18 MHz with the master at 70 uA), because its series resistor raises the crossover and lowers the zero together, so their ratio goes with R squared and the rhigh spread at bcs and 85 C closes it.
+     - high
+     - Size the zero against the crossover at the low-R corners (ff and ss with bcs passives).
+     - loop bench at every corner and at the passive crossings
+     - the later D3 loop read 51.8 degrees at fast before it was taken back. No D3 loop is in the circuit now.
+   * - R20
+     - A narrower T4 cascode and vcl diode put T4 in triode at slow with 105 uA (VSD4 0.60 V against a VDSsat of 0.72 V), which costs gm4 and Miller gain.
+     - medium
+     - Keep T4's cascode at its density, or re-set the vcl triode device so that VSD4 stays at least 0.82 V at 105 uA at slow and sf.
+     - margins bench at both signal ends, every corner
+     - T4's cascode is back at 40/0.5 um, and T4 keeps 93 to 178 mV at 105 uA (doc/margins.md).
+   * - R21
+     - The vbp follower loop either has no sink headroom at slow (the sink cascode at 56 mV of VDS, one source moving 639 nA) or misses its targets (9.7 nA per source at slow, 48 to 53 degrees of loop margin), and the boosters' gates load vbp.
+     - medium
+     - Sink headroom of VDSsat + 0.1 V at slow and sf, more loop gain at 1 MHz, the booster gates counted in the line load.
+     - source_ripple block run, loop bench
+     - taken back with the D3 loop, listed as i0-ripple in signoff/pending. The booster gates stay on the plain vbp line. 
    * - N1
      - 100 mV, 1 MHz ripple in track moves D3 with vdd, since T4 is a diode to vdd. CM then carries about 126 nA into G, which is stored, and T4 keeps the same excess when T5 opens, so each cell holds about (1 + k) x 126 nA and the output about 300 nA.
      - high
      - D3 must be held at a ground-referenced level in track while T4's gate follows vdd, and CD3 x dVdd/dt belongs in the ripple budget.
      - ripple bench at every corner
-     - open and listed, 305 nA at tt, three attempts recorded in failures.md
+     - open and listed, 313 nA at tt. The D3 loop that fixes it met the row at tt, fast and fs but broke settling and was taken back (doc/failures.md)
    * - N2
      - The 1 MHz ripple is half the clock, so one ripple phase locked to the clock can read near zero at the sampling instants.
      - high
@@ -110,6 +160,6 @@ The plan was reviewed before design work by reading the requirements and the pla
      - vout bench and its measurement tests
      - fixed in the bench and its measurement tests
 
-The noise estimate of the stretch row was also found optimistic, since T4 filters the track-phase noise with tau4. The noise bench reads 60 to 68 nA, against 17 to 22 nA per stage in the plan, and the row is printed as missed.
+The noise estimate of the stretch row was also found optimistic, since T4 filters the track-phase noise with tau4. The noise bench reads 56 to 64 nA, against 17 to 22 nA per stage in the plan, and the row is printed as missed.
 
-The bench source's 4 ns non-overlap gaps leave both buses floating with the whole signal current, and with the small bus capacitance here they slew 1.4 to 1.6 V from VBR, not the 0.15 to 0.2 V of the plan. The held values recover before the end of the phase, and the benches judge the source and bus nodes at the end of each phase.
+The bench source's 4 ns non-overlap gaps leave both buses floating with the whole signal current, and with the small bus capacitance here they slew 1.4 to 2.2 V from VBR, not the 0.15 to 0.2 V of the plan. The held values recover before the end of the phase, and the benches judge the source and bus nodes at the end of each phase.
