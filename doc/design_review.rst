@@ -98,7 +98,7 @@ The state column gives the figures of the sign-off run described in the README (
      - high
      - The rail is dropped. T4 stays on vdd, and the ripple fix holds D3 in track with a differential-pair loop that drives T4's gate through T5.
      - copy bench (alternating section) and settle bench at slow
-     - no rail was built. The D3 loop was built, met the ripple row at tt, fast and fs, and broke settling at slow (245 ns), so it was taken back(doc/failures.md).
+     - no rail was built. The D3 loop was built, met the ripple row at tt, fast and fs, and broke settling at slow (245 ns), so it was taken back (doc/failures.md). Copy and settle are met at slow with the circuit kept.
    * - R15
      - A class-A feed for R14 brings power to 1.36 to 1.40 mW at tt.
      - medium
