@@ -131,3 +131,7 @@ The second ripple design (a differential pair holding D3 in track, C4 at 2.4 pF 
 Attempts, all at slow on the schematic: a 20 kOhm resistor (ringing gone, but about 1 uA left even on full tracks), vd3 from its own copy of the vcn stack (flat within 1 mV after 60 ns), 6 kOhm with that copy (245 ns, rings harder), 10 kOhm with that copy (245 ns, and ripple at tt rose from 32.3 to 33.1 nA). The zero resistor cannot be small enough for the cold tail and large enough against T5's resistance when hot.
 
 Fix: the D3 loop and the bias-line loops were taken back, since the settling row was met before them and must stay met. Their best ripple figures (32.3 nA at tt, 22.0 to 61.1 nA over the corners) and the I0 block run (6.7 to 13.4 nA) stay on record above. A next design needs a zero that is not in series with C4 in hold, a T5 that conducts when hot, and a vd3 that the cascode gates do not kick.
+
+## Fault patch after the port change
+
+A `signoff run --only faults` after the memory cell took its new ports (bus gate amp phi vss vdd vbp) reported that the slave-track fault patch no longer applied, since its context line still held the old instance. The sign-off counts that as an error of the fault, not a catch. Fix: the patch was rebased on the new instance line. It applies again and is still not caught, for the reason in signoff/pending.
