@@ -33,7 +33,7 @@ The sizes come from the gm/ID tables in `sizing/tables`, which `sizing/gmid.py` 
 
 ## Results
 
-The stage keeps the first circuit's Miller amplifier and bias generator, with a regulated storage cascode in sc_memcell and C4 at 1.5 pF. The extracted figures come from one `signoff run signoff/slimcopy.toml` made by `.ci/run` on a clean clone of commit 59b74ee, with both memory cells extracted from the drawn layout (C only) and the other cells as schematics with estimated wire loads. That run took about 14.5 minutes for the whole of `.ci/run` on this 8-core machine, while other simulations shared the cores, and ended in SIGNOFF OPEN. The same `.ci/run` ended `signoff run signoff/sc_memcell.toml` in SIGNOFF PASS (zero DRC errors, LVS match, the copy row met on the extracted cell at tt, slow and fast). The schematic figures come from one `signoff sim signoff/slimcopy.toml sine copy vout settle ripple loop --schematic` run at every corner of commit 416d343 (the same cells and benches as 59b74ee), made while writing this table.
+The stage keeps the first circuit's Miller amplifier and bias generator, with a regulated storage cascode in sc_memcell and C4 at 1.5 pF. The extracted figures come from one `signoff run signoff/slimcopy.toml` made by `.ci/run` on a clean clone of commit 59b74ee, with both memory cells extracted from the drawn layout (C only) and the other cells as schematics with estimated wire loads. That run took about 14.5 minutes for the whole of `.ci/run` on this 8-core machine, while other simulations shared the cores, and ended in SIGNOFF OPEN. A second `.ci/run` on a clean clone of commit c66844e, which changes only documents, took 14.0 minutes, exited 0 and gave the same figures. Each `.ci/run` ended `signoff run signoff/sc_memcell.toml` in SIGNOFF PASS (zero DRC errors, LVS match, the copy row met on the extracted cell at tt, slow and fast). The schematic figures come from one `signoff sim signoff/slimcopy.toml sine copy vout settle ripple loop --schematic` run at every corner of commit 416d343 (the same cells and benches as 59b74ee), made while writing this table.
 
 | Row | Limit | Extracted, tt | Extracted, worst at | Schematic, worst at | Status |
 |---|---|---|---|---|---|
