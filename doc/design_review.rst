@@ -74,7 +74,7 @@ The state column gives the figures of the sign-off run described in the README (
      - high
      - The source is steered by kit switches into the previous stage in phi1 and into a dummy cascoded diode in phi2. Previous and next stages are whole slimcopy instances on their own supplies.
      - every transient bench uses the rigs
-     - built, and the copy and vout benches hold source and bus nodes within 0.5 V of VBR at the end of every phase. The gap swing of up to 2.2 V is listed
+     - built, and the copy and vout benches hold source and bus nodes within 0.5 V of VBR at the end of every phase. The gap swing of up to 1.8 V is listed
    * - R11
      - A sine bench with a 25 ns skew fit absorbs the error of a stage that keeps a few percent of its previous sample.
      - high
@@ -162,4 +162,4 @@ The state column gives the figures of the sign-off run described in the README (
 
 The noise estimate of the stretch row was also found optimistic, since T4 filters the track-phase noise with tau4. The noise bench reads 56 to 64 nA, against 17 to 22 nA per stage in the plan, and the row is printed as missed.
 
-The bench source's 4 ns non-overlap gaps leave both buses floating with the whole signal current, and with the small bus capacitance here they slew 1.4 to 2.2 V from VBR, not the 0.15 to 0.2 V of the plan. The held values recover before the end of the phase, and the benches judge the source and bus nodes at the end of each phase.
+The bench source's 4 ns non-overlap gaps leave both buses floating with the whole signal current, and with the small bus capacitance here they slew 1.4 to 1.8 V from VBR in the sign-off run, not the 0.15 to 0.2 V of the plan. The held values recover before the end of the phase, and the benches judge the source and bus nodes at the end of each phase.

@@ -74,7 +74,7 @@ The second design follows the path budget in `doc/ripple_budget.md`. In track a 
 3. vcl sink cascoded and its stack at 10 uA, the sink cascodes on their own line vbc, and a 14 to 20 fF capacitor (xcx) from vdd into the pd sink's cascode source, which feeds the current that pd's ground load draws. With vbc from a resistor copy of the reference the stage read 63.6 nA, but the I0 block run read 49 nA at slow and 19.6 nA at fast, because the rhigh spread at the passive corners moved the sinks' VDS by about 0.15 V. With the reference cascode on vbc and vbc from two weak-inversion diodes the I0 block run read 1.8 to 8.7 nA over the corners and the stage 59.2 nA. C4's series resistor was moved to the vdd side of C4, since the model warned of its body voltage when the body sat on vdd (59.8 nA, no change).
 4. C4 at 2.4 pF with a 20 uA amplifier and a 10 kOhm zero resistor: 53.0 nA at tt, T4 loop 59.5 degrees, line loop 62.1 degrees. The other corners then showed 131.3 nA at slow and 46.8 nA at fast, and the copy bench read 32.4 nA at tt and 33.7 nA at slow (12.6 and 14.4 nA in the first circuit). Operating points at slow with 70 uA held gave VSG4 = 1.97 V and VSD4 = 0.61 V, so T4 was in triode at 105 uA. The wider vcl triode device of attempt 3 had taken 0.1 to 0.15 V from T4's VSD, which the first circuit hid because T4 was a diode in track. A triode T4 loses its output resistance, so the Miller gain fell (copy error) and vcl ripple reached T4's current in hold. T4's cascode went to 32 um (lower VSG), the vcl triode device to 0.6 um, and the vcl sink back to a plain device (L = 4 um), since the cascoded sink itself went into triode at slow with vcl near 0.4 V. With these the stage reads 32.3 nA at tt and 61.1 nA at slow, and copy 8.4 nA at tt. This is the state handed back, and its ripple figures at every corner are in `doc/ripple_budget.md`.
 
-The settle bench then failed at slow, at both 85 C and -20 C: no track shorter than the full 245 ns came within 8 nA, where the first circuit read 110 ns and 90 ns. The bench's own reference runs (full tracks) already differ by 9.7 nA at -20 C and 0.9 nA at 85 C. Two changes did not move it. C4 back at 1.2 pF with the 10 uA amplifier still read 245 ns. A wider vcl triode device (0.75 um), which gives T4's cascode 0.25 to 0.39 V at slow and 85 C instead of 0.17 to 0.31 V, also read 245 ns and raised the slow ripple figure to 70.5 nA. The cause is not found yet. Operating points at slow and 85 C show the stack does not fit at 3.0 V with D3 held at vcn (1.61 V hot): T4 needs about 1 V of VSD at 105 uA when cold, and T4's cascode runs out of room when hot because the vcl triode drop grows with temperature. A lower D3 level (near 1.1 V, which needs a pMOS input pair) is the change we would try first.
+The settle bench then failed at slow, at both 85 C and -20 C: no track shorter than the full 245 ns came within 8 nA, where the first circuit read 110 ns and 90 ns. The bench's own reference runs (full tracks) already differ by 9.7 nA at -20 C and 0.9 nA at 85 C. Two changes did not move it. C4 back at 1.2 pF with the 10 uA amplifier still read 245 ns. A wider vcl triode device (0.75 um), which gives T4's cascode 0.25 to 0.39 V at slow and 85 C instead of 0.17 to 0.31 V, also read 245 ns and raised the slow ripple figure to 70.5 nA. The cause was found later (see "Settling with the D3 loop" below). Operating points at slow and 85 C show the stack does not fit at 3.0 V with D3 held at vcn (1.61 V hot): T4 needs about 1 V of VSD at 105 uA when cold, and T4's cascode runs out of room when hot because the vcl triode drop grows with temperature. A lower D3 level (near 1.1 V, which needs a pMOS input pair) is the change we would try first.
 
 The row still misses at slow. What is left, from the budget runs and the ac runs:
 
