@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 PACKAGES := numpy matplotlib pytest gdstk
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv sim check signoff tables gds layout-plot crossings precision planted clean
+.PHONY: venv sim check signoff tables gds layout-plot crossings precision planted model-corners sndr clean
 
 venv: build/venv/ready
 
@@ -38,6 +38,16 @@ precision: venv gds
 
 planted: venv gds
 	$(PYTHON) scripts/records.py planted
+
+# BEHAVIOURAL MODEL
+# The model bench builds the model from block runs at each corner and writes its parameters
+# beside its log, and the SNDR record runs on the tt parameters.
+model-corners: venv gds
+	signoff sim signoff/slimcopy.toml model --corner tt,slow,fast,sf,fs -j 2 --out build/model
+
+sndr: venv gds
+	signoff sim signoff/slimcopy.toml model --corner tt --out build/model
+	$(PYTHON) scripts/sndr.py build/model/spec/model/tt/model.json doc/sndr_spectrum.png doc/sndr.md
 
 # GM/ID TABLES
 tables: venv

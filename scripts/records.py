@@ -28,9 +28,10 @@ SHOWN = ("copy.error_na", "vout.sensitivity_na_per_mv", "loop.pm_track_deg", "lo
          "source_ripple.i0_ripple_na")
 
 # Precision decks, rerun at a tighter reltol. Settling is judged at slow only.
-PRECISION = (("copy", "tt", {}), ("vout", "tt", {}), ("ripple", "tt", {}), ("settle", "slow", {"temp": "85"}))
+PRECISION = (("copy", "tt", {}), ("vout", "tt", {}), ("ripple", "tt", {}), ("settle", "slow", {"temp": "85"}),
+             ("model", "tt", {}))
 PRECISION_FIGURES = {"copy": "error_na", "vout": "sensitivity_na_per_mv", "ripple": "ripple_na",
-                     "settle": "settle_ns"}
+                     "settle": "settle_ns", "model": "agreement_na"}
 RELTOL = ("1e-6", "2e-7")
 
 # Planted cases, each a deliberate test bug under tests/faults that one bench must fail.
@@ -123,7 +124,7 @@ def crossings(jobs, reuse=False):
     lines = [
         "# Crossings",
         "",
-        f"Made by `make crossings` (scripts/records.py) on the schematic at commit {commit()}, with",
+        f"Made by `make crossings` (scripts/records.py) at commit {commit()}, with",
         "`signoff sim benches/crossings.toml` running each block's shortest bench once at the crossings",
         "of the supply and temperature ranges that no locked corner reaches. sc_memcell is extracted.",
         "Rows are the specification's. The margins bench prints the least saturation margin of every",
@@ -144,12 +145,13 @@ def crossings(jobs, reuse=False):
     (ROOT / "doc" / "crossings.md").write_text("\n".join(lines))
 
 
-def precision(jobs):
+def precision(jobs, reuse=False):
     bounds = limits()
     lines = [
         "# Simulator precision",
         "",
-        f"Made by `make precision` (scripts/records.py) on the schematic at commit {commit()}. Each",
+        f"Made by `make precision` (scripts/records.py) at commit {commit()}, with sc_memcell extracted",
+        "and the other cells as schematics. Each",
         "precision deck runs at its own reltol and again at a tighter one, and a figure must move by less",
         "than a tenth of its limit.",
         "",
@@ -161,7 +163,7 @@ def precision(jobs):
         for reltol in RELTOL:
             try:
                 figures, _ = simulate(ROOT, "signoff/slimcopy.toml", [bench], corner, {**at, "precision": reltol},
-                                      BUILD / f"precision_{bench}_{reltol}", jobs)
+                                      BUILD / f"precision_{bench}_{reltol}", jobs, reuse)
                 values.append(figures[f"{bench}.{PRECISION_FIGURES[bench]}"])
             except (RecordError, KeyError) as error:
                 values.append(None)
@@ -183,7 +185,8 @@ def planted(jobs, reuse=False):
     lines = [
         "# Planted cases outside CI",
         "",
-        f"Made by `make planted` (scripts/records.py) on the schematic at commit {commit()}. Each case is",
+        f"Made by `make planted` (scripts/records.py) at commit {commit()}, with sc_memcell extracted",
+        "and the other cells as schematics. Each case is",
         "a deliberate test bug under tests/faults, applied to a copy of the project, and its bench must",
         "miss the row that it guards.",
         "",
@@ -223,14 +226,12 @@ def main(argv=None):
         prog="scripts/records.py", description="Runs made outside CI and their records in doc/.")
     parser.add_argument("record", choices=("crossings", "precision", "planted"))
     parser.add_argument("-j", "--jobs", type=int, default=2)
-    parser.add_argument("--reuse", action="store_true", help="read crossing and planted runs already in build/records")
+    parser.add_argument("--reuse", action="store_true", help="read runs already in build/records")
     arguments = parser.parse_args(argv)
     BUILD.mkdir(parents=True, exist_ok=True)
     try:
-        if arguments.record == "precision":
-            precision(arguments.jobs)
-        else:
-            {"crossings": crossings, "planted": planted}[arguments.record](arguments.jobs, arguments.reuse)
+        {"crossings": crossings, "precision": precision, "planted": planted}[arguments.record](
+            arguments.jobs, arguments.reuse)
     except RecordError as error:
         print(f"records: error: {error}", file=sys.stderr)
         return 2

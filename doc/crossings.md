@@ -1,6 +1,6 @@
 # Crossings
 
-Made by `make crossings` (scripts/records.py) on the schematic at commit 124efa9, with
+Made by `make crossings` (scripts/records.py) at commit 124efa9, with
 `signoff sim benches/crossings.toml` running each block's shortest bench once at the crossings
 of the supply and temperature ranges that no locked corner reaches. sc_memcell is extracted.
 Rows are the specification's. The margins bench prints the least saturation margin of every
