@@ -46,8 +46,8 @@ model-corners: venv gds
 	signoff sim signoff/slimcopy.toml model --corner tt,slow,fast,sf,fs -j 2 --out build/model
 
 sndr: venv gds
-	signoff sim signoff/slimcopy.toml model --corner tt --out build/model
-	$(PYTHON) scripts/sndr.py build/model/spec/model/tt/model.json doc/sndr_spectrum.png doc/sndr.md
+	signoff sim signoff/slimcopy.toml model --corner tt --out build/sndr
+	$(PYTHON) scripts/sndr.py build/sndr/spec/model/tt/model.json doc/sndr_spectrum.png doc/sndr.md
 
 # GM/ID TABLES
 tables: venv
