@@ -162,11 +162,16 @@ def agreement(inputs, transistor_outputs, model_outputs):
 
 
 def stage_figures(model, full_scale=20e-6):
-    levels = np.linspace(-full_scale, full_scale, 81)
+    levels = np.linspace(-full_scale, full_scale, 41)  # 1 uA apart, so only the middle one reads as zero input
     outputs = model.run(levels)
     errors = signal_errors(levels, outputs)
     slope, intercept = np.polyfit(levels, outputs - levels, 1)
-    offset = float(outputs[40] - levels[40])
+    offset = float(outputs[20] - levels[20])
+
+    # As the sine bench, only the mean error is removed
+    sine = full_scale * np.sin(2 * np.pi * np.arange(64) / 64 + 0.1)
+    sine_errors = model.run(sine) - sine
+    sine_error = np.max(np.abs(sine_errors - math.fsum(sine_errors) / len(sine_errors)))
 
     cell = model.cell
     scaled = np.array([-full_scale, 0.0, full_scale]) * 1e6
@@ -183,6 +188,7 @@ def stage_figures(model, full_scale=20e-6):
             ripple = max(ripple, abs(master - slave))
     return {
         "copy_error_na": float(np.max(np.abs(errors))) * 1e9,
+        "sine_error_na": float(sine_error) * 1e9,
         "gain_error_pct": float(slope) * 100,
         "offset_na": offset * 1e9,
         "vout_na_per_mv": float(pin_slope) * 1e6,

@@ -85,6 +85,8 @@ def test_figures_of_a_known_cell():
     stage = model.StageModel(parameters(feedthrough=lambda x: 1e-3 * x, conductance=25e-9))
     values = model.stage_figures(stage)
     assert values["gain_error_pct"] == pytest.approx(0.15, abs=0.001)
+    assert values["sine_error_na"] == pytest.approx(30.0, rel=0.01)
+    assert values["copy_error_na"] == pytest.approx(30.0, rel=0.01)
     assert values["vout_na_per_mv"] == pytest.approx(0.025, rel=1e-6)
 
 
