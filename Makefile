@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 PACKAGES := numpy matplotlib pytest gdstk
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv sim check signoff tables gds layout-plot crossings precision planted clean
+.PHONY: venv sim check signoff tables gds layout-plot crossings precision planted plots clean
 
 venv: build/venv/ready
 
@@ -38,6 +38,10 @@ precision: venv gds
 
 planted: venv gds
 	$(PYTHON) scripts/records.py planted
+
+# DATASHEET CURVES
+plots: venv gds
+	$(PYTHON) scripts/plot_datasheet.py
 
 # GM/ID TABLES
 tables: venv
