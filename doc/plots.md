@@ -1,0 +1,37 @@
+# Datasheet curves
+
+The curves below are generated files and must not be edited by hand. `make plots` runs `scripts/plot_datasheet.py`, which makes the `signoff sim` runs it needs into build/plots/ (two ngspice runs at a time) and then writes the PNGs into doc/. Every run has both memory cells extracted from build/gds/sc_memcell.gds (C only), with the other cells as schematics with estimated wire loads, as in the sign-off. The three PNGs that the script writes come from one run of it on commit 6b31917, which took 12.8 minutes on this 8-core machine. Its run folders are not kept.
+
+| PNG | Bench and runs | Curve |
+|---|---|---|
+| copy_error.png | copy at tt, slow, fast, sf and fs | out[n] - in[n-1] less the zero-input offset against in[n-1], staircase and alternating steps together |
+| vout.png | vout at tt and fast | held output change against pin voltage minus VBR, for the three held levels |
+| ripple_phase.png | ripple at tt, with `--at rphase=0,45,135` | held output error under 100 mV, 1 MHz supply ripple against ripple phase, for the three held levels |
+| sine_tt.png | sine at tt, schematic | made by `scripts/plot_sine.py`, see the README |
+
+## How each curve is read
+
+- The copy curve uses the copy measurement's own steps. Four start-up windows are skipped, and the offset is the mean error of the windows whose input is within 0.5 uA of zero.
+- The vout curve takes the held current and pin voltage per window from `slimcopy.vout`, keeping the longest sweep of each level. Each level is shown relative to its own window at VBR, the bus voltage that the deck prints as `vbr_v`.
+- The ripple curve compares each ripple case with the ripple-free run of the same deck, sample by sample, as the ripple measurement does. The phase is that of the ripple at the phi1 rising edge of the output window.
+
+The ripple deck always runs its second ripple case at rphase = 90, because `alterparam` sets the value outright, so a run at rphase = 45 gives 45 and 90 degrees, not 45 and 135. A 1 MHz ripple on a 2 MHz clock moves by 180 degrees from one output window to the next. The runs at 0, 45 and 135 degrees therefore cover all eight multiples of 45 degrees. While writing the script we also ran rphase = 180 and 225 once. Their points matched those of 0 and 45 degrees at the same level within 0.01 nA, which shows that the held error depends on phase and level only.
+
+## Worst figures
+
+The table gives the worst point of each curve next to the figure that the bench itself prints in the same run. All are with sc_memcell extracted.
+
+| Curve | Corner | Worst in the curve | Bench figure |
+|---|---|---|---|
+| copying error | tt | 25.19 nA | copy.error_na 25.19 nA |
+| copying error | slow | 21.51 nA | 21.51 nA |
+| copying error | fast | 30.07 nA | 30.07 nA |
+| copying error | sf | 26.16 nA | 26.16 nA |
+| copying error | fs | 24.14 nA | 24.14 nA |
+| vout slope, adjacent pin steps | tt | 0.0037 nA/mV | vout.sensitivity_na_per_mv 0.0037 nA/mV |
+| vout slope, adjacent pin steps | fast | 0.0247 nA/mV | 0.0247 nA/mV |
+| ripple, worst over eight phases | tt | 312.7 nA | ripple.ripple_na 313.2 nA |
+
+The copy and vout figures agree with the bench figures exactly, since they come from the same samples. The vout slope at fast is worst at -20 uA in the lowest pin step, VBR - 0.3 V to VBR - 0.25 V.
+
+The ripple bench figure is the root sum of squares of the 0 and 90 degree errors, which is the peak of a response that is sinusoidal in phase. The worst point over the eight phases is 312.7 nA at 0 degrees and -20 uA, a little below it because the peak lies about 3 degrees away. The curve is close to a sinusoid in phase, with its peaks near 0 and 180 degrees and its zero crossings near 90 and 270 degrees. The ripple row (40 nA) is not met, and stands in signoff/pending.
