@@ -77,6 +77,7 @@ make signoff    # the whole sign-off of the stage
 make crossings  # runs outside CI, each recorded in doc/ by scripts/records.py
 make precision
 make planted
+make plots      # the datasheet curves in doc/, listed in doc/plots.md
 ```
 
 `.ci/run` installs the Python packages, runs the tests, draws the cell and runs `signoff run` on both configurations in `signoff/`: `slimcopy.toml` (kind models, every row of the stage with sc_memcell extracted) and `sc_memcell.toml` (kind analog, the cell's DRC, LVS and extraction and the copy row with the cell extracted).
