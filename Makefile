@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 PACKAGES := numpy matplotlib pytest gdstk
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv sim check signoff tables gds layout-plot crossings precision planted model-corners sndr clean
+.PHONY: venv sim check signoff tables gds layout-plot crossings precision planted plots model-corners sndr clean
 
 venv: build/venv/ready
 
@@ -38,6 +38,10 @@ precision: venv gds
 
 planted: venv gds
 	$(PYTHON) scripts/records.py planted
+
+# DATASHEET CURVES
+plots: venv gds
+	$(PYTHON) scripts/plot_datasheet.py
 
 # BEHAVIOURAL MODEL
 # The model bench builds the model from block runs at each corner and writes its parameters
