@@ -165,7 +165,7 @@ def stage_figures(model, full_scale=20e-6):
     levels = np.linspace(-full_scale, full_scale, 41)  # 1 uA apart, so only the middle one reads as zero input
     outputs = model.run(levels)
     errors = signal_errors(levels, outputs)
-    slope, intercept = np.polyfit(levels, outputs - levels, 1)
+    slope = np.polyfit(levels, outputs - levels, 1)[0]
     offset = float(outputs[20] - levels[20])
 
     # As the sine bench, only the mean error is removed

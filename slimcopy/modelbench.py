@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import subprocess
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from slimcopy import clocks, extract, loop, model, noise
-from slimcopy.errors import ExtractError, SignalError
+from slimcopy.errors import ExtractError
 from slimcopy.rawfile import read_raw, transient_plot
 
 ROOT = Path(__file__).resolve().parent.parent

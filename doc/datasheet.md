@@ -87,7 +87,11 @@ The model's parameters at tt, from the same model bench run:
 
 | Tracked x | Vt | eps | of it T5 | g | of it source | sigma master / slave | c, s |
 |---|---|---|---|---|---|---|---|
-MODEL_PARAMETERS
+| -20.0 uA | 1.006 V | +38.9 nA | +40.6 nA | 1.20 nS | 1.00 nS | 34.0 / 44.6 nA | 1.74, -1.21 uA/V |
+| -10.1 uA | 1.065 V | +47.0 nA | +47.6 nA | 1.28 nS | 1.02 nS | 35.5 / 46.7 nA | 1.67, -1.27 uA/V |
+| -0.1 uA | 1.118 V | +54.2 nA | +55.4 nA | 1.40 nS | 1.03 nS | 36.7 / 48.3 nA | 1.59, -1.34 uA/V |
+| +9.9 uA | 1.165 V | +60.4 nA | +62.5 nA | 1.57 nS | 1.04 nS | 37.4 / 49.3 nA | 1.48, -1.43 uA/V |
+| +19.9 uA | 1.208 V | +65.4 nA | +68.6 nA | 1.79 nS | 1.04 nS | 37.8 / 49.7 nA | 1.34, -1.55 uA/V |
 
 The model agrees with the extracted stage within MODEL_AGREEMENT on signal-dependent copying error at tt (the model_agreement row, at most 10 nA), over the staircase and alternating steps of the copy bench, which the model bench reruns on transistors itself. At the other corners it agrees within 0.31 to 1.12 nA (`make model-corners`).
 
