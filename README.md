@@ -50,7 +50,7 @@ The behavioural model (`slimcopy/model.py`) takes its parameters from block runs
 Four planted faults run in CI:
 
 - The transfer switch drawn 15 um long fails function_tt.
-- C4 drawn 10 um square, a tenth of its area, fails copy_error at every corner (208 to 295 nA in `signoff sim` runs of the copy bench at commit b703cdf). It moves the model's gain error at tt from 0.13 % to 1.22 % and its copy error from 26 to 246 nA, while the model still agrees with the patched transistors within 1.7 nA.
+- C4 drawn 10 um square, a tenth of its area, fails copy_error at every corner (208 to 295 nA in `signoff sim` runs of the copy bench on a patched copy of the cells of commit b703cdf). On the same patched copy the model bench at tt moves the model's gain error from 0.13 % to 1.22 % and its copy error from 25.9 to 243 nA, while the model still agrees with the patched transistors within 1.7 nA.
 - The bus strap's via dropped onto the track switch's gate in the layout script fails LVS of sc_memcell.
 - The slave's track switch on phi1 is not caught, because the rig's source stage carries the same fault and the sine measurement refuses the run. It is listed as open.
 
