@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "slimcopy.limits.toml"
 CORNERS = ("tt", "slow", "fast", "sf", "fs")
@@ -42,15 +44,20 @@ def read_model(folder):
     return values
 
 
+def number(value, digits):
+    # Trailing zeros are kept, so 30.0 does not read as 30
+    return np.format_float_positional(value, precision=digits, unique=False, fractional=False, trim="k").rstrip(".")
+
+
 def span(pairs, digits):
     if not pairs:
         return "not run"
     numbers = [value for _, value in pairs]
     typical = [value for where, value in pairs if where == "tt"]
     low, high = min(numbers), max(numbers)
-    text = f"{low:.{digits}g} to {high:.{digits}g}" if len(numbers) > 1 else f"{low:.{digits}g}"
+    text = f"{number(low, digits)} to {number(high, digits)}" if len(numbers) > 1 else number(low, digits)
     if typical and len(numbers) > 1:
-        text += f" (tt {typical[0]:.{digits}g})"
+        text += f" (tt {number(typical[0], digits)})"
     return text
 
 
