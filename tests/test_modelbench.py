@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from slimcopy import modelbench
+from slimcopy import loop, modelbench
 from slimcopy.errors import ExtractError
 
 LEVELS = np.array(modelbench.LEVELS_UA) * 1e-6
@@ -148,3 +148,16 @@ def test_missing_netlists_fail(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert modelbench.main(["--folder", str(tmp_path)]) == 2
+
+
+def test_failed_simulation_fails_the_bench(monkeypatch, tmp_path):
+    def refuse(folder, deck, text):
+        raise loop.LoopError(f"ngspice failed on {deck}")
+
+    monkeypatch.delenv("SIGNOFF_PRECISION", raising=False)
+    monkeypatch.setattr(loop, "run_ngspice", refuse)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    arguments = ["--header", str(tmp_path / "header.spice"), "--netlist", str(tmp_path / "cells.spice"),
+                 "--folder", str(tmp_path)]
+    assert modelbench.main(arguments) == 2
