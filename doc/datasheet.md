@@ -43,13 +43,13 @@ Each cell gives the least and the greatest figure over the corners of its row, w
 - **Schematic**: `signoff sim signoff/slimcopy.toml sine copy vout settle ripple loop --schematic` at every corner of commit 416d343, whose cells and benches are those of the sign-off run, and the noise and offset benches with `--schematic` at commits 3325975 and 75c2d3d (the same cells).
 - **Model**: `make model-corners` at commit 3325975, the model bench at every corner, which builds the model from block runs of the extracted memory cell and the schematic amplifier, source and bias cells.
 
-The model leaves out settling, both loop margins and power. Its offset is the systematic part alone, because its block runs use no mismatch. The noise figures, of every view, are estimates from .noise of the frozen sample and not a transient noise simulation. The model's vout figure is the slope of the held current within ±0.1 V of the track voltage, so it does not see the loss of stack margin at the far end of the pin range that the vout bench finds at fast (0.0247 nA/mV).
+The model leaves out settling, both loop margins and power. Its offset is the systematic part alone, because its block runs use no mismatch. The noise figures in every column are estimates from .noise of the frozen sample, not a transient noise simulation. The model's vout figure is the slope of the held current within ±0.1 V of the track voltage, so it does not see the loss of stack margin at the far end of the pin range that the vout bench finds at fast (0.0247 nA/mV).
 
 The ripple row misses by a factor of about eight at every corner and stays open. In track T4 is a diode to vdd, so D3 follows the supply and CM carries its slope into the storage gate. `doc/ripple_budget.md` gives the budget by path and `doc/failures.md` the attempts. The model reproduces the figure from a block run of one cell (294 to 365 nA against 278 to 347 nA on the stage).
 
 ### Mismatch
 
-The offset row runs 30 samples of the kit's mismatch models at tt with a fixed seed. In the sign-off run the zero-input offset reads OFFSET_EXTRACTED. On the schematic it reads OFFSET_SCHEMATIC. The untrimmed offset is small because master and slave carry the same feedthrough, which cancels in the output, so only the difference between the two cells is left.
+The offset row runs 30 samples of the kit's mismatch models at tt with a fixed seed. In the sign-off run the zero-input offset reads OFFSET_EXTRACTED. On the schematic it reads OFFSET_SCHEMATIC. The untrimmed offset is small because master and slave carry the same feedthrough, which cancels in the output, and what is left comes from the mismatch between the two cells.
 
 ### Copying error
 
@@ -69,6 +69,8 @@ The regulated storage cascode keeps the held current within 0.025 nA/mV over VBR
 
 ![Held-output error against ripple phase at tt](ripple_phase.png)
 
+The held-output error under 100 mV, 1 MHz on vdd is close to a sinusoid in the ripple phase, with its peaks near 0 and 180 degrees at the phi1 rising edge of the output window (ripple bench at tt with sc_memcell extracted, three runs made by `make plots`). It reaches 313 nA at tt, eight times the row, so the ADC's supply should be filtered until the row is closed. The model's supply transfer gives 208 nA per cell for 100 mV at zero input (the c and s columns below).
+
 ## Behavioural model
 
 `slimcopy/model.py` gives each output sample from the input sample. Its parameters come from block runs of one memory cell with its amplifier, I0 source and bias generator, driven as in the stage (`slimcopy/modelbench.py`), at the corner of the sign-off run. The block's input is steered into the bus in track and away in hold, and in hold the bus drives a voltage source through a switch like the transfer switch.
@@ -83,7 +85,7 @@ where Vt(x) is the bus voltage in track. eps is the error with the hold node at 
 
 and the constant parts cancel while the slopes add. Each cell also adds a frozen noise sample of rms sigma(x), from the noise bench's .noise run at its track operating point (an estimate), and a supply error A (c(x) cos psi + s(x) sin psi) for a supply sine of amplitude A whose phase at the cell's track rising edge is psi, from block runs with 100 mV, 1 MHz on vdd at 0 and 90 degrees.
 
-The model's parameters at tt, from the same model bench run:
+The model's parameters at tt, from the model bench run at tt in `make model-corners`:
 
 | Tracked x | Vt | eps | of it T5 | g | of it source | sigma master / slave | c, s |
 |---|---|---|---|---|---|---|---|
@@ -120,4 +122,4 @@ The memory cell is 25.6 x 18.9 um, drawn by `layout/sc_memcell.py` (`doc/sc_memc
 
 ## Open items
 
-`signoff/pending` lists what is not met, and CI prints it. At this release these are the ripple row, the slave-track planted fault, which the rig cannot catch, and the two stretch rows (copying error within 20 nA and sampled noise within 20 nA).
+`signoff/pending` lists what is not met, and CI prints it. At this release these are the ripple row, the slave-track planted fault, which the rig cannot catch, and the two stretch rows (copying error within 20 nA and sampled noise within 20 nA). The list also names the bus swing in the non-overlap gaps, the I0 source's ripple against its budget and the kit-rule script that is not written.
