@@ -86,7 +86,7 @@ The state column gives the figures of the sign-off run described in the README (
      - medium
      - Precision decks run with reltol 1e-6, vntol 1e-8 and abstol 1e-13.
      - a make target rerunning the precision decks at reltol 2e-7
-     - PRECISION_STATE
+     - shown, `make precision` moves no figure by a tenth of its limit, the model bench's agreement included (0.83 to 0.87 nA, doc/precision.md)
    * - R13
      - Power reaches 1.25 mW if the load stage shares the stage's supply.
      - low
