@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it by hand. Each finding below is a failing case that was shown in that reading, with the fix that went into the circuit or the benches and the run that covers it. A second reading of the plan added N1 to N3, and the review of the plan's revision added R14 to R18. The circuit designed for that revision (a D3 loop, bias-line loops and a regulated storage cascode) was read once more before it was built in full, by working cases through it with the gm/ID tables and block runs, which added R19 to R21.
 
-The state column gives the figures of the sign-off run described in the README (commit CI_COMMIT, sc_memcell extracted, the other cells as schematics), except where another run is named. No limit was eased for any fix.
+The state column gives the figures of the sign-off run described in the README (commit 8b16196, sc_memcell extracted, the other cells as schematics), except where another run is named. No limit was eased for any fix.
 
 .. list-table::
    :header-rows: 1

@@ -35,17 +35,29 @@ The sizes come from the gm/ID tables in `sizing/tables`, which `sizing/gmid.py` 
 
 ## Results
 
-The stage keeps the first circuit's Miller amplifier and bias generator, with a regulated storage cascode in sc_memcell and C4 at 1.5 pF. The extracted figures come from one `signoff run signoff/slimcopy.toml` made by `.ci/run` on a clean clone of commit CI_COMMIT, with both memory cells extracted from the drawn layout (C only) and the other cells as schematics with estimated wire loads. The whole of `.ci/run` took CI_MINUTES minutes on this 8-core machine and ended `slimcopy.toml` in SIGNOFF OPEN and `sc_memcell.toml` in SIGNOFF PASS (zero DRC errors, LVS match, the copy row met on the extracted cell at tt, slow and fast). The schematic figures come from `signoff sim ... --schematic` runs at every corner (commit 416d343 for the sine, copy, vout, settle, ripple and loop benches, commits 3325975 and 75c2d3d for noise and offset, all with the cells of the sign-off run). The model figures come from `make model-corners` at commit 3325975, the model bench at every corner.
+The stage keeps the first circuit's Miller amplifier and bias generator, with a regulated storage cascode in sc_memcell and C4 at 1.5 pF. The extracted figures come from one `signoff run signoff/slimcopy.toml` made by `.ci/run` on a clean clone of commit 8b16196, with both memory cells extracted from the drawn layout (C only) and the other cells as schematics with estimated wire loads. The whole of `.ci/run` took 24.0 minutes on this 8-core machine, while a precision record ran beside it for its first ten minutes, and ended `slimcopy.toml` in SIGNOFF OPEN and `sc_memcell.toml` in SIGNOFF PASS (zero DRC errors, LVS match, the copy row met on the extracted cell at tt, slow and fast). The schematic figures come from `signoff sim ... --schematic` runs at every corner (commit 416d343 for the sine, copy, vout, settle, ripple and loop benches, commits 3325975 and 75c2d3d for noise and offset, all with the cells of the sign-off run). The model figures come from `make model-corners` at commit 3325975, the model bench at every corner.
 
-| Row | Limit | Extracted, worst | Schematic, worst | Model, worst | Status |
+| Row | Limit | Extracted | Schematic | Model | Status |
 |---|---|---|---|---|---|
-README_TABLE
+| copy_error | at most 40 nA | 21.5 to 30.1 (tt 25.2) | 21.3 to 30.0 (tt 25.1) | 21.7 to 31.0 (tt 25.9) | met |
+| offset | -100 to 100 nA | -2.45 to 2.47 | -2.45 to 2.58 | 0.0266 to 0.0478 (tt 0.0358) | met |
+| vout_sensitivity | at most 0.1 nA/mV | 0.00236 to 0.0247 (tt 0.00369) | 0.00231 to 0.0247 (tt 0.00346) | 0.00174 to 0.00201 (tt 0.0018) | met |
+| settling | at most 200 ns | 110 to 120 | 110 to 120 | not modelled | met |
+| ripple | at most 40 nA | 278 to 347 (tt 313) | 276 to 345 (tt 311) | 294 to 365 (tt 330) | pending |
+| pm_track | at least 50 deg | 76.6 to 79.8 (tt 78.1) | 76.6 to 79.9 (tt 78.2) | not modelled | met |
+| pm_hold | at least 50 deg | 70.6 to 71.9 (tt 71.1) | 69.5 to 70.8 (tt 70.0) | not modelled | met |
+| power | at most 1.3 mW | 1.14 | 1.14 | not modelled | met |
+| function_tt | at most 100 nA | 24.9 | 24.8 | 25.9 | met |
+| function | at most 100 nA | 21.3 to 29.7 (tt 24.9) | 21.2 to 29.7 (tt 24.8) | 21.7 to 31.0 (tt 25.9) | met |
+| model_agreement | at most 10 nA | 0.832 | not run | 0.832 | met |
+| copy_error_stretch (stretch) | at most 20 nA | 21.5 to 30.1 (tt 25.2) | 21.3 to 30.0 (tt 25.1) | 21.7 to 31.0 (tt 25.9) | missed (stretch) |
+| noise (stretch) | at most 20 nA | 56.3 to 64.2 (tt 60.7) | 56.4 to 64.3 (tt 60.7) | 56.3 to 64.2 (tt 60.7) | missed (stretch) |
 
-The booster loop of the regulated cascode reads 81.8 to 82.1 degrees of phase margin (`pm_booster_deg`, printed by the loop bench). The copy error is almost all a gain error from T5's charge on C4, which the model splits into its parts (doc/datasheet.md). The model leaves out settling, both loop margins and power, and its offset is the systematic part alone. Its vout figure is the slope within ±0.1 V of the track voltage, so it does not see the stack's loss of margin at the far pin end that the vout bench reads at fast.
+Each cell gives the range over the corners of the row, with tt in brackets, and the offset cells give mean ± 3 sigma of 30 mismatch samples at tt. The model_agreement row compares the model with the extracted stage. The booster loop of the regulated cascode reads 81.8 to 82.1 degrees of phase margin (`pm_booster_deg`, printed by the loop bench). The copy error is almost all a gain error from T5's charge on C4, which the model splits into its parts (doc/datasheet.md). The model leaves out settling, both loop margins and power, and its offset is the systematic part alone. Its vout figure is the slope within ±0.1 V of the track voltage, so it does not see the stack's loss of margin at the far pin end that the vout bench reads at fast.
 
 The ripple row stays open. A second design that holds D3 in track with a differential-pair loop met it at tt, fast and fs (22 to 61 nA on the schematic) but broke the settling row at slow and was taken back (doc/ripple_budget.md, doc/failures.md).
 
-The behavioural model (`slimcopy/model.py`) takes its parameters from block runs of the cells at the corner of the run (`slimcopy/modelbench.py`), and the model bench compares it with the copy record of the whole stage, which it reruns on transistors. The SNDR record of the model at tt (`make sndr`, doc/sndr.md) reads SNDR_SUMMARY.
+The behavioural model (`slimcopy/model.py`) takes its parameters from block runs of the cells at the corner of the run (`slimcopy/modelbench.py`), and the model bench compares it with the copy record of the whole stage, which it reruns on transistors. The SNDR record of the model at tt (`make sndr`, doc/sndr.md) reads 47.5 dB SNDR and 71.2 dB SFDR for one stage and 44.5 dB and 66.4 dB for two stages chained, limited by the sampled noise estimate.
 
 Four planted faults run in CI:
 

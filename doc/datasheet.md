@@ -35,11 +35,25 @@ The sign-off runs every row at the five corners below. The settling row runs at 
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Schematic | Extracted core | Model |
+|---|---|---|---|---|
+| copy_error | at most 40 nA | 21.3 to 30.0 (tt 25.1) | 21.5 to 30.1 (tt 25.2) | 21.7 to 31.0 (tt 25.9) |
+| offset | -100 to 100 nA | -2.45 to 2.58 | -2.45 to 2.47 | 0.0266 to 0.0478 (tt 0.0358) |
+| vout_sensitivity | at most 0.1 nA/mV | 0.00231 to 0.0247 (tt 0.00346) | 0.00236 to 0.0247 (tt 0.00369) | 0.00174 to 0.00201 (tt 0.0018) |
+| settling | at most 200 ns | 110 to 120 | 110 to 120 | not modelled |
+| ripple | at most 40 nA | 276 to 345 (tt 311) | 278 to 347 (tt 313) | 294 to 365 (tt 330) |
+| pm_track | at least 50 deg | 76.6 to 79.9 (tt 78.2) | 76.6 to 79.8 (tt 78.1) | not modelled |
+| pm_hold | at least 50 deg | 69.5 to 70.8 (tt 70.0) | 70.6 to 71.9 (tt 71.1) | not modelled |
+| power | at most 1.3 mW | 1.14 | 1.14 | not modelled |
+| function_tt | at most 100 nA | 24.8 | 24.9 | 25.9 |
+| function | at most 100 nA | 21.2 to 29.7 (tt 24.8) | 21.3 to 29.7 (tt 24.9) | 21.7 to 31.0 (tt 25.9) |
+| model_agreement | at most 10 nA | not run | 0.832 | 0.832 |
+| copy_error_stretch (stretch) | at most 20 nA | 21.3 to 30.0 (tt 25.1) | 21.5 to 30.1 (tt 25.2) | 21.7 to 31.0 (tt 25.9) |
+| noise (stretch) | at most 20 nA | 56.4 to 64.3 (tt 60.7) | 56.3 to 64.2 (tt 60.7) | 56.3 to 64.2 (tt 60.7) |
 
-Each cell gives the least and the greatest figure over the corners of its row, with the typical corner in brackets. The columns come from these runs:
+Each cell gives the least and the greatest figure over the corners of its row, with the typical corner in brackets. The offset cells give mean - 3 sigma and mean + 3 sigma of 30 mismatch samples at tt, and settling reads 110 ns at -20 C and 120 ns at 85 C at slow in both transistor views. The model_agreement row compares the model with the extracted stage, so its figure stands in both of those columns. The columns come from these runs:
 
-- **Extracted core**: the sign-off run `signoff run signoff/slimcopy.toml` under `.ci/run` on a clean clone of commit EXTRACTED_COMMIT, with both memory cells drawn and extracted (C only) and the other cells as schematics with estimated wire loads.
+- **Extracted core**: the sign-off run `signoff run signoff/slimcopy.toml` under `.ci/run` on a clean clone of commit 8b16196, with both memory cells drawn and extracted (C only) and the other cells as schematics with estimated wire loads.
 - **Schematic**: `signoff sim signoff/slimcopy.toml sine copy vout settle ripple loop --schematic` at every corner of commit 416d343, whose cells and benches are those of the sign-off run, and the noise and offset benches with `--schematic` at commits 3325975 and 75c2d3d (the same cells).
 - **Model**: `make model-corners` at commit 3325975, the model bench at every corner, which builds the model from block runs of the extracted memory cell and the schematic amplifier, source and bias cells.
 
@@ -49,7 +63,7 @@ The ripple row misses by a factor of about eight at every corner and stays open.
 
 ### Mismatch
 
-The offset row runs 30 samples of the kit's mismatch models at tt with a fixed seed. In the sign-off run the zero-input offset reads OFFSET_EXTRACTED. On the schematic it reads OFFSET_SCHEMATIC. The untrimmed offset is small because master and slave carry the same feedthrough, which cancels in the output, and what is left comes from the mismatch between the two cells.
+The offset row runs 30 samples of the kit's mismatch models at tt with a fixed seed. In the sign-off run the zero-input offset reads -2.45 to 2.47 nA as mean ± 3 sigma (mean 0.01 nA, sigma 0.82 nA). On the schematic it reads -2.45 to 2.58 nA (mean 0.06 nA, sigma 0.84 nA). The untrimmed offset is small because master and slave carry the same feedthrough, which cancels in the output, and what is left comes from the mismatch between the two cells.
 
 ### Copying error
 
@@ -95,7 +109,7 @@ The model's parameters at tt, from the model bench run at tt in `make model-corn
 | +9.9 uA | 1.165 V | +60.4 nA | +62.5 nA | 1.57 nS | 1.04 nS | 37.4 / 49.3 nA | 1.48, -1.43 uA/V |
 | +19.9 uA | 1.208 V | +65.4 nA | +68.6 nA | 1.79 nS | 1.04 nS | 37.8 / 49.7 nA | 1.34, -1.55 uA/V |
 
-The model agrees with the extracted stage within MODEL_AGREEMENT on signal-dependent copying error at tt (the model_agreement row, at most 10 nA), over the staircase and alternating steps of the copy bench, which the model bench reruns on transistors itself. At the other corners it agrees within 0.31 to 1.12 nA (`make model-corners`).
+The model agrees with the extracted stage within 0.83 nA on signal-dependent copying error at tt (the model_agreement row, at most 10 nA), over the staircase and alternating steps of the copy bench, which the model bench reruns on transistors itself. At the other corners it agrees within 0.31 to 1.12 nA (`make model-corners`).
 
 To use the model, load the parameters that the model bench writes beside its log and run a record:
 
@@ -108,7 +122,12 @@ rippled = stage.run(inputs, ripple_v=0.1, ripple_phase_deg=0)
 
 ### SNDR record
 
-SNDR_TABLE
+| Record | SNDR (dB) | SFDR (dB) | ENOB (bit) |
+|---|---|---|---|
+| one stage | 47.5 | 71.2 | 7.61 |
+| two stages | 44.5 | 66.4 | 7.10 |
+| one stage, noise off | 103.7 | 103.7 | 16.93 |
+| two stages, noise off | 97.6 | 97.6 | 15.92 |
 
 ![Spectrum of one and two model stages](sndr_spectrum.png)
 
