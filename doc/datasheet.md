@@ -99,7 +99,7 @@ where Vt(x) is the bus voltage in track. eps is the error with the hold node at 
 
 and the constant parts cancel while the slopes add. Each cell also adds a frozen noise sample of rms sigma(x), the noise of T4's gate frozen on C4, from the noise bench's .noise run at its track operating point (an estimate), and a supply error A (c(x) cos psi + s(x) sin psi) for a supply sine of amplitude A whose phase at the cell's track rising edge is psi, from block runs with 100 mV, 1 MHz on vdd at 0 and 90 degrees.
 
-The storage gate's own frozen noise is left out of the model. In hold the Miller loop sets the gate from T4's held current, so a charge frozen on the gate reaches the output only as the track switch's charge does. A transient run of the track switch alone at tt (gate ramped from 0 to 3.3 V, both ends at 1.1 V, made while writing these notes) gives 5.7 fC of gate charge, about 4 fC of it above threshold, and the switch term is 0.5 to 3 nA per cell, so about 1 to 3 nA per fC reaching the gate. kT/C on the roughly 0.3 pF of the gate node (CM with the gates of T1 and T3) is 0.035 fC rms, which is worth about 0.1 nA rms at most, against about 40 nA from T4's gate.
+The storage gate's own frozen noise is left out of the model. In hold the Miller loop sets the gate from T4's held current, so a charge frozen on the gate reaches the output only as the track switch's charge does. A transient run of the track switch alone at tt (gate ramped from 0 to 3.3 V, both ends at 1.1 V, made while writing these notes) gives 5.7 fC of gate charge, about 4 fC of it above threshold, and the switch term is 0.5 to 3 nA per cell, so at most about 3 nA for each fC that reaches the gate (about half of the channel charge). kT/C on the roughly 0.3 pF of the gate node (CM with the gates of T1 and T3) is 0.035 fC rms, which is worth about 0.1 nA rms at most, against about 40 nA from T4's gate.
 
 The model's parameters at tt, from the model bench run at tt in `make model-corners`:
 
