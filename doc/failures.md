@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure seen in a simulation of the stage or of a bench, with its cause and the fix. Every figure is from the schematic with estimated wire loads. Figures said to come from the sign-off run are from `signoff run signoff/slimcopy.toml` under `.ci/run` (see the README). The others come from single-bench `signoff sim` runs at the corner named, or from plain ngspice runs of one block where the text says so, made while designing. Their run folders are not kept.
+Each entry is a failure seen in a simulation of the stage or of a bench, with its cause and the fix. Figures are from the schematic with estimated wire loads, except where a note says that the memory cell was extracted. Figures said to come from the sign-off run are from `signoff run signoff/slimcopy.toml` under `.ci/run` (see the README). The others come from single-bench `signoff sim` runs at the corner named, or from plain ngspice runs of one block where the text says so, made while designing. Their run folders are not kept.
 
 ## Gain error from short cascodes
 
