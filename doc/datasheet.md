@@ -10,7 +10,7 @@ These notes are for the designers of the ADC. Every figure names the run that ma
 |---|---|---|---|
 | vdd | supply | 3.0 to 3.6 V | the stage's own supply, 1.137 mW at 3.3 V (typical) |
 | vss | ground | 0 V | |
-| iin | current input | ±20 uA in phi1 | a high-impedance source, normally the previous stage's iout. The pin sits at VBR (1.065 V at fast to 1.170 V at slow) within ±0.15 V at the end of each phase |
+| iin | current input | ±20 uA in phi1 | a high-impedance source, normally the previous stage's iout. The pin sits at VBR (1.065 V at fast to 1.170 V at slow) within ±0.15 V at the end of each phase (copy bench of the sign-off run) |
 | iout | current output | ±20 uA in phi1 | a node held within VBR ± 0.3 V, normally the next stage's iin. Positive current leaves the pin when positive current entered iin |
 | iref | bias input | 10 uA into the pin | a current from vdd. The pin sits at 0.85 to 0.99 V over the corners (a .op of the stage with both cells extracted and phi1 high) |
 | phi1, phi2 | clock inputs | 0 V to vdd | non-overlapping at 2 MHz. The benches drive them through 200 Ohm with 1 ns edges and 4 ns gaps, and no other timing has been run |
@@ -69,7 +69,7 @@ The offset row runs 30 samples of the kit's mismatch models at tt with a fixed s
 
 ![Copying error against input at every corner](copy_error.png)
 
-The copying error is almost all a gain error, +0.11 % at slow to +0.16 % at fast in the model. Its source is T5's channel charge on C4. When T5 opens, T4's gate steps down by 0.5 to 0.7 mV (block runs at tt), T4 then carries more current, and the storage gate rises in hold until T3 takes that current. The charge follows VSG4 and so the signal. The master's and slave's constant parts cancel and their slopes add. The track switch's own charge, divided by the Miller-enhanced gate capacitance, gives only 0.5 to 3 nA per cell.
+The copying error is almost all a gain error, +0.11 % at slow to +0.16 % at fast in the model. Its source is T5's channel charge on C4. When T5 opens, T4's gate steps down by 0.5 to 0.7 mV (the model bench's first block run at tt, sc_memcell extracted), T4 then carries more current, and the storage gate rises in hold until T3 takes that current. The charge follows VSG4 and so the signal. The master's and slave's constant parts cancel and their slopes add. The track switch's own charge, divided by the Miller-enhanced gate capacitance, gives only 0.5 to 3 nA per cell.
 
 ![Held output against input at tt, schematic](sine_tt.png)
 
@@ -77,7 +77,7 @@ The copying error is almost all a gain error, +0.11 % at slow to +0.16 % at fast
 
 ![Held output current against output pin voltage](vout.png)
 
-The regulated storage cascode keeps the held current within 0.025 nA/mV over VBR ± 0.3 V at every corner. The worst slope is in the lowest pin step at fast, where the slave holds 70 uA and the stack has least headroom (`doc/headroom.md`).
+The regulated storage cascode keeps the held current within 0.025 nA/mV over VBR ± 0.3 V at every corner (vout bench of the sign-off run, sc_memcell extracted). The worst slope is in the lowest pin step at fast, where the slave holds 70 uA and the stack has least headroom (`doc/headroom.md`).
 
 ### Supply ripple
 
