@@ -14,7 +14,7 @@ iref vdd iref 10u
 
 * BIAS AND BOTH SOURCES
 * The second source only loads the lines as the stage does.
-xbias iref vbp vcp vcl vcn vdd 0 sc_biasgen
+xbias iref vbp vcp vcl vcn vb6 vdd 0 sc_biasgen
 xsrc out vbp vcp vdd sc_pbias
 xload load vbp vcp vdd sc_pbias
 vout out 0 1.1

@@ -1,5 +1,5 @@
 * sc_miller
-.subckt sc_miller gate amp phi vcn vcl vdd vss
+.subckt sc_miller gate amp phi phid vb6 vbp vcp vcn vcl vdd vss
 * AMPLIFIER, 1.5 TIMES T1 (k = 2/3)
 xm3 drain3 gate vss vss sg13_hv_nmos w=12u l=2u ng=3     ; T3, three fingers of T1's size, shares its gate and density
 xm3c amp vcn drain3 vss sg13_hv_nmos w=40u l=1u ng=4     ; cascode at gm/ID 9 (nmos tt L=1: 2.0 uA/um), small gate keeps its pole above the hold crossover

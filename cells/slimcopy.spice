@@ -1,17 +1,17 @@
 * slimcopy
 .subckt slimcopy vdd vss iin iout iref phi1 phi2
 * BIAS
-xbias iref vbp vcp vcl vcn vdd vss sc_biasgen
+xbias iref vbp vcp vcl vcn vb6 vdd vss sc_biasgen
 
 * MASTER, TRACKS IN PHI1
 xsrcm iin vbp vcp vdd sc_pbias
 xcellm iin gatem ampm phi1d vss vdd vbp sc_memcell
-xampm gatem ampm phi1 vcn vcl vdd vss sc_miller
+xampm gatem ampm phi1 phi1d vb6 vbp vcp vcn vcl vdd vss sc_miller
 
 * SLAVE, TRACKS IN PHI2
 xsrcs bus2 vbp vcp vdd sc_pbias
 xcells bus2 gates amps phi2d vss vdd vbp sc_memcell
-xamps gates amps phi2 vcn vcl vdd vss sc_miller
+xamps gates amps phi2 phi2d vb6 vbp vcp vcn vcl vdd vss sc_miller
 
 * TRANSFER AND OUTPUT SWITCHES
 xmt iin phi2d bus2 vss sg13_hv_nmos w=4u l=0.45u ng=2      ; under 1 kOhm with the channel near 1.2 V
