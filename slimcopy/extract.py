@@ -13,6 +13,9 @@ ZERO_INPUT = 0.5e-6  # A, |in| below this counts as zero input on the copy bench
 FULL_SCALE = 40e-6  # A, peak to peak
 FULL_SCALE_SHARE = 0.9
 SINE_PAIRS = 3
+BUS_NODES = ("v(src)", "v(iin)", "v(xdut.bus2)", "v(iout)")
+ZERO_WINDOW = 3  # last phi1 window at zero input on the direct bench
+PHASE_END = 20e-9  # s, bus voltages are read this far ahead of each falling edge
 
 
 @dataclass
@@ -129,11 +132,39 @@ def offset_figures(samples, skip=4):
     return {"offset_na": mean(errors) * 1e9}
 
 
+def bus_figures(plot, zero_window=ZERO_WINDOW, before=PHASE_END):
+    time = plot.data[:, 0].real
+    voltages = {}
+    for name in BUS_NODES:
+        values = plot.vector(name).real
+        if not np.isfinite(values).all():
+            raise SignalError(f"{name} holds non-finite values")
+        voltages[name] = values
+
+    # PHASE ENDS
+    windows1, windows2 = clocks.clock_windows(time, plot.vector("v(phi1)").real, plot.vector("v(phi2)").real)
+    if len(windows1) < zero_window + 2:
+        raise SignalError(f"only {len(windows1)} phi1 windows, the bus figures need {zero_window + 2}")
+    reference_instant = windows1.fall[zero_window] - before
+    if reference_instant <= windows1.rise[zero_window]:
+        raise SignalError(f"phi1 window {zero_window} is shorter than {before * 1e9:.3g} ns")
+    later = np.concatenate((windows1.fall[zero_window + 1 :], windows2.fall[windows2.fall > windows1.fall[zero_window]]))
+    ends = later - before
+
+    # DEVIATION FROM VBR
+    # VBR is the input bus voltage at zero input, where both cells track I0.
+    vbr = float(np.interp(reference_instant, time, voltages["v(iin)"]))
+    deviation = max(worst(np.interp(ends, time, values) - vbr) for values in voltages.values())
+    return {"vbr_v": vbr, "bus_deviation_v": deviation}
+
+
 FIGURES = {
     "sine": sine_figures,
+    "direct": sine_figures,
     "copy": copy_figures,
     "offset": offset_figures,
 }
+BUS_CHECKED = ("direct",)
 
 
 def extract(bench, path, skip=4, offset=3e-9, plot=None, edge="fall"):
@@ -141,8 +172,11 @@ def extract(bench, path, skip=4, offset=3e-9, plot=None, edge="fall"):
         raise ExtractError(f"unknown bench {bench!r}, expected one of {', '.join(FIGURES)}")
     if skip < 0:
         raise ExtractError(f"skip must not be negative, got {skip}")
-    samples = held_samples(load_plot(path, plot), offset, edge)
-    return FIGURES[bench](samples, skip)
+    waves = load_plot(path, plot)
+    figures = FIGURES[bench](held_samples(waves, offset, edge), skip)
+    if bench in BUS_CHECKED:
+        figures |= bus_figures(waves)
+    return figures
 
 
 def format_figures(figures):

@@ -18,12 +18,22 @@ CASES = ROOT / "tests" / "cases"
 NGSPICE_FILES = ("sine.raw", "sine_branch.raw", "sine_ascii.raw", "sine_multi.raw")
 
 KNOWN_COPY = {"error_na": 17.0, "offset_na": 5.0}
+KNOWN_SINE = {"error_na": 20.0, "gain_error_pct": 0.1, "offset_na": 3.0}
+KNOWN_BUS = {"vbr_v": 1.1, "bus_deviation_v": 0.3}
 KNOWN = {
     "copy": (make_raw.copy_record, KNOWN_COPY),
-    "sine": (make_raw.sine_record, {"error_na": 20.0, "gain_error_pct": 0.1, "offset_na": 3.0}),
+    "sine": (make_raw.sine_record, KNOWN_SINE),
+    "direct": (lambda sign=1: make_raw.bus_record(make_raw.sine_record(sign)), KNOWN_SINE | KNOWN_BUS),
 }
 TOLERANCE_NA = 0.05
-TOLERANCES = {"error_na": TOLERANCE_NA, "offset_na": TOLERANCE_NA, "gain_error_pct": 0.001}
+TOLERANCE_V = 1e-3
+TOLERANCES = {
+    "error_na": TOLERANCE_NA,
+    "offset_na": TOLERANCE_NA,
+    "gain_error_pct": 0.001,
+    "vbr_v": TOLERANCE_V,
+    "bus_deviation_v": TOLERANCE_V,
+}
 FIGURE_LINE = re.compile(r"^([a-z_]+) = (-?\d+(\.\d+)?(e[+-]\d+)?|-?inf|nan)$")
 
 
@@ -177,6 +187,84 @@ def test_worst_deviation_in_both_orders(tmp_path, deviations):
         results.append(extract.extract("copy", write_case(tmp_path, f"order{order}.raw", record)))
     assert results[0]["error_na"] == pytest.approx(17.0, abs=TOLERANCE_NA)
     assert extract.format_figures(results[0]) == extract.format_figures(results[1])
+
+
+# BUS EXCURSION
+
+def bus_deviation(tmp_path, bumps, name="bus.raw", **options):
+    record = make_raw.bus_record(make_raw.sine_record(), bumps, **options)
+    return extract.extract("direct", write_case(tmp_path, name, record))
+
+
+@pytest.mark.parametrize(
+    "bumps",
+    [
+        (("v(src)", 10, 1, 0.3), ("v(iout)", 12, 2, 0.2)),
+        (("v(src)", 10, 1, 0.2), ("v(iout)", 12, 2, 0.3)),
+        (("v(iout)", 12, 2, 0.2), ("v(src)", 10, 1, -0.3)),
+        (("v(xdut.bus2)", 20, 2, -0.3), ("v(iin)", 8, 1, 0.2)),
+    ],
+)
+def test_bus_worst_in_any_order(tmp_path, bumps):
+    assert bus_deviation(tmp_path, bumps)["bus_deviation_v"] == pytest.approx(0.3, abs=TOLERANCE_V)
+
+
+@pytest.mark.parametrize("phase", [1, 2])
+def test_bus_read_at_both_phase_ends(tmp_path, phase):
+    figures = bus_deviation(tmp_path, (("v(xdut.bus2)", 6, phase, 0.7),))
+    assert figures["bus_deviation_v"] == pytest.approx(0.7, abs=TOLERANCE_V)
+
+
+def test_bus_start_up_is_left_out(tmp_path):
+    # Windows up to the zero-input window are start-up, where the buses may be anywhere
+    bumps = (("v(iout)", 1, 1, 2.0), ("v(src)", extract.ZERO_WINDOW - 1, 2, 1.5))
+    assert bus_deviation(tmp_path, bumps)["bus_deviation_v"] == pytest.approx(0.0, abs=TOLERANCE_V)
+
+
+def test_bus_reference_is_the_zero_input_window(tmp_path):
+    figures = bus_deviation(tmp_path, (("v(iin)", extract.ZERO_WINDOW, 1, 0.1),))
+    assert figures["vbr_v"] == pytest.approx(1.2, abs=TOLERANCE_V)
+    assert figures["bus_deviation_v"] == pytest.approx(0.1, abs=TOLERANCE_V)
+
+
+def test_direct_scores_a_dead_output(tmp_path):
+    # A stage that holds nothing gets a figure, not a refusal, because the input is full scale
+    record = make_raw.stage_record(make_raw.sine_inputs(), np.zeros(36))
+    figures = extract.extract("direct", write_case(tmp_path, "dead.raw", make_raw.bus_record(record, ())))
+    assert figures["error_na"] > 19000
+    assert figures["bus_deviation_v"] == pytest.approx(0.0, abs=TOLERANCE_V)
+
+
+def test_direct_cli_prints_bus_figures(tmp_path):
+    result = run_cli("direct", write_case(tmp_path, "direct.raw", KNOWN["direct"][0]()))
+    assert result.returncode == 0, result.stderr
+    figures = dict(FIGURE_LINE.match(line).group(1, 2) for line in result.stdout.splitlines())
+    assert float(figures["bus_deviation_v"]) == pytest.approx(0.3, abs=TOLERANCE_V)
+    assert set(figures) == set(KNOWN_SINE) | set(KNOWN_BUS)
+
+
+@pytest.mark.parametrize("node", make_raw.BUS_NODES)
+def test_direct_missing_bus_node(tmp_path, node):
+    path = write_case(tmp_path, "no_node.raw", KNOWN["direct"][0](), drop=(node,))
+    with pytest.raises(MissingVectorError):
+        extract.extract("direct", path)
+    result = run_cli("direct", path)
+    assert result.returncode == 2 and result.stdout == ""
+
+
+def test_direct_non_finite_bus_node(tmp_path):
+    record = KNOWN["direct"][0]()
+    record["nodes"]["v(src)"][5000] = np.nan
+    with pytest.raises(SignalError, match="v\\(src\\)"):
+        extract.extract("direct", write_case(tmp_path, "nan.raw", record))
+
+
+def test_bus_needs_a_window_after_zero_input(tmp_path):
+    inputs = make_raw.sine_inputs(extract.ZERO_WINDOW + 1)
+    record = make_raw.bus_record(make_raw.stage_record(inputs, inputs), ())
+    plot = extract.load_plot(write_case(tmp_path, "short.raw", record))
+    with pytest.raises(SignalError, match="windows"):
+        extract.bus_figures(plot)
 
 
 # BAD INPUT

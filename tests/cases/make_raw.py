@@ -22,6 +22,10 @@ KNOWN_DEVIATIONS = {10: 12e-9, 20: -17e-9}
 KNOWN_GAIN_ERROR = 1e-3
 KNOWN_SINE_OFFSET = 3e-9
 
+VBR = 1.1
+BUS_NODES = ("v(src)", "v(iin)", "v(xdut.bus2)", "v(iout)")
+KNOWN_BUMPS = (("v(iout)", 10, 1, -0.3), ("v(src)", 14, 2, 0.12))  # node, window, phase, V
+
 
 # WAVEFORMS
 
@@ -77,12 +81,26 @@ def sine_record(sign=1, periods=36):
     return stage_record(held_in, held_out)
 
 
+def bus_record(record, bumps=KNOWN_BUMPS, vbr=VBR):
+    # Every bus node rests at vbr. A bump moves one node over the second half of one phase window,
+    # which holds the sampling point 20 ns ahead of the falling edge.
+    time = record["time"]
+    nodes = {name: np.full_like(time, vbr) for name in BUS_NODES}
+    for name, window, phase, height in bumps:
+        start = DELAY + window * PERIOD + (phase - 1) * PERIOD / 2 + PERIOD / 4
+        end = DELAY + window * PERIOD + phase * PERIOD / 2 - GAP
+        nodes[name] = nodes[name] + np.where((time >= start) & (time < end), height, 0.0)
+    return record | {"nodes": nodes}
+
+
 # RAW FILE
 
 def raw_bytes(record, legacy_names=False, drop=()):
-    names = LEGACY_NAMES if legacy_names else NAMES
-    columns = [record[key] for key in ("time", "phi1", "phi2", "in", "out")]
-    kept = [index for index, name in enumerate(NAMES) if name not in drop]
+    nodes = record.get("nodes", {})
+    names = (LEGACY_NAMES if legacy_names else NAMES) + tuple(nodes)
+    types = TYPES + ("voltage",) * len(nodes)
+    columns = [record[key] for key in ("time", "phi1", "phi2", "in", "out")] + list(nodes.values())
+    kept = [index for index, name in enumerate(NAMES + tuple(nodes)) if name not in drop]
     points = len(record["time"])
 
     lines = [
@@ -93,7 +111,7 @@ def raw_bytes(record, legacy_names=False, drop=()):
         f"No. Points: {points}",
         "Variables:",
     ]
-    lines += [f"\t{position}\t{names[index]}\t{TYPES[index]}" for position, index in enumerate(kept)]
+    lines += [f"\t{position}\t{names[index]}\t{types[index]}" for position, index in enumerate(kept)]
     lines.append("Binary:")
     header = ("\n".join(lines) + "\n").encode("ascii")
     values = np.column_stack([columns[index] for index in kept]).astype("<f8")
@@ -118,6 +136,7 @@ def main():
     write_raw(folder / "copy_swapped_phase.raw", copy_record(swapped=True))
     write_raw(folder / "copy_legacy_names.raw", copy_record(), legacy_names=True)
     write_raw(folder / "sine_known.raw", sine_record())
+    write_raw(folder / "direct_known.raw", bus_record(sine_record()))
 
 
 if __name__ == "__main__":
