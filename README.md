@@ -64,7 +64,7 @@ Four planted faults run in CI:
 - The transfer switch drawn 15 um long fails function_tt.
 - C4 drawn 10 um square, a tenth of its area, fails copy_error at every corner (208 to 295 nA in `signoff sim` runs of the copy bench on a patched copy of the cells of commit b703cdf). On the same patched copy the model bench at tt moves the model's gain error from 0.13 % to 1.22 % and its copy error from 25.9 to 243 nA, while the model still agrees with the patched transistors within 1.7 nA.
 - The bus strap's via dropped onto the track switch's gate in the layout script fails LVS of sc_memcell.
-- The slave's track switch on phi1 is not caught, because the rig's source stage carries the same fault and the sine measurement refuses the run. It is listed as open.
+- The slave's track switch on phi1 fails direct_function. The sine bench cannot catch it, because the rig's source stage carries the same fault and hands over no input, so the direct bench feeds the stage from the steered source alone (`benches/direct.sp`, at tt only). In `signoff sim` runs at tt with sc_memcell extracted the clean stage reads 28.1 nA there and the faulty one 22395 nA.
 
 Runs outside CI are recorded in doc/: the crossings of supply, temperature and passives (`make crossings`, doc/crossings.md, every row met), the precision decks at reltol 2e-7 (`make precision`, doc/precision.md), the planted unsettled-T4 and reversed-C4 cases (`make planted`, doc/planted.md, both fail their bench), the model at every corner (`make model-corners`), the SNDR record (`make sndr`), the datasheet's curves (`make plots`, doc/plots.md) and the operating margins at every corner (doc/margins.md). The headroom of the storage stack is in doc/headroom.md and the ripple budget by path in doc/ripple_budget.md.
 
