@@ -135,3 +135,15 @@ Fix: the D3 loop and the bias-line loops were taken back, since the settling row
 ## Fault patch after the port change
 
 A `signoff run --only faults` after the memory cell took its new ports (bus gate amp phi vss vdd vbp) reported that the slave-track fault patch no longer applied, since its context line still held the old instance. The sign-off counts that as an error of the fault, not a catch. Fix: the patch was rebased on the new instance line. It applies again and is still not caught, for the reason in signoff/pending.
+
+## Direct bench for the slave-track fault
+
+The direct bench feeds the stage from the steered source alone, so that a fault of the stage cannot hide in a source stage that carries it too. Its runs are `signoff sim` runs at tt with sc_memcell extracted, in run folders under `/tmp/runs/direct/`.
+
+- A continuous full-scale sine at 3/32 of the clock read 364.7 nA against the 100 nA row (`a1_clean`), with an error in quadrature with the input. The input moves while the master tracks, so the held sample lags the input read 3 ns before the phi1 edge. Fix: the source gives held sine samples that change in the middle of phi2, as a previous stage would. The clean stage then read 28.1 nA, nearly all gain error (0.127 %, `a3_clean`).
+- The first deck with those samples stopped in ngspice (`a2_clean`), because numparam knows no `pi`. Fix: the step angle is written out.
+- The faulty stage drives iin, the slave bus and iout 1.29 to 2.14 V away from VBR at the end of phi2 (`a1_patched`, `a3_patched`), since in phi2 the two cells on the joined bus hold currents that do not add up to the two sources. A check that prints an ngspice error, as the copy bench does, would void that run, and the sign-off counts a voided run as no catch. Fix: the extractor reads the source and bus nodes at the phase ends and prints their largest distance from VBR as a figure, which the direct_bus row holds within 0.5 V. The clean stage reads 0.131 V, the faulty one 2.14 V.
+
+With the steering switches on the raw phases, which stop the input about 1 ns before the master's track switch opens, the clean stage read 27.2 nA against 28.1 nA on the delayed phases (`x1_rawphase`), so at tt the order of the two edges is worth about 1 nA. The bench keeps the delayed phases, since they match a previous stage.
+
+On the final bench the clean stage reads 28.1 nA and 0.131 V (`final_clean`), and the stage with the slave's track switch on phi1d reads 22395 nA and 2.14 V (`final_patched`, the fault patch applied to a copy), so the fault fails direct_function with a figure.
