@@ -146,4 +146,4 @@ The direct bench feeds the stage from the steered source alone, so that a fault 
 
 With the steering switches on the raw phases, which stop the input about 1 ns before the master's track switch opens, the clean stage read 27.2 nA against 28.1 nA on the delayed phases (`x1_rawphase`), so at tt the order of the two edges is worth about 1 nA. The bench keeps the delayed phases, since they match a previous stage.
 
-On the final bench the clean stage reads 28.1 nA and 0.131 V (`final_clean`), and the stage with the slave's track switch on phi1d reads 22395 nA and 2.14 V (`final_patched`, the fault patch applied to a copy), so the fault fails direct_function with a figure.
+On the final bench the clean stage reads 28.1 nA and 0.131 V (`final_clean`), and the stage with the slave's track switch on phi1d reads 22395 nA and 2.14 V (`final_patched`, the fault patch applied to a copy), so the fault fails direct_function with a figure. The row runs at tt alone, but the clean stage also reads 23.9 to 33.7 nA at slow, fast, sf and fs (`corners_a`, `corners_b`), and the faulty one 22396 nA at slow and 22395 nA at fast (`corners_patched`).
