@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 PACKAGES := numpy matplotlib pytest gdstk
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv sim check signoff tables gds layout-plot crossings precision planted plots model-corners sndr clean
+.PHONY: venv sim check signoff tables gds layout-plot crossings precision planted ripple-split plots model-corners sndr clean
 
 venv: build/venv/ready
 
@@ -38,6 +38,10 @@ precision: venv gds
 
 planted: venv gds
 	$(PYTHON) scripts/records.py planted
+
+# Held ripple split by path with ideal stand-ins, at tt and slow
+ripple-split: venv gds
+	$(PYTHON) scripts/ripple_split.py --corner tt,slow
 
 # DATASHEET CURVES
 plots: venv gds

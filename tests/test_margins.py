@@ -120,3 +120,54 @@ def test_garbled_value(devices):
     text = log_for(devices, plain_table(devices)).replace("margin 20 xa.xn1 0.5 0.9 0.5", "margin 20 xa.xn1 0.5 nan(x) 0.5")
     with pytest.raises(SignalError):
         margins.parse_log(text, devices)
+
+
+# MILLER LOAD
+
+def test_load_window_and_slew_in_either_order():
+    for first, second in ((("xampm", 0.30), ("xamps", 0.12)), (("xampm", 0.12), ("xamps", 0.30))):
+        track = {}
+        for instance, window in (first, second):
+            for signal in margins.SIGNALS_UA:
+                # g4, D3, Y, VDSsat of T6, slew current
+                track[(signal, instance)] = (1.0 + window + 0.2, 1.0, 2.2, 0.2, 1e-9)
+        track[(20, "xamps")] = track[(20, "xamps")][:4] + (3e-6,)
+        hold = {(signal, "xamps"): (2.1, 1.3, 1.3, 2e-12) for signal in margins.SIGNALS_UA}
+        found = margins.load_figures(track, hold)
+        assert found["t6_window_mv"][0] == pytest.approx(120)
+        assert found["t6_window_mv"][2] == (first if first[1] == 0.12 else second)[0]
+        assert found["slew_track_ua"][:3] == (pytest.approx(3.0), 20, "xamps")
+        assert found["slew_hold_ua"][0] == pytest.approx(2e-6)
+
+
+def test_load_prints_parsed_and_checked():
+    log = "load m20 xampm 2.3 1.0 2.2 0.2 1e-12\nhold 20 xamps 2.1 1.3 1.3 4e-12\n"
+    assert margins.parse_loads(log, [], "load", 5) == {(-20, "xampm"): (2.3, 1.0, 2.2, 0.2, 1e-12)}
+    assert margins.parse_loads(log, [], "hold", 4) == {(20, "xamps"): (2.1, 1.3, 1.3, 4e-12)}
+    with pytest.raises(SignalError):
+        margins.parse_loads(log, [], "load", 4)
+    with pytest.raises(SignalError):
+        margins.parse_loads("load 20 xampm 2.3 nan(x) 2.2 0.2 1e-12\n", [], "load", 5)
+
+
+def test_no_load_prints():
+    with pytest.raises(SignalError):
+        margins.load_figures({}, {(20, "xamps"): (2.1, 1.3, 1.3, 0.0)})
+
+
+def test_transmission_gate_counts_its_better_half(cells):
+    cells = dict(cells)
+    cells["sc_miller"] = MILLER.replace(
+        "xm5 a phi g4 vdd sg13_hv_nmos w=1u l=1u ng=1",
+        "xm5n a phi g4 vss sg13_hv_nmos w=1u l=1u ng=1\nxm5p a phib g4 vdd sg13_hv_pmos w=1u l=1u ng=1")
+    devices = margins.stage_devices(cells, margins.triode_devices(cells))
+    t5 = margins.t5_devices(devices, cells)
+    assert sorted(device.label for device in t5) == ["xma.xm5n", "xma.xm5p", "xmb.xm5n", "xmb.xm5p"]
+    table = plain_table(devices)
+    table[(20, "xma.xm5n")] = (-0.1, 0.0, 0.0)  # off at the high end, its pMOS half carries
+    table[(20, "xma.xm5p")] = (0.3, 0.0, 0.0)
+    table[(-20, "xmb.xm5p")] = (-0.2, 0.0, 0.0)
+    table[(-20, "xmb.xm5n")] = (0.25, 0.0, 0.0)
+    values = margins.parse_log(log_for(devices, table), devices)
+    _, (drive, signal, label) = margins.figures(values, devices, t5)
+    assert drive == pytest.approx(0.25) and (signal, label) == (-20, "xmb.xm5n")
