@@ -4,6 +4,7 @@
 .lib cornerRES.lib res_typ
 .include ../cells/sc_pbias.spice
 .include ../cells/sc_biasgen.spice
+.include rig_lines.spice
 
 .param vdd=3.3
 .param ripple=0.1
@@ -13,10 +14,11 @@ vdd vdd 0 sin({vdd} {ripple} 1meg)
 iref vdd iref 10u
 
 * BIAS AND BOTH SOURCES
-* The second source only loads the lines as the stage does.
+* The second source and the rig only load the lines as the stage does.
 xbias iref vbp vcp vcl vcn vb6 vdd 0 sc_biasgen
 xsrc out vbp vcp vdd sc_pbias
 xload load vbp vcp vdd sc_pbias
+xlines vbp vcp vcl vcn vb6 vdd line_loads
 vout out 0 1.1
 vload load 0 1.1
 

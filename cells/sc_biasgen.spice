@@ -1,23 +1,65 @@
 * sc_biasgen
 .subckt sc_biasgen iref vbp vcp vcl vcn vb6 vdd vss
-* REFERENCE DIODE
-xn0 iref iref vss vss sg13_hv_nmos w=4u l=2u ng=1         ; 10 uA at gm/ID 6 (nmos tt L=2 table)
-* SINKS
-xn1 vbp iref vss vss sg13_hv_nmos w=10u l=2u ng=2         ; 25 uA into the vbp diode
-xn2 vcp iref vss vss sg13_hv_nmos w=10u l=2u ng=2         ; 25 uA into the vcp stack
-xn3 vcl iref vss vss sg13_hv_nmos w=2u l=2u ng=1          ; 5 uA into the vcl stack
-* VBP DIODE
-xpb vbp vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1           ; half of the I0 device, same density
-* VCP STACK
-xpc1 midp vcp vdd vdd sg13_hv_pmos w=2u l=2u ng=1         ; triode, sets the I0 device's VSD near 0.7 V
-xpc2 vcp vcp midp vdd sg13_hv_pmos w=20u l=1u ng=2       ; at the I0 cascode's density
-* VCL STACK
-xpl1 midl vcl vdd vdd sg13_hv_pmos w=0.4u l=2.7u ng=1       ; triode, sets T4's VSD near 1.0 V
-xpl2 vcl vcl midl vdd sg13_hv_pmos w=2u l=0.5u ng=1       ; at T4's cascode density at 105 uA
+* REFERENCE SPLIT
+* The reference current enters at the common source of seven equal pMOS in their own n-well, gated from the
+* sink line. It divides by their count and never meets vdd, so vcn and vbc stay quiet against ground.
+xps1 vgn vgn iref iref sg13_hv_pmos w=1u l=4u ng=1        ; 1.43 uA each, long and narrow so iref sits above vcn by VDSsat
+xps2 vgn vgn iref iref sg13_hv_pmos w=1u l=4u ng=1        ; as xps1, both into the reference
+xps3 vcn vgn iref iref sg13_hv_pmos w=1u l=4u ng=1        ; as xps1, both into the vcn stack
+xps4 vcn vgn iref iref sg13_hv_pmos w=1u l=4u ng=1        ; as xps1
+xps5 vbc vgn iref iref sg13_hv_pmos w=1u l=4u ng=1        ; as xps1, into the vbc stack
+xps6 shift vgn iref iref sg13_hv_pmos w=1u l=4u ng=1      ; as xps1, the booster's level shift
+xps7 boost vgn iref iref sg13_hv_pmos w=1u l=4u ng=1      ; as xps1, the booster's load
+
+* REFERENCE
+xn0 n0 vgn vss vss sg13_hv_nmos w=4.1u l=8u ng=1          ; 2.9 uA at 0.69 uA/um, L = 8 um for the sinks' output resistance
+xn0c vgn vbc n0 vss sg13_hv_nmos w=1.25u l=2u ng=1        ; at the sink cascodes' density, so the reference runs at the sinks' VDS
+
+* CASCODE LINE
+xnb2 vbc vbc nb vss sg13_hv_nmos w=0.62u l=2u ng=1        ; at the sink cascodes' density
+xnb1 nb vbc vss vss sg13_hv_nmos w=0.5u l=10u ng=1        ; triode, sets the sinks' VDS near VDSsat + 0.1 V at slow
+
 * VCN STACK
-xp5 vcn vbp vdd vdd sg13_hv_pmos w=1.6u l=2u ng=1         ; 5 uA from vbp
-xnc2 vcn vcn midn vss sg13_hv_nmos w=6u l=2u ng=1         ; at the storage cascode's density
-xnc1 midn vcn vss vss sg13_hv_nmos w=0.5u l=3.5u ng=1       ; triode, sets the VDS of T3 near 0.6 V
+xnc2 vcn vcn midn vss sg13_hv_nmos w=2.9u l=2u ng=1       ; at the storage cascode's density
+xnc1 midn vcn vss vss sg13_hv_nmos w=0.5u l=6u ng=1       ; triode, sets the VDS of T3 near 0.6 V
+xcvcn vcn vss cap_cmim w=18u l=18u                        ; 0.49 pF against the T3 cascodes' gate kicks
+
+* CASCODED SINKS
+* Each sink's drain follows vdd, so each is cascoded away from the sink line. The capacitor beside each
+* cascode feeds from vdd the current that the sink's drain and its line draw to ground.
+xn1 s1 vgn vss vss sg13_hv_nmos w=18u l=8u ng=2           ; with xn1b 25 uA into the vbp sense node
+xn1b s1 vgn vss vss sg13_hv_nmos w=18u l=8u ng=2          ; as xn1
+xn1c pd boost s1 vss sg13_hv_nmos w=3u l=0.5u ng=1        ; 8 uA/um, short and narrow for a small drain on pd, the booster gives the gain
+xcx1 s1 vdd cap_cmim w=2.3u l=2.3u                        ; 8.3 fF, set by the I0 block run over the corners (source_ripple)
+xn2 s2 vgn vss vss sg13_hv_nmos w=14.4u l=8u ng=2         ; 10 uA into the vcp stack
+xn2c vcp vbc s2 vss sg13_hv_nmos w=4.4u l=2u ng=1         ; as xn1c
+xcx2 s2 vdd cap_cmim w=2.75u l=2.75u                      ; 12 fF, as xcx1 for vcp
+xn3 s3 vgn vss vss sg13_hv_nmos w=7.2u l=8u ng=1          ; 5 uA into the vcl stack
+xn3c vcl vbc s3 vss sg13_hv_nmos w=2.2u l=2u ng=1         ; as xn1c
+xcx3 s3 vdd cap_cmim w=2.2u l=2.2u                        ; 7.6 fF, as xcx1 for vcl
+
+* SINK BOOSTER
+* The vbp sink's cascode is regulated, since its drain follows vdd with only 0.7 V of room at slow. The level
+* shift sits in its own n-well tied to its source, as in the storage cell's booster.
+xbls vss s1 shift shift sg13_hv_pmos w=3u l=1u ng=1       ; level shift at 1.4 uA, gm/ID near 10 (pmos tt L=1 table)
+xbst boost shift vss vss sg13_hv_nmos w=0.5u l=6.5u ng=1  ; long, so that its VGS less the shift's VSG puts s1 near VDSsat + 0.1 V
+
+* VBP LINE
+* The diode senses its drain pd and a follower drives the gate line, so vbp is held to vdd by the loop gain.
+xpb pb vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1            ; half of the I0 device, same density
+xpbc pd vcp pb vdd sg13_hv_pmos w=6u l=1u ng=1            ; at the I0 cascode's density, so the diode sees the I0 device's VSD
+xpf vss pd vbp vbp sg13_hv_pmos w=20u l=1u ng=4           ; follower in its own n-well, 5 uA near weak inversion for pd headroom
+xpu vbp vbp vdd vdd sg13_hv_pmos w=1.6u l=2u ng=1         ; follower current, a fifth of the diode
+xcpd pd vdd cap_cmim w=17u l=17u                          ; 0.43 pF on vdd, dominant pole of the line loop
+
+* VCP STACK
+xpc1 midp vcp vdd vdd sg13_hv_pmos w=0.8u l=2u ng=1       ; triode, sets the I0 device's VSD near 0.7 V
+xpc2 vcp vcp midp vdd sg13_hv_pmos w=2.4u l=1u ng=1       ; at the I0 cascode's density
+
+* VCL STACK
+xpl1 midl vcl vdd vdd sg13_hv_pmos w=0.4u l=2.7u ng=1     ; triode, sets T4's VSD near 1.0 V
+xpl2 vcl vcl midl vdd sg13_hv_pmos w=2u l=0.5u ng=1       ; at T4's cascode density at 105 uA
+
 * VB6 STACK
 * T6's gate line: a diode at T6's density above a diode that sets D3 near 0.9 V in track.
 xp6 vb6 vbp vdd vdd sg13_hv_pmos w=1.6u l=2u ng=1         ; 5 uA from vbp
@@ -25,9 +67,15 @@ xn6t vb6 vb6 d3ref vss sg13_hv_nmos w=1u l=1u ng=1        ; at T6's density, sam
 xn6b d3ref d3ref vss vss sg13_hv_nmos w=2u l=2u ng=1      ; sets D3 in track
 xc6 vb6 vss cap_cmim w=18u l=18u                          ; 0.49 pF, holds vb6 to ground against its pMOS feed
 * WIRE LOADS
+xwiref iref vss cparasitic c=8f                           ; with the split's own n-well
+xwvgn vgn vss cparasitic c=3f
+xwvbc vbc vss cparasitic c=3f
+xwpd pd vss cparasitic c=1f                               ; local node, kept short
 xwvbp vbp vss cparasitic c=3f
+xwwell vbp vss cparasitic c=6f                            ; xpf's own n-well to substrate
 xwvcp vcp vss cparasitic c=3f
 xwvcl vcl vss cparasitic c=3f
 xwvcn vcn vss cparasitic c=3f
+xwboost boost vss cparasitic c=1f
 xwvb6 vb6 vss cparasitic c=3f
 .ends sc_biasgen
