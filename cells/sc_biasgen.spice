@@ -43,6 +43,7 @@ xcx3 s3 vdd cap_cmim w=2.2u l=2.2u                        ; 7.6 fF, as xcx1 for 
 * shift sits in its own n-well tied to its source, as in the storage cell's booster.
 xbls vss s1 shift shift sg13_hv_pmos w=3u l=1u ng=1       ; level shift at 1.4 uA, gm/ID near 10 (pmos tt L=1 table)
 xbst boost shift vss vss sg13_hv_nmos w=0.5u l=6.5u ng=1  ; long, so that its VGS less the shift's VSG puts s1 near VDSsat + 0.1 V
+xcbst boost vss cap_cmim w=4u l=4u                          ; 24 fF, dominant pole of the booster loop (lines bench)
 
 * VBP LINE
 * The diode senses its drain pd and a follower drives the gate line, so vbp is held to vdd by the loop gain.
@@ -50,7 +51,7 @@ xpb pb vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1            ; half of the I0 devic
 xpbc pd vcp pb vdd sg13_hv_pmos w=6u l=1u ng=1            ; at the I0 cascode's density, so the diode sees the I0 device's VSD
 xpf vss pd vbp vbp sg13_hv_pmos w=20u l=1u ng=4           ; follower in its own n-well, 5 uA near weak inversion for pd headroom
 xpu vbp vbp vdd vdd sg13_hv_pmos w=1.6u l=2u ng=1         ; follower current, a fifth of the diode
-xcpd pd vdd cap_cmim w=17u l=17u                          ; 0.43 pF on vdd, dominant pole of the line loop
+xcpd pd vdd cap_cmim w=20u l=20u                          ; 0.6 pF on vdd, dominant pole of the line loop (lines bench)
 
 * VCP STACK
 xpc1 midp vcp vdd vdd sg13_hv_pmos w=0.8u l=2u ng=1       ; triode, sets the I0 device's VSD near 0.7 V

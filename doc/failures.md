@@ -135,3 +135,12 @@ Fix: the D3 loop and the bias-line loops were taken back, since the settling row
 ## Fault patch after the port change
 
 A `signoff run --only faults` after the memory cell took its new ports (bus gate amp phi vss vdd vbp) reported that the slave-track fault patch no longer applied, since its context line still held the old instance. The sign-off counts that as an error of the fault, not a catch. Fix: the patch was rebased on the new instance line. It applies again and is still not caught, for the reason in signoff/pending.
+
+## Bias lines under supply ripple
+
+The bias generator was rebuilt so that vbp, vcp and vcl follow vdd and vcn holds still against ground. The attempts below are all on the schematic. The study runs are plain ngspice decks with the header of a `signoff sim` run, the generator, both I0 sources and the line loads of `benches/rig_lines.spice`, in `/tmp/runs/biasgen/study/`. Figures are per 100 mV of ripple at 1 MHz.
+
+- nMOS source followers for vcp and vcl, each gate on the replica stack's drain one VGS above the line, with the dominant pole on that node (0.6 pF and 0.3 pF to vdd): vcp moved 5.5 mV and vcl 6.1 mV against vdd at tt, and with 0.1 pF 1.4 mV and 2.6 mV. The follower's bulk is on vss and its source sits 0.9 to 1.2 V above it, so its source follows its gate by only about 0.8. At 1 MHz the sense node is held to vdd by its capacitor, so the line lags vdd by about a fifth of the ripple, and a loop gain of 10 to 50 at 1 MHz leaves millivolts. An nMOS level shift in the vbp loop, tried to lift the sense node away from the sink, failed the same way (vbp 1.5 mV at tt). Fix: vcp and vcl stay diode-connected replica stacks, now on cascoded sinks, and a capacitor from vdd into each sink's cascode source supplies the current that the line's ground load draws (5 to 42 uV for vcp, 12 to 66 uV for vcl over the corners, `line_ripple` runs in `/tmp/runs/biasgen/lr_v9`).
+- vbp follower loop with a plain cascoded sink on pd: pd sits only 0.73 V above ground at slow, so the sink cascode runs at 0.27 V and its output resistance lets the sink current follow vdd. vbp moved 15 to 53 uV against vdd even at 1 kHz, one I0 source 8.7 nA at slow. Fix: the sink's cascode is regulated by a booster fed from the reference split, after which the 1 kHz figure is 0.4 to 0.9 uV.
+- First cut of the rebuilt generator, before the compensating capacitors: one I0 source moved 8.3 to 16.9 nA over the corners (`signoff sim` of `source_ripple`, `/tmp/runs/biasgen/sr_v3`), most of it from the ground load of pd (about 15 fF behind a 25 uA sink) and from vcp (0.5 mV through the I0 device's output resistance).
+- The booster loop first read 27.7 degrees of margin at 113 MHz at tt (`lines` bench, `/tmp/runs/biasgen/lines_v9`), since its output node carried only the cascode gate. Fix: 24 fF from the booster output to vss, 77 degrees at 20 MHz.
