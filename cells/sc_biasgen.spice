@@ -20,9 +20,10 @@ xnb2 vbc vbc nb vss sg13_hv_nmos w=0.62u l=2u ng=1        ; at the sink cascodes
 xnb1 nb vbc vss vss sg13_hv_nmos w=0.5u l=10u ng=1        ; triode, sets the sinks' VDS near VDSsat + 0.1 V at slow
 
 * VCN STACK
+* vcn is left without a decoupling capacitor. One holds the T3 cascodes' gate kicks for tens of ns, into
+* the samples held while the other cell tracks.
 xnc2 vcn vcn midn vss sg13_hv_nmos w=2.9u l=2u ng=1       ; at the storage cascode's density
 xnc1 midn vcn vss vss sg13_hv_nmos w=0.5u l=6u ng=1       ; triode, sets the VDS of T3 near 0.6 V
-xcvcn vcn vss cap_cmim w=18u l=18u                        ; 0.49 pF against the T3 cascodes' gate kicks
 
 * CASCODED SINKS
 * Each sink's drain follows vdd, so each is cascoded away from the sink line. The capacitor beside each

@@ -144,3 +144,4 @@ The bias generator was rebuilt so that vbp, vcp and vcl follow vdd and vcn holds
 - vbp follower loop with a plain cascoded sink on pd: pd sits only 0.73 V above ground at slow, so the sink cascode runs at 0.27 V and its output resistance lets the sink current follow vdd. vbp moved 15 to 53 uV against vdd even at 1 kHz, one I0 source 8.7 nA at slow. Fix: the sink's cascode is regulated by a booster fed from the reference split, after which the 1 kHz figure is 0.4 to 0.9 uV.
 - First cut of the rebuilt generator, before the compensating capacitors: one I0 source moved 8.3 to 16.9 nA over the corners (`signoff sim` of `source_ripple`, `/tmp/runs/biasgen/sr_v3`), most of it from the ground load of pd (about 15 fF behind a 25 uA sink) and from vcp (0.5 mV through the I0 device's output resistance).
 - The booster loop first read 27.7 degrees of margin at 113 MHz at tt (`lines` bench, `/tmp/runs/biasgen/lines_v9`), since its output node carried only the cascode gate. Fix: 24 fF from the booster output to vss, 77 degrees at 20 MHz.
+- vcn decoupled to vss by 0.49 pF: the vout bench read 0.386 nA/mV at tt (`/tmp/runs/biasgen/vout_v9`), with the worst step where the input level changes. The other cell's T3 cascode kicks vcn by a few mV while it tracks the new level, and the capacitor held the kick for tens of ns behind the stack's 70 kOhm, into the held sample of the cell that drives the pin. With 0.1 pF the figure was 0.0152 nA/mV and with no capacitor 0.0058 nA/mV (`vout_cvcn01`, `vout_nocvcn`). Fix: vcn has no decoupling capacitor. Its ripple stays at the 1 uV resolution of the line_ripple bench.
