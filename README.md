@@ -25,7 +25,7 @@ The datasheet for the ADC's designers is `doc/datasheet.md`. It holds the pins, 
 | sc_memcell | T1 (8/2 um), its cascode (30/1 um) regulated by a booster, the track switch (1/0.45 um), CM (0.2 pF) | bus gate amp phi vss vdd vbp |
 | sc_miller | T3 (12/2 um) with its cascode, T4 (5/1 um) with its cascode, T5 (0.5/0.45 um), C4 (1.5 pF, bottom plate on vdd) | gate amp phi vcn vcl vdd vss |
 | sc_pbias | cascoded pMOS source of I0 = 50 uA | out vbp vcp vdd |
-| sc_biasgen | reference diode for the 10 uA reference, sinks, the vbp diode and the vcp, vcl and vcn stacks | iref vbp vcp vcl vcn vdd vss |
+| sc_biasgen | reference split, cascoded sinks on the reference, the vbp follower loop with its boosted sink, the vcp, vcl, vcn and vb6 stacks | iref vbp vcp vcl vcn vb6 vdd vss |
 
 sc_memcell is drawn by `layout/sc_memcell.py`, a gdstk script that writes `build/gds/sc_memcell.gds` (`make gds`). It is 25.6 x 18.9 um, clean in the kit's DRC deck and matched by LVS, and its C extraction replaces the schematic in every bench of the stage. `doc/sc_memcell_layout.md` describes the placement, the shield between bus and storage gate and the ports.
 

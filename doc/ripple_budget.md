@@ -48,6 +48,28 @@ The block run `benches/source_ripple.sp` drives one sc_pbias from sc_biasgen int
 
 With vbp and vcp replaced by ideal lines that follow vdd, the same source at tt moves by 7.4 nA. That remainder is the I0 cascode's drain junction to its n-well and its gate overlap, which inject straight into the bus.
 
+## Bias generator with quiet lines
+
+The bias generator now holds vbp, vcp and vcl to vdd and vcn to ground:
+
+- The 10 uA reference enters at the common source of seven equal pMOS in their own n-well, gated from the sink line. It splits into the reference, the vcn stack, the cascode line vbc and the booster's two branches without ever meeting vdd.
+- Every sink whose drain follows vdd sits under a cascode on vbc, at L = 8 um. A small capacitor from vdd into each cascode's source supplies the current that the sink's drain and its line draw to ground.
+- vbp is driven by a pMOS follower in its own n-well from the drain pd of the half-size diode, which sits under a cascode on vcp so that it sees the I0 device's VSD. pd is only 0.7 V above ground at slow, so the vbp sink's cascode is regulated by a booster fed from the reference split.
+- vcp and vcl are the diode-connected replica stacks of today, on cascoded sinks. nMOS followers were tried and failed on their body effect (doc/failures.md).
+- vcn has no decoupling capacitor, which would hold the T3 cascodes' kicks into the held samples.
+
+The I0 cascode is 12/1 um, which brings the source's own injection into the bus from 7.4 nA to about 2.4 nA with ideal lines. The rig `benches/rig_lines.spice` loads the lines with the rest of the stage (two Ib copies, two T4 cascodes at 8/0.5 um, two T3 cascodes, both boosters' feeds and two T6 gates). The figures come from `signoff sim` runs on the schematic, run folders under `/tmp/runs/biasgen/` (`sr_final`, `lr_final`, `lines_final`). Ripple figures are the peak movement for 100 mV at 1 MHz, read from a transient that resolves about 1 uV.
+
+| Corner | i0_ripple_na | vdd - vbp (uV) | vdd - vcp (uV) | vdd - vcl (uV) | vcn (uV) | vbp loop (deg) | booster loop (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.61 | 14.0 | 5.0 | 23.5 | 1.0 | 64.4 | 77.5 |
+| slow | 3.06 | 15.0 | 22.5 | 38.0 | 1.0 | 66.8 | 78.9 |
+| fast | 3.10 | 15.5 | 43.0 | 67.0 | 2.5 | 61.5 | 76.2 |
+| sf | 2.72 | 11.5 | 18.0 | 41.0 | 1.5 | 64.2 | 77.9 |
+| fs | 2.81 | 17.5 | 10.0 | 13.5 | 1.5 | 64.5 | 77.3 |
+
+Every sink and cascode keeps at least 0.10 V above VDSsat at slow and at fast (the vbp sink 0.117 V and its cascode 0.168 V at slow), and the line levels stay within 50 mV of the first circuit's at every corner. The line_ripple bench ramps vdd from zero, and every line sits within 0.2 mV of its operating point 1 us after the ramp. vb6, fed from vbp by a plain pMOS, still moves 130 to 335 uV.
+
 ## What the figures ask for
 
 - CM and D3 in track must drop by a factor of about 35. A loop that holds D3 at a ground-referenced level in track, with a gain of at least 40 at 1 MHz, does that.
