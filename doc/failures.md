@@ -146,3 +146,4 @@ The bias generator was rebuilt so that vbp, vcp and vcl follow vdd and vcn holds
 - The booster loop first read 27.7 degrees of margin at 113 MHz at tt (`lines` bench, `/tmp/runs/biasgen/lines_v9`), since its output node carried only the cascode gate. Fix: 24 fF from the booster output to vss, 77 degrees at 20 MHz.
 - vcn decoupled to vss by 0.49 pF: the vout bench read 0.386 nA/mV at tt (`/tmp/runs/biasgen/vout_v9`), with the worst step where the input level changes. The other cell's T3 cascode kicks vcn by a few mV while it tracks the new level, and the capacitor held the kick for tens of ns behind the stack's 70 kOhm, into the held sample of the cell that drives the pin. With 0.1 pF the figure was 0.0152 nA/mV and with no capacitor 0.0058 nA/mV (`vout_cvcn01`, `vout_nocvcn`). Fix: vcn has no decoupling capacitor. Its ripple stays at the 1 uV resolution of the line_ripple bench.
 - Settling at slow read 130 ns at -20 C and 150 ns at 85 C (`/tmp/runs/biasgen/settle_final`), against 110 and 120 ns with the first circuit's generator, since the vcn stack now runs at 2.9 uA and recovers more slowly from the T3 cascodes' kicks. With three of the seven split branches in the vcn stack and one in the reference it read 120 and 130 ns (`settle_vcn3`), but the sink line then moved more, one I0 source read 3.4 to 4.7 nA (`sr_final2`), the vcp sink kept only 0.09 V above VDSsat at slow, and the lines took over 1 us longer to start. The two-branch reference was kept, and the row is met with 50 ns to spare.
+- A follower current of 10 uA instead of 5 uA, to lower vbp's impedance at 1 MHz, left the vbp sink's cascode 0.11 V above VDSsat at slow and moved one I0 source 3.4 to 3.7 nA there (`sr_xpu_17u`, `sr_xpu_20u`), against 3.06 nA with 5 uA. It was not kept.
