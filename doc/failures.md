@@ -147,3 +147,15 @@ The direct bench feeds the stage from the steered source alone, so that a fault 
 With the steering switches on the raw phases, which stop the input about 1 ns before the master's track switch opens, the clean stage read 27.2 nA against 28.1 nA on the delayed phases (`x1_rawphase`), so at tt the order of the two edges is worth about 1 nA. The bench keeps the delayed phases, since they match a previous stage.
 
 On the final bench the clean stage reads 28.1 nA and 0.131 V (`final_clean`), and the stage with the slave's track switch on phi1d reads 22395 nA and 2.14 V (`final_patched`, the fault patch applied to a copy), so the fault fails direct_function with a figure. The row runs at tt alone, but the clean stage also reads 23.9 to 33.7 nA at slow, fast, sf and fs (`corners_a`, `corners_b`), and the faulty one 22396 nA at slow and 22395 nA at fast (`corners_patched`).
+
+## Bias lines under supply ripple
+
+The bias generator was rebuilt so that vbp, vcp and vcl follow vdd and vcn holds still against ground. The attempts below are all on the schematic. The study runs are plain ngspice decks with the header of a `signoff sim` run, the generator, both I0 sources and the line loads of `benches/rig_lines.spice`, in `/tmp/runs/biasgen/study/`. Figures are per 100 mV of ripple at 1 MHz.
+
+- nMOS source followers for vcp and vcl, each gate on the replica stack's drain one VGS above the line, with the dominant pole on that node (0.6 pF and 0.3 pF to vdd): vcp moved 5.5 mV and vcl 6.1 mV against vdd at tt, and with 0.1 pF 1.4 mV and 2.6 mV. The follower's bulk is on vss and its source sits 0.9 to 1.2 V above it, so its source follows its gate by only about 0.8. At 1 MHz the sense node is held to vdd by its capacitor, so the line lags vdd by about a fifth of the ripple, and a loop gain of 10 to 50 at 1 MHz leaves millivolts. An nMOS level shift in the vbp loop, tried to lift the sense node away from the sink, failed the same way (vbp 1.5 mV at tt). Fix: vcp and vcl stay diode-connected replica stacks, now on cascoded sinks, and a capacitor from vdd into each sink's cascode source supplies the current that the line's ground load draws (5 to 42 uV for vcp, 12 to 66 uV for vcl over the corners, `line_ripple` runs in `/tmp/runs/biasgen/lr_v9`).
+- vbp follower loop with a plain cascoded sink on pd: pd sits only 0.73 V above ground at slow, so the sink cascode runs at 0.27 V and its output resistance lets the sink current follow vdd. vbp moved 15 to 53 uV against vdd even at 1 kHz, one I0 source 8.7 nA at slow. Fix: the sink's cascode is regulated by a booster fed from the reference split, after which the 1 kHz figure is 0.4 to 0.9 uV.
+- First cut of the rebuilt generator, before the compensating capacitors: one I0 source moved 8.3 to 16.9 nA over the corners (`signoff sim` of `source_ripple`, `/tmp/runs/biasgen/sr_v3`), most of it from the ground load of pd (about 15 fF behind a 25 uA sink) and from vcp (0.5 mV through the I0 device's output resistance).
+- The booster loop first read 27.7 degrees of margin at 113 MHz at tt (`lines` bench, `/tmp/runs/biasgen/lines_v9`), since its output node carried only the cascode gate. Fix: 24 fF from the booster output to vss, 77 degrees at 20 MHz.
+- vcn decoupled to vss by 0.49 pF: the vout bench read 0.386 nA/mV at tt (`/tmp/runs/biasgen/vout_v9`), with the worst step where the input level changes. The other cell's T3 cascode kicks vcn by a few mV while it tracks the new level, and the capacitor held the kick for tens of ns behind the stack's 70 kOhm, into the held sample of the cell that drives the pin. With 0.1 pF the figure was 0.0152 nA/mV and with no capacitor 0.0058 nA/mV (`vout_cvcn01`, `vout_nocvcn`). Fix: vcn has no decoupling capacitor. Its ripple stays at the 1 uV resolution of the line_ripple bench.
+- Settling at slow read 130 ns at -20 C and 150 ns at 85 C (`/tmp/runs/biasgen/settle_final`), against 110 and 120 ns with the first circuit's generator, since the vcn stack now runs at 2.9 uA and recovers more slowly from the T3 cascodes' kicks. With three of the seven split branches in the vcn stack and one in the reference it read 120 and 130 ns (`settle_vcn3`), but the sink line then moved more, one I0 source read 3.4 to 4.7 nA (`sr_final2`), the vcp sink kept only 0.09 V above VDSsat at slow, and the lines took over 1 us longer to start. The two-branch reference was kept, and the row is met with 50 ns to spare.
+- A follower current of 10 uA instead of 5 uA, to lower vbp's impedance at 1 MHz, left the vbp sink's cascode 0.11 V above VDSsat at slow and moved one I0 source 3.4 to 3.7 nA there (`sr_xpu_17u`, `sr_xpu_20u`), against 3.06 nA with 5 uA. It was not kept.
