@@ -470,20 +470,26 @@ def require_netlists(arguments):
 def main(argv=None):
     arguments = command_arguments(
         "python3 -m slimcopy.loop",
-        "Phase margins of the storage, T4, Miller and booster loops, by null double injection.",
+        "Phase margins of the storage, T4, Miller and booster loops and of the bias lines, by null double injection.",
         argv,
     )
+
+    # The bias generator's own loops are printed beside the stage's, each as a figure of its own.
+    from slimcopy import lines
 
     try:
         require_netlists(arguments)
         results = measure(arguments.header, arguments.netlist, arguments.folder)
         values = figures(results)
         values.update(booster_figures(results))
+        line_results = lines.measure(arguments.header, arguments.netlist, arguments.folder)
+        values.update(lines.figures(line_results))
     except (ExtractError, OSError, subprocess.TimeoutExpired) as error:
         print(f"slimcopy.loop: error: {error}", file=sys.stderr)
         return 2
 
     sys.stdout.write(report(results))
+    sys.stdout.write(lines.report(line_results))
     sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in values.items()))
     return 0
 
