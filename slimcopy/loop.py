@@ -166,17 +166,24 @@ def broken_memcell(block):
     return add_ports(lines, "sc_memcell_loop", ["gate_sw", booster, f"{booster}_c"])
 
 
+def holding_line(lines):
+    # T4's gate line is the net that C4 joins to vdd, with the plates in either order.
+    found = set()
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0].lower() == "x" and fields[3].lower() == "cap_cmim":
+            pins = {fields[1].lower(), fields[2].lower()}
+            if "vdd" in pins and len(pins) == 2:
+                found |= pins - {"vdd"}
+    if len(found) != 1:
+        raise LoopError(f"expected one capacitor from a gate line to vdd, found {len(found)}")
+    return found.pop()
+
+
 def broken_miller(block):
-    # T5's far pin is T4's gate line, the one of its two pins that gates another device,
-    # and T4's gate pin becomes port g4_t4.
+    # Only T4's own gate pin moves to port g4_t4, so T5, C4 and the slew path stay on the line.
     lines = logical_lines(block)
-    index, fields = switch_on(lines, "phi")
-    pins = {fields[1].lower(), fields[3].lower()}
-    gates = {other[2].lower() for _, other in mos_lines(lines)}
-    line_nets = pins & gates
-    if len(pins) != 2 or len(line_nets) != 1:
-        raise LoopError(f"{fields[0]} does not join the amplifier output to one gate line")
-    line_net = line_nets.pop()
+    line_net = holding_line(lines)
     index, fields = switch_on(lines, line_net)
     fields[2] = "g4_t4"
     lines[index] = " ".join(fields)

@@ -41,6 +41,24 @@ xmpr amp phid vcn vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmph amp phid d3 vdd sg13_hv_pmos w=1u l=0.4u ng=1
 .ends sc_miller"""
 
+MILLER_TRACKED = """.subckt sc_miller gate amp phi phid vb6 vbp vcp vcn vcl vdd vss
+xm3 drain3 gate vss vss sg13_hv_nmos w=12u l=2u ng=3
+xm3c amp vcn drain3 vss sg13_hv_nmos w=40u l=1u ng=4
+xm4 drain4 g4 vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+xm4c amp vcl drain4 vdd sg13_hv_pmos w=8u l=0.5u ng=1
+xc4 g4 vdd cap_cmim w=31.6u l=31.6u
+xm6 y vb6 amp vss sg13_hv_nmos w=2u l=1u ng=1
+xmib drainib vbp vdd vdd sg13_hv_pmos w=3.2u l=2u ng=1
+xmibc y vcp drainib vdd sg13_hv_pmos w=2u l=1u ng=1
+xm5n g4 phi y vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xm5p g4 phib y vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
+xinvn phib phi vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xinvp phib phi vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+xsb1 y phi sbmid vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+xsb2 sbmid phid amp vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+xwg4 g4 vss cparasitic c=0.3f
+.ends sc_miller"""
+
 
 def two_pole(frequency, dc_gain, pole1, pole2):
     s = 2j * np.pi * frequency
@@ -224,6 +242,34 @@ def test_miller_break_with_switched_plate():
     assert "xm4 drain4 g4_t4 vdd vdd" in text
     assert "xm5 d3 phi g4 vss" in text
     assert "xmph amp phid d3 vdd" in text
+
+
+def test_miller_break_on_the_tracked_load():
+    text = loop.broken_miller(MILLER_TRACKED)
+    assert text.splitlines()[0] == ".subckt sc_miller_loop gate amp phi phid vb6 vbp vcp vcn vcl vdd vss g4 g4_t4"
+    assert "xm4 drain4 g4_t4 vdd vdd" in text
+    assert text.count("g4_t4") == 2
+    assert "xm5n g4 phi y vss" in text
+    assert "xm5p g4 phib y vdd" in text
+    assert "xc4 g4 vdd" in text
+    assert "xm6 y vb6 amp vss" in text
+
+
+def test_miller_break_with_reversed_plates():
+    text = loop.broken_miller(MILLER_TRACKED.replace("xc4 g4 vdd", "xc4 vdd g4"))
+    assert "xm4 drain4 g4_t4 vdd vdd" in text
+    assert "xc4 vdd g4" in text
+
+
+def test_miller_without_a_holding_capacitor_is_refused():
+    with pytest.raises(loop.LoopError, match="capacitor"):
+        loop.broken_miller(MILLER_TRACKED.replace("xc4 g4 vdd", "xc4 g4 vss"))
+
+
+def test_second_device_on_the_gate_line_is_refused():
+    doubled = MILLER_TRACKED.replace(".ends", "xm4b drain4 g4 vdd vdd sg13_hv_pmos w=8u l=1u ng=2\n.ends")
+    with pytest.raises(loop.LoopError, match="gated by g4"):
+        loop.broken_miller(doubled)
 
 
 def test_two_switches_on_one_phase_are_refused():
