@@ -135,3 +135,13 @@ Fix: the D3 loop and the bias-line loops were taken back, since the settling row
 ## Fault patch after the port change
 
 A `signoff run --only faults` after the memory cell took its new ports (bus gate amp phi vss vdd vbp) reported that the slave-track fault patch no longer applied, since its context line still held the old instance. The sign-off counts that as an error of the fault, not a catch. Fix: the patch was rebased on the new instance line. It applies again and is still not caught, for the reason in signoff/pending.
+
+## Track-regulated load
+
+The first cut of the track-regulated load (T6 2/1 um on vb6, T5 halves of 0.5/0.45 um, C4 1.5 pF, a slew comparator that drove a pMOS into Y) read 36.1 nA on the copy bench at tt with sc_memcell extracted (/tmp/runs/miller/copy_v1), against 25.2 nA for the previous circuit. Most of T5's channel charge now lands on C4, and the two halves' signal-dependent parts add. Fix: both halves went to the smallest device (0.3/0.45 um nMOS, 0.3/0.4 um pMOS), and the copy bench then read 18.2 nA at tt (/tmp/runs/miller/copy_v3_tt).
+
+On settle decks cut to the first full-length tracks, at slow and 85 C (plain ngspice runs in /tmp/runs/miller/probe), the comparator version overshot T4's gate by about 0.25 V on a falling step (1.99 V against a final 1.76 V), and the storage gate took 170 to 200 ns to settle. At the track start the storage gate drops by about 0.25 V and T3 nearly turns off, so D3 rises to 1.6 to 1.9 V before the path responds. When D3 falls back it pulls the storage gate down through CM, and T4 then follows T3's low current. A weaker or stronger drive into Y, a direct drive onto T4's gate and a wider pMOS half in T5 all left the overshoot near 0.24 V. Fix: the comparator became a mirror that also feeds a clamp at D3, ten times each, so D3 stays within about 0.5 V of its track level and the overshoot fell to 12 mV. The settle bench then read 150 ns at -20 C and 170 ns at 85 C at slow (`signoff sim` runs in /tmp/runs/miller/settle_v3_slow).
+
+With xabn at 1/2 um and the clamp in place, the operating point of the stage with both phases high (the configuration that the loop and margins benches use) failed at slow with 70 uA in each cell (plain ngspice runs in /tmp/runs/miller/op). Gmin stepping, source stepping and the transient fallback all failed. Without the clamp, or with xabn at 0.8/2 um, it converged at every corner. Fix: xabn is 0.8/2 um, and the trip point moved from about 0.11 V to about 0.15 V above D3's track level.
+
+T4's cascode at a fifth of its old width runs at five times the density of the vcl replica, so T4 kept only 0.04 V of VDS - VDSsat at slow with 97 uA. Fix: xpl2 now matches the cascode's density and xpl1 is longer, which gives T4 0.24 V there (same operating-point runs).
