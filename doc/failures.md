@@ -145,3 +145,5 @@ On settle decks cut to the first full-length tracks, at slow and 85 C (plain ngs
 With xabn at 1/2 um and the clamp in place, the operating point of the stage with both phases high (the configuration that the loop and margins benches use) failed at slow with 70 uA in each cell (plain ngspice runs in /tmp/runs/miller/op). Gmin stepping, source stepping and the transient fallback all failed. Without the clamp, or with xabn at 0.8/2 um, it converged at every corner. Fix: xabn is 0.8/2 um, and the trip point moved from about 0.11 V to about 0.15 V above D3's track level.
 
 T4's cascode at a fifth of its old width runs at five times the density of the vcl replica, so T4 kept only 0.04 V of VDS - VDSsat at slow with 97 uA. Fix: xpl2 now matches the cascode's density and xpl1 is longer, which gives T4 0.24 V there (same operating-point runs).
+
+The loop bench then stopped at slow (/tmp/runs/miller/loop_v3_slow): the operating point of its phi1 deck at 20 uA, with the held slave's gates tied through inductors, failed in gmin stepping, source stepping and the transient fallback. The same deck converged with the clamp at half its width (five times xabr), and all six decks at slow did. Fix: the clamp is 2.5/0.5 um. The settle and copy figures above were taken with the clamp at ten times xabr.
