@@ -147,3 +147,5 @@ With xabn at 1/2 um and the clamp in place, the operating point of the stage wit
 T4's cascode at a fifth of its old width runs at five times the density of the vcl replica, so T4 kept only 0.04 V of VDS - VDSsat at slow with 97 uA. Fix: xpl2 now matches the cascode's density and xpl1 is longer, which gives T4 0.24 V there (same operating-point runs).
 
 The loop bench then stopped at slow (/tmp/runs/miller/loop_v3_slow): the operating point of its phi1 deck at 20 uA, with the held slave's gates tied through inductors, failed in gmin stepping, source stepping and the transient fallback. The same deck converged with the clamp at half its width (five times xabr), and all six decks at slow did. Fix: the clamp is 2.5/0.5 um. The settle and copy figures above were taken with the clamp at ten times xabr.
+
+With the halved clamp the loop bench at slow still gave no figure (/tmp/runs/miller/loop_v4_slow): the phi1 deck at 20 uA ran past the bench's 600 s limit, since each of its ac runs repeats the operating point, which keeps falling back to a transient start. The bench read 61.6 to 62.1 degrees for pm_track at tt, fast and fs. The slow and sf corners are still open.
