@@ -159,3 +159,17 @@ The bias generator was rebuilt so that vbp, vcp and vcl follow vdd and vcn holds
 - vcn decoupled to vss by 0.49 pF: the vout bench read 0.386 nA/mV at tt (`/tmp/runs/biasgen/vout_v9`), with the worst step where the input level changes. The other cell's T3 cascode kicks vcn by a few mV while it tracks the new level, and the capacitor held the kick for tens of ns behind the stack's 70 kOhm, into the held sample of the cell that drives the pin. With 0.1 pF the figure was 0.0152 nA/mV and with no capacitor 0.0058 nA/mV (`vout_cvcn01`, `vout_nocvcn`). Fix: vcn has no decoupling capacitor. Its ripple stays at the 1 uV resolution of the line_ripple bench.
 - Settling at slow read 130 ns at -20 C and 150 ns at 85 C (`/tmp/runs/biasgen/settle_final`), against 110 and 120 ns with the first circuit's generator, since the vcn stack now runs at 2.9 uA and recovers more slowly from the T3 cascodes' kicks. With three of the seven split branches in the vcn stack and one in the reference it read 120 and 130 ns (`settle_vcn3`), but the sink line then moved more, one I0 source read 3.4 to 4.7 nA (`sr_final2`), the vcp sink kept only 0.09 V above VDSsat at slow, and the lines took over 1 us longer to start. The two-branch reference was kept, and the row is met with 50 ns to spare.
 - A follower current of 10 uA instead of 5 uA, to lower vbp's impedance at 1 MHz, left the vbp sink's cascode 0.11 V above VDSsat at slow and moved one I0 source 3.4 to 3.7 nA there (`sr_xpu_17u`, `sr_xpu_20u`), against 3.06 nA with 5 uA. It was not kept.
+
+## Track-regulated load
+
+The first cut of the track-regulated load (T6 2/1 um on vb6, T5 halves of 0.5/0.45 um, C4 1.5 pF, a slew comparator that drove a pMOS into Y) read 36.1 nA on the copy bench at tt with sc_memcell extracted (/tmp/runs/miller/copy_v1), against 25.2 nA for the previous circuit. Most of T5's channel charge now lands on C4, and the two halves' signal-dependent parts add. Fix: both halves went to the smallest device (0.3/0.45 um nMOS, 0.3/0.4 um pMOS), and the copy bench then read 18.2 nA at tt (/tmp/runs/miller/copy_v3_tt).
+
+On settle decks cut to the first full-length tracks, at slow and 85 C (plain ngspice runs in /tmp/runs/miller/probe), the comparator version overshot T4's gate by about 0.25 V on a falling step (1.99 V against a final 1.76 V), and the storage gate took 170 to 200 ns to settle. At the track start the storage gate drops by about 0.25 V and T3 nearly turns off, so D3 rises to 1.6 to 1.9 V before the path responds. When D3 falls back it pulls the storage gate down through CM, and T4 then follows T3's low current. A weaker or stronger drive into Y, a direct drive onto T4's gate and a wider pMOS half in T5 all left the overshoot near 0.24 V. Fix: the comparator became a mirror that also feeds a clamp at D3, ten times each, so D3 stays within about 0.5 V of its track level and the overshoot fell to 12 mV. The settle bench then read 150 ns at -20 C and 170 ns at 85 C at slow (`signoff sim` runs in /tmp/runs/miller/settle_v3_slow).
+
+With xabn at 1/2 um and the clamp in place, the operating point of the stage with both phases high (the configuration that the loop and margins benches use) failed at slow with 70 uA in each cell (plain ngspice runs in /tmp/runs/miller/op). Gmin stepping, source stepping and the transient fallback all failed. Without the clamp, or with xabn at 0.8/2 um, it converged at every corner. Fix: xabn is 0.8/2 um, and the trip point moved from about 0.11 V to about 0.15 V above D3's track level.
+
+T4's cascode at a fifth of its old width runs at five times the density of the vcl replica, so T4 kept only 0.04 V of VDS - VDSsat at slow with 97 uA. Fix: xpl2 now matches the cascode's density and xpl1 is longer, which gives T4 0.24 V there (same operating-point runs).
+
+The loop bench then stopped at slow (/tmp/runs/miller/loop_v3_slow): the operating point of its phi1 deck at 20 uA, with the held slave's gates tied through inductors, failed in gmin stepping, source stepping and the transient fallback. The same deck converged with the clamp at half its width (five times xabr), and all six decks at slow did. Fix: the clamp is 2.5/0.5 um. The settle and copy figures above were taken with the clamp at ten times xabr.
+
+With the halved clamp the loop bench at slow still gave no figure (/tmp/runs/miller/loop_v4_slow): the phi1 deck at 20 uA ran past the bench's 600 s limit, since each of its ac runs repeats the operating point, which keeps falling back to a transient start. The bench read 61.6 to 62.1 degrees for pm_track at tt, fast and fs. The slow and sf corners are still open.
