@@ -31,7 +31,7 @@ xsb2 sbmid phid amp vdd sg13_hv_pmos w=0.3u l=0.4u ng=1    ; as xsb1, passes onl
 * surplus is mirrored ten times into Y and five times into a clamp at D3, so C4 takes T4's excess
 * while D3 stays within about 0.5 V of its track level. Without the clamp D3 swings further and
 * drags the storage gate through CM. xabe disables the path in hold.
-xabs abd vbp vdd vdd sg13_hv_pmos w=1.6u l=2u ng=1        ; 5 uA trip current
+xabs abd vbp vdd vdd sg13_hv_pmos w=1.6u l=2u ng=1        ; 5 uA trip current, in triode while the path is off
 xabn abd amp abe vss sg13_hv_nmos w=0.8u l=2u ng=1        ; 2 uA at D3's track level, trips about 0.15 V above it
 xabe abe phi vss vss sg13_hv_nmos w=1u l=0.45u ng=1       ; off in hold, under 10 mV at the trip current
 xabd abd abd vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1       ; mirror input, off while xabs covers xabn
@@ -39,6 +39,7 @@ xabp y abd vdd vdd sg13_hv_pmos w=5u l=0.5u ng=2          ; ten times xabd, abou
 xabq abg abd vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1       ; copy of xabd into the clamp
 xabr abg abg vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1       ; clamp mirror input
 xabc amp abg vss vss sg13_hv_nmos w=2.5u l=0.5u ng=1      ; clamp at D3, five times xabr, more stops the operating point converging at slow
+xrab abg vss vss rhigh w=0.5u l=300u                        ; about 0.9 MOhm, so that abg is not left floating with the mirror off, which stopped the operating point at slow
 
 * WIRE LOADS
 xwg4 g4 vss cparasitic c=0.2f                             ; T4 gate line under its vdd shield, short hops to T5 and C4

@@ -26,7 +26,7 @@ class MarginError(ExtractError):
 class Device:
     label: str  # instance path below the stage, as xcellm.xm1
     model: str
-    role: str  # switch, triode or saturated
+    role: str  # switch, triode, slew or saturated
     alias: str = ""  # the schematic's name of an extracted device
 
     @property
@@ -76,6 +76,8 @@ def mos_devices(cell, block, gate_nets, triode, schematic=""):
         alias = "" if alias == name else alias
         if fields[2].lower() in gate_nets:
             role = "switch"
+        elif (alias or name).startswith(SLEW):
+            role = "slew"  # off in settled track, printed but not held to saturation
         elif (cell, alias or name) in triode:
             role = "triode"
         else:
@@ -216,11 +218,11 @@ def hold_deck(header, cells_text, loads):
         lines += [f"let g4 = v({load.node('g4')})[length(time) - 1]",
                   f"let d3 = v(xdut.{load.amp})[length(time) - 1]",
                   f"let y = v({load.node('y')})[length(time) - 1]"]
-        if load.slew:
-            lines.append("let slew = " + " + ".join(f"abs(@{device.path}[ids][length(time) - 1])"
-                                                    for device in load.slew))
-        else:
-            lines.append("let slew = 0")
+        # A saved device vector must be copied before it can be indexed.
+        lines.append("let slew = 0")
+        for index, device in enumerate(load.slew):
+            lines += [f"let path{index} = @{device.path}[ids]",
+                      f"let slew = slew + abs(path{index}[length(path{index}) - 1])"]
         lines.append(f"echo hold {case_name(signal)} {load.instance} $&g4 $&d3 $&y $&slew")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
