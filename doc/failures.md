@@ -173,3 +173,13 @@ T4's cascode at a fifth of its old width runs at five times the density of the v
 The loop bench then stopped at slow (/tmp/runs/miller/loop_v3_slow): the operating point of its phi1 deck at 20 uA, with the held slave's gates tied through inductors, failed in gmin stepping, source stepping and the transient fallback. The same deck converged with the clamp at half its width (five times xabr), and all six decks at slow did. Fix: the clamp is 2.5/0.5 um. The settle and copy figures above were taken with the clamp at ten times xabr.
 
 With the halved clamp the loop bench at slow still gave no figure (/tmp/runs/miller/loop_v4_slow): the phi1 deck at 20 uA ran past the bench's 600 s limit, since each of its ac runs repeats the operating point, which keeps falling back to a transient start. The bench read 61.6 to 62.1 degrees for pm_track at tt, fast and fs. The slow and sf corners are still open.
+
+## Operating point of the stage at slow
+
+With the track-regulated load and the quiet-line bias generator merged, the ripple bench at slow gave no figure (`signoff sim` at slow, run folder `/tmp/runs/me/rv_ripple`): the operating point of the runs that start at 3.0 V failed gmin stepping, source stepping and the transient fallback ("timestep too small", first at node irefp). The settle bench at slow started only through the fallback, and the loop bench at slow timed out. A copy of the ripple deck's netlist with only an operating point (plain ngspice, `/tmp/runs/me/conv`) failed the same way, and converged at once with the clamp devices (xabq, xabr, xabc) removed or with 1 MOhm from the clamp's mirror node abg to vss. With both phases high the slew path carries no current, so abg is fed only by the leakage of an idle pMOS. A 1 GOhm resistor on sbmid and a 20 nA sink on abd did not help.
+
+Fix: a kit rhigh (0.5/300 um, about 0.9 MOhm) from abg to vss. The same operating point converged with 0.5/40 um and 0.5/100 um as well, and the long one was kept, since the resistor steals VGS/R from the clamp's mirror before the clamp conducts (under 0.5 uA at 0.9 MOhm). The ripple, settle and loop benches then ran at slow (`/tmp/runs/me/v1`).
+
+## Margins bench on the new load
+
+The margins bench stopped at slow, fast and sf at 3.6 V with "indexing a scalar", because the hold deck indexed a saved device current in place (`@...[ids][n]`), which ngspice does not allow. It also held the slew path's idle devices to saturation, so the trip source xabs, which sits in triode by design while the path is off, would have set the least saturation margin at -284 mV and hidden a real miss. Fix: each saved current is copied to a vector before it is indexed, and the slew devices are printed without being judged.
