@@ -146,61 +146,61 @@ The state column gives the figures of the sign-off run described in the README (
      - high
      - A class-AB slew path (xab*): a comparator at D3 against a 5 uA trip current mirrors the surplus ten times into Y and five times into a clamp at D3, and is disabled in hold.
      - settle bench at slow, both temperatures, both step directions; margins bench prints the path's current in settled track and in hold
-     - SETTLE_STATE
+     - built and taken back. The settle bench read 160 ns at slow and 85 C, and its deck at -20 C ran past the sign-off's 30 minute limit (`signoff sim` runs of commit 665b543 before it was taken back)
    * - R23
      - The hold-side strays cost about 37 nA where 15 nA was budgeted: T4's gate near 1.4 fF to ground, D3 near 20 fF to nodes that move with vdd, and Y drawing its ground load's current from T6.
      - high
      - T4's cascode at a fifth of its width (8/0.5 um, D3 between its fingers), Ib's cascode, Sb and T5 at minimum, wire loads of 0.2 fF on g4, 1 fF on Y and 3 fF on D3.
      - ripple bench at every corner, the path split at tt and slow
-     - RIPPLE_STATE
+     - built and taken back. Ripple read 25.1 to 29.5 nA at tt, fast, fs and sf and 51.9 nA at slow, and the split at tt is in doc/ripple_budget.md (`signoff sim` runs of commit 665b543 before it was taken back)
    * - R24
      - Most of T5's charge lands on C4 once T5 opens onto Y, so the signal-dependent gain error grows 1.5 to 2 times (45 to 60 nA at fast), and Sb on the raw phase would pass Y's swing into D3 while G still tracks.
      - high
      - T5 is a transmission gate of the smallest halves, whose overlap charges cancel, and Sb takes both phases (two pMOS in series), so it closes only after the delayed falling edge.
      - copy bench at every corner with sc_memcell extracted
-     - COPY_STATE
+     - built and taken back. Copy read 6.2 to 16.3 nA over the five corners, under the 20 nA stretch row (`signoff sim` runs of commit 665b543 before it was taken back)
    * - R25
      - No width of T4 gives both T6's window at slow and T5's drive at sf with an nMOS T5.
      - high
      - T5's pMOS half conducts where the nMOS half is weak, so T4 widens to 8/1 um.
      - margins bench: T6's window and each half of T5 at both signal ends
-     - MARGIN_STATE
+     - built and taken back. T6's window read 0.22 V at slow and 0.99 V at fast with 70 uA, and T5 conducts through at least one half by 0.57 V at both ends (plain ngspice operating points)
    * - R26
      - vcl and vcp cannot use a pMOS follower at 3.0 V, and vcl's 3.7 mV per 100 mV reaches I4 in hold.
      - medium
      - The plan's nMOS source followers were built and failed, since a follower with its bulk on vss passes only about 0.8 of the supply step (5.5 mV on vcp, 6.1 mV on vcl). vcp and vcl stay diode-connected replica stacks, now on cascoded L = 8 um sinks, with a capacitor from vdd into each sink's cascode source that feeds the current drawn by the line's ground load.
      - line_ripple block run and the lines loop margins at every corner
-     - LINES_STATE
+     - built and kept. vdd - vcp moves 5 to 43 uV and vdd - vcl 14 to 67 uV per 100 mV over the corners (line_ripple), one I0 source 2.6 to 3.1 nA (source_ripple), and the vbp loop keeps 61.5 to 66.8 degrees (loop bench)
    * - R27
      - With both phases high the slew path's mirrors carry no current and the clamp's mirror node abg floats, so at slow (3.0 V, -20 C) the ripple bench's operating point failed gmin stepping, source stepping and the transient fallback, the settle bench started only through the fallback and the loop bench timed out.
      - high
      - A kit rhigh of about 0.9 MOhm from abg to vss defines the node and steals under 0.5 uA from the clamp's mirror.
      - ripple, settle and loop benches at slow and sf
-     - SLOW_STATE
+     - fixed in the taken-back load. The operating point then converged at slow, but the ripple deck took 29 minutes and the settle deck at -20 C passed 30 minutes (`signoff sim` runs of commit 665b543 before it was taken back)
    * - R28
      - The margins bench stopped on the new load ("indexing a scalar") when it read the slew path's currents in hold, and it held the deliberately idle slew devices to saturation, which would hide a real miss.
      - medium
      - The saved device currents are copied before they are indexed, and the slew devices are printed without being judged.
      - margins bench at every corner, its tests
-     - MARGINS_STATE
+     - fixed in the bench and its tests. The hold deck still stopped on the taken-back load at slow and fast, which was not traced
    * - R29
      - At fast with a cell at 30 uA, Ib's cascode keeps only 12 mV over VDSsat in track (Y at g4, 2.49 V), and Ib differs by 5.5 nA between Y in track and D3 in hold, against the 2 nA that the plan allows, about 3 nA of held current per cell.
      - low
      - Give Ib's cascode a lower gate or more width, so that it keeps 0.1 V at fast at 30 uA.
      - margins bench at fast, copy bench at fast
-     - open, the copy row reads 6.2 nA at fast with it
+     - open, with the load taken back. The copy row read 6.2 nA at fast with it
    * - R30
      - At slow the vcl sink's cascode xn3c sits 74 mV inside triode and its sink keeps 90 mV, since vcl sits at 0.57 V, against the 0.1 V that the bias generator was sized for.
      - low
      - Give xn3c its own gate tap below vbc, or take some of xpl1's drop back.
      - margins bench at slow, line_ripple at slow
-     - open, estimated under 1 nA of held current through T4's cascode, and the ripple row is met at slow
+     - open, estimated under 1 nA of held current through T4's cascode
    * - R31
      - Y carries 2.75 fF of device capacitance to ground-referenced nodes at slow (T6's drain and overlap to vb6, T5's channels to the clock lines), 3.75 fF with its wire, against 3 fF, about 3.2 nA of held ripple against a 2.5 nA share.
      - low
      - T6 at 2/1 um, with its D3 pole checked against the T4 loop's crossover, or a shorter Y wire.
      - ripple bench at every corner
-     - open, the ripple row is met with the stray as it is
+     - open, with the load taken back
    * - N1
      - 100 mV, 1 MHz ripple in track moves D3 with vdd, since T4 is a diode to vdd. CM then carries about 126 nA into G, which is stored, and T4 keeps the same excess when T5 opens, so each cell holds about (1 + k) x 126 nA and the output about 300 nA.
      - high
