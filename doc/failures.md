@@ -183,3 +183,24 @@ Fix: a kit rhigh (0.5/300 um, about 0.9 MOhm) from abg to vss. The same operatin
 ## Margins bench on the new load
 
 The margins bench stopped at slow, fast and sf at 3.6 V with "indexing a scalar", because the hold deck indexed a saved device current in place (`@...[ids][n]`), which ngspice does not allow. It also held the slew path's idle devices to saturation, so the trip source xabs, which sits in triode by design while the path is off, would have set the least saturation margin at -284 mV and hidden a real miss. Fix: each saved current is copied to a vector before it is indexed, and the slew devices are printed without being judged.
+
+## Track-regulated load at the slow corner
+
+With the operating point fixed, the whole track-regulated load (T4 8/1 um, T6 4/1 um on vb6, Ib 10 uA, T5 halves at minimum, Sb on both phases, the slew path with its clamp) and the quiet-line bias generator were run at every corner on commit 665b543, sc_memcell extracted, eight `signoff sim` runs at a time (run folders under `/tmp/runs/me/v1`):
+
+| Bench | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| ripple (nA) | 26.7 | 51.9 | 26.3 | 29.5 | 25.1 |
+| copy (nA) | 15.5 | 10.8 | 6.2 | 16.3 | 7.6 |
+| sine error (nA) | 15.3 | 10.6 | 6.1 | 16.1 | 7.5 |
+| pm_track / pm_hold (deg) | 61.8 / 81.4 | 62.0 / 85.2 | 61.6 / 79.2 | 61.5 / 83.6 | 62.1 / 80.5 |
+| power (mW) | 1.123 | | | | |
+
+Settling at slow read 160 ns at 85 C, and the deck at -20 C had not finished after the sign-off's 30 minutes. The cold runs were all slow: ripple 29 minutes, copy 25 minutes, loop 20 minutes and sine 16 minutes at slow, against 7, 5, 4 and 3 minutes at tt. The direct bench read 18.5 nA and model agreement 2.75 nA at tt.
+
+Two binding rows fail, so the load was taken back and the stage keeps the first circuit's Miller amplifier with the new bias generator:
+
+- ripple at slow, 51.9 nA against 40 nA (37.9 nA at 0 degrees, 35.4 nA at 90 degrees). The split at slow was not run.
+- settling at slow and -20 C, which gives no figure within the sign-off's time limit. The cause of the slow cold transients was not traced. The first cut at slow (`/tmp/runs/miller/settle_v3_slow`) read 150 ns at -20 C in a deck that finished, with the clamp at ten times xabr and no resistor on abg.
+
+The design is kept in the history at commit 665b543 and is the first recorded attempt of this design. We would look first at the slew path's nodes at -20 C, where a mirror that idles near cut-off can force small time steps, and at the extra held ripple at slow.
