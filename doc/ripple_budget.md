@@ -127,3 +127,42 @@ Other rows on the same circuit, from `signoff sim` runs on the schematic:
 | settling (slow, 85 C and -20 C) | 245 ns at both, missed (110 and 90 ns in the first circuit) |
 
 Copy at fast, sf and fs, sine at slow, fast, sf and fs, and loop at sf and fs were not run on this circuit.
+
+## The quiet-line bias generator, kept
+
+The bias generator was rebuilt so that the I0 sources stop following vdd (doc/failures.md, "Bias lines under supply ripple"). The reference current is split by seven equal pMOS in their own n-well, every sink whose drain follows vdd is an L = 8 um device under a cascode on its own line vbc, vbp is driven by a pMOS follower loop from a half-size diode whose sink cascode is regulated, and vcp and vcl are replica stacks on cascoded sinks. A capacitor from vdd into each sink's cascode source supplies the current that the line's ground load draws. The block runs below are `signoff sim` runs of `source_ripple` and `line_ripple` on the schematic (run folders `/tmp/runs/biasgen/sr_final` and `lr_final`), per 100 mV at 1 MHz.
+
+| Corner | one I0 source (nA) | vdd - vbp (uV) | vdd - vcp (uV) | vdd - vcl (uV) | vcn (uV) |
+|---|---|---|---|---|---|
+| tt | 2.61 | 14.0 | 5.0 | 23.5 | 1.0 |
+| slow | 3.06 | 15.0 | 22.5 | 38.0 | 1.0 |
+| fast | 3.10 | 15.5 | 43.0 | 67.0 | 2.5 |
+| sf | 2.72 | 11.5 | 18.0 | 41.0 | 1.5 |
+| fs | 2.81 | 17.5 | 10.0 | 13.5 | 1.5 |
+
+One I0 source now meets the 4 nA target at every corner. With the first circuit's Miller amplifier the stage still reads about 350 nA at tt (`/tmp/runs/biasgen/ripple_final`), close to the 351 nA that the first split gave with ideal lines, so what is left is the CM path in track.
+
+## The track-regulated load, taken back
+
+The third design held D3 in track with a common-gate T6 on vb6 (doc/failures.md, "Track-regulated load" and "Track-regulated load at the slow corner"). With the quiet-line bias generator it read 25.1 to 29.5 nA at tt, fast, fs and sf and 51.9 nA at slow, and it was taken back because its settle deck at slow and -20 C did not finish within the sign-off's time limit.
+
+We split its held ripple at tt with `scripts/ripple_split.py` (`make ripple-split`) on commit 665b543, sc_memcell extracted. Each study removes one more path than the one above it by an ideal stand-in that exists only in the study deck:
+
+| Study, tt | ripple_na | at 0 deg | at 90 deg |
+|---|---|---|---|
+| the ripple bench as built | 26.7 | 6.9 | 25.8 |
+| vbp and vcp ideal | 23.2 | 6.7 | 22.2 |
+| every bias line ideal (vcl, vcn and vb6 as well) | 21.6 | 7.6 | 20.4 |
+| as above, T4's gate load moved to vdd | 18.5 | 6.7 | 17.4 |
+| as above, I0 sources on a clean supply | 20.0 | 8.4 | 18.6 |
+
+Read against the plan's budget, by the drop that each stand-in gives:
+
+| Path | Budget | Drop at tt |
+|---|---|---|
+| I0 and Ib sources (vbp, vcp) | 8 nA | 3.5 nA |
+| vcl, vcn, vb6 and T4's gate in hold | 8 nA | 1.6 nA from the lines, 3.1 nA from T4's gate |
+| junctions on the buses | part of 8 nA | none (the figure rose by 1.5 nA) |
+| D3 and Y in track, D3 in hold | 6 nA and part of 8 nA | 18.5 to 20 nA left with every other path removed |
+
+At tt the path that is left once the lines and T4's gate are ideal is the D3 side, about 19 nA, against 14 nA budgeted for D3 and Y in track and D3 in hold together. The split at slow, where the row missed, was not run.
