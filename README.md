@@ -23,9 +23,9 @@ The datasheet for the ADC's designers is `doc/datasheet.md`. It holds the pins, 
 |---|---|---|
 | slimcopy | both cells with their amplifiers and sources, the bias generator, the transfer (phi2) and output (phi1) switches, the two gate-delay resistors | vdd vss iin iout iref phi1 phi2 |
 | sc_memcell | T1 (8/2 um), its cascode (30/1 um) regulated by a booster, the track switch (1/0.45 um), CM (0.2 pF) | bus gate amp phi vss vdd vbp |
-| sc_miller | T3 (12/2 um) with its cascode, T4 (5/1 um) with its cascode, T5 (0.5/0.45 um), C4 (1.5 pF, bottom plate on vdd) | gate amp phi vcn vcl vdd vss |
+| sc_miller | T3 (12/2 um) with its cascode, T4 (5/1 um) with its cascode, T5 (0.5/0.45 um), C4 (1.5 pF, bottom plate on vdd) | gate amp phi phid vb6 vbp vcp vcn vcl vdd vss (phid, vb6, vbp and vcp are for the track-regulated load and are not used by this circuit) |
 | sc_pbias | cascoded pMOS source of I0 = 50 uA | out vbp vcp vdd |
-| sc_biasgen | reference split, cascoded sinks on the reference, the vbp follower loop with its boosted sink, the vcp, vcl, vcn and vb6 stacks | iref vbp vcp vcl vcn vb6 vdd vss |
+| sc_biasgen | reference split, cascoded sinks on the reference, the vbp follower loop with its boosted sink, the vcp, vcl, vcn and vb6 stacks (vb6 feeds only the taken-back track-regulated load) | iref vbp vcp vcl vcn vb6 vdd vss |
 
 sc_memcell is drawn by `layout/sc_memcell.py`, a gdstk script that writes `build/gds/sc_memcell.gds` (`make gds`). It is 25.6 x 18.9 um, clean in the kit's DRC deck and matched by LVS, and its C extraction replaces the schematic in every bench of the stage. `doc/sc_memcell_layout.md` describes the placement, the shield between bus and storage gate and the ports.
 
@@ -55,7 +55,7 @@ The stage keeps the first circuit's Miller amplifier and bias generator, with a 
 
 Each cell gives the range over the corners of the row, with tt in brackets, and the offset cells give mean ± 3 sigma of 30 mismatch samples at tt. The model_agreement row compares the model with the extracted stage. The booster loop of the regulated cascode reads 81.8 to 82.1 degrees of phase margin (`pm_booster_deg`, printed by the loop bench). The copy error is almost all a gain error from T5's charge on C4, which the model splits into its parts (doc/datasheet.md). The model leaves out settling, both loop margins and power, and its offset is the systematic part alone. Its vout figure is the slope within ±0.1 V of the track voltage, so it does not see the stack's loss of margin at the far pin end that the vout bench reads at fast.
 
-The ripple row stays open. A second design that holds D3 in track with a differential-pair loop met it at tt, fast and fs (22 to 61 nA on the schematic) but broke the settling row at slow and was taken back (doc/ripple_budget.md, doc/failures.md).
+The ripple row stays open. The bias generator now holds one I0 source at 2.6 to 3.1 nA for 100 mV (the `source_ripple` block run), so what is left is the CM path in track. A second design that holds D3 in track with a differential-pair loop met the row at tt, fast and fs but broke settling at slow. A third, the track-regulated load (T6 holding D3 on a quiet line vb6, T5 as a transmission gate into Y, a class-AB slew path), read 25.1 to 29.5 nA at tt, fast, fs and sf and 51.9 nA at slow, with copy 6.2 to 16.3 nA, but its settle deck at slow and -20 C did not finish within the sign-off's 30 minutes, so it was taken back too. It is kept in the history at commit 665b543 (doc/ripple_budget.md, doc/failures.md).
 
 The behavioural model (`slimcopy/model.py`) takes its parameters from block runs of the cells at the corner of the run (`slimcopy/modelbench.py`), and the model bench compares it with the copy record of the whole stage, which it reruns on transistors. The SNDR record of the model at tt (`make sndr`, doc/sndr.md) reads 47.5 dB SNDR and 71.2 dB SFDR for one stage and 44.5 dB and 66.4 dB for two stages chained, limited by the sampled noise estimate.
 
@@ -66,7 +66,7 @@ Four planted faults run in CI:
 - The bus strap's via dropped onto the track switch's gate in the layout script fails LVS of sc_memcell.
 - The slave's track switch on phi1 fails direct_function. The sine bench cannot catch it, because the rig's source stage carries the same fault and hands over no input, so the direct bench feeds the stage from the steered source alone (`benches/direct.sp`, at tt only). In `signoff sim` runs at tt with sc_memcell extracted the clean stage reads 28.1 nA there and the faulty one 22395 nA.
 
-Runs outside CI are recorded in doc/: the crossings of supply, temperature and passives (`make crossings`, doc/crossings.md, every row met), the precision decks at reltol 2e-7 (`make precision`, doc/precision.md), the planted unsettled-T4 and reversed-C4 cases (`make planted`, doc/planted.md, both fail their bench), the model at every corner (`make model-corners`), the SNDR record (`make sndr`), the datasheet's curves (`make plots`, doc/plots.md) and the operating margins at every corner (doc/margins.md). The headroom of the storage stack is in doc/headroom.md and the ripple budget by path in doc/ripple_budget.md.
+Runs outside CI are recorded in doc/: the crossings of supply, temperature and passives (`make crossings`, doc/crossings.md, every row met), the precision decks at reltol 2e-7 (`make precision`, doc/precision.md), the planted unsettled-T4 and reversed-C4 cases (`make planted`, doc/planted.md, both fail their bench), the model at every corner (`make model-corners`), the SNDR record (`make sndr`), the datasheet's curves (`make plots`, doc/plots.md) and the operating margins at every corner (doc/margins.md). The headroom of the storage stack is in doc/headroom.md and the ripple budget by path in doc/ripple_budget.md (`make ripple-split`). These records, the datasheet's figures and the model's SNDR record were made on the circuit before the quiet-line bias generator and were not rerun on it.
 
 The specification asks for an own script that measures LU.b and the wide-metal spacing rules. It is not built, because the kit's DRC deck, which the sign-off runs on sc_memcell, checks both rules, and the project writes no check that the sign-off makes. The `kit-rules` row of `signoff/pending` says so too.
 
@@ -87,6 +87,7 @@ make plots          # the datasheet curves in doc/, listed in doc/plots.md
 make crossings      # runs outside CI, each recorded in doc/ by scripts/records.py
 make precision
 make planted
+make ripple-split   # held ripple split by path with ideal stand-ins, tt and slow
 ```
 
 `.ci/run` installs the Python packages, runs the tests, draws the cell and runs `signoff run` on both configurations in `signoff/`: `slimcopy.toml` (kind models, every row of the stage with sc_memcell extracted) and `sc_memcell.toml` (kind analog, the cell's DRC, LVS and extraction and the copy row with the cell extracted).
