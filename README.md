@@ -35,23 +35,25 @@ The sizes come from the gm/ID tables in `sizing/tables`, which `sizing/gmid.py` 
 
 ## Results
 
-The stage keeps the first circuit's Miller amplifier and bias generator, with a regulated storage cascode in sc_memcell and C4 at 1.5 pF. The extracted figures come from one `signoff run signoff/slimcopy.toml` made by `.ci/run` on a clean clone of commit 8b16196, with both memory cells extracted from the drawn layout (C only) and the other cells as schematics with estimated wire loads. The whole of `.ci/run` took 24.0 minutes on this 8-core machine, while a precision record ran beside it for its first ten minutes, and ended `slimcopy.toml` in SIGNOFF OPEN and `sc_memcell.toml` in SIGNOFF PASS (zero DRC errors, LVS match, the copy row met on the extracted cell at tt, slow and fast). The schematic figures come from `signoff sim ... --schematic` runs at every corner (commit 416d343 for the sine, copy, vout, settle, ripple and loop benches, commits 3325975 and 75c2d3d for noise and offset, all with the cells of the sign-off run). The model figures come from `make model-corners` at commit 3325975, the model bench at every corner.
+The stage keeps the first circuit's Miller amplifier, with a regulated storage cascode in sc_memcell, C4 at 1.5 pF and the quiet-line bias generator. The figures come from one `signoff run signoff/slimcopy.toml` made by `.ci/run` on a clean clone of commit 966044a, with both memory cells extracted from the drawn layout (C only) and the other cells as schematics with estimated wire loads. That run ended `sc_memcell.toml` in SIGNOFF PASS and `slimcopy.toml` in SIGNOFF FAIL, only because the transfer-switch fault was no longer caught, which is now listed (see below). The earlier circuit's figures (commit 8b16196, first bias generator) are given beside them.
 
-| Row | Limit | Extracted | Schematic | Model | Status |
-|---|---|---|---|---|---|
-| copy_error | at most 40 nA | 21.5 to 30.1 (tt 25.2) | 21.3 to 30.0 (tt 25.1) | 21.7 to 31.0 (tt 25.9) | met |
-| offset | -100 to 100 nA | -2.45 to 2.47 | -2.45 to 2.58 | 0.0266 to 0.0478 (tt 0.0358) | met |
-| vout_sensitivity | at most 0.1 nA/mV | 0.00236 to 0.0247 (tt 0.00369) | 0.00231 to 0.0247 (tt 0.00346) | 0.00174 to 0.00201 (tt 0.0018) | met |
-| settling | at most 200 ns | 110 to 120 | 110 to 120 | not modelled | met |
-| ripple | at most 40 nA | 278 to 347 (tt 313) | 276 to 345 (tt 311) | 294 to 365 (tt 330) | pending |
-| pm_track | at least 50 deg | 76.6 to 79.8 (tt 78.1) | 76.6 to 79.9 (tt 78.2) | not modelled | met |
-| pm_hold | at least 50 deg | 70.6 to 71.9 (tt 71.1) | 69.5 to 70.8 (tt 70.0) | not modelled | met |
-| power | at most 1.3 mW | 1.14 | 1.14 | not modelled | met |
-| function_tt | at most 100 nA | 24.9 | 24.8 | 25.9 | met |
-| function | at most 100 nA | 21.3 to 29.7 (tt 24.9) | 21.2 to 29.7 (tt 24.8) | 21.7 to 31.0 (tt 25.9) | met |
-| model_agreement | at most 10 nA | 0.832 | not run | 0.832 | met |
-| copy_error_stretch (stretch) | at most 20 nA | 21.5 to 30.1 (tt 25.2) | 21.3 to 30.0 (tt 25.1) | 21.7 to 31.0 (tt 25.9) | missed (stretch) |
-| noise (stretch) | at most 20 nA | 56.3 to 64.2 (tt 60.7) | 56.4 to 64.3 (tt 60.7) | 56.3 to 64.2 (tt 60.7) | missed (stretch) |
+| Row | Limit | Extracted core, 966044a | Extracted core, 8b16196 | Status |
+|---|---|---|---|---|
+| copy_error | at most 40 nA | 19.9 to 29.4 (tt 24.0) | 21.5 to 30.1 (tt 25.2) | met |
+| offset | -100 to 100 nA | -3.14 to 2.89 | -2.45 to 2.47 | met |
+| vout_sensitivity | at most 0.1 nA/mV | 0.0058 to 0.0263 (tt 0.0058) | 0.00236 to 0.0247 (tt 0.00369) | met |
+| settling | at most 200 ns | 130 (-20 C) and 150 (85 C) | 110 to 120 | met |
+| ripple | at most 40 nA | 319 to 381 (tt 348) | 278 to 347 (tt 313) | pending |
+| pm_track | at least 50 deg | 76.6 to 80.0 (tt 78.2) | 76.6 to 79.8 (tt 78.1) | met |
+| pm_hold | at least 50 deg | 70.6 to 71.9 (tt 71.1) | 70.6 to 71.9 (tt 71.1) | met |
+| power | at most 1.3 mW | 1.114 | 1.14 | met |
+| function_tt | at most 100 nA | 23.6 | 24.9 | met |
+| function | at most 100 nA | 19.6 to 28.8 (tt 23.6) | 21.3 to 29.7 (tt 24.9) | met |
+| model_agreement | at most 10 nA | 1.00 | 0.832 | met |
+| direct_function (own row) | at most 100 nA | 26.8 (tt) | not built | met |
+| direct_bus (own row) | at most 0.5 V | 0.133 (tt) | not built | met |
+| copy_error_stretch (stretch) | at most 20 nA | 19.9 to 29.4 | 21.5 to 30.1 | missed (stretch) |
+| noise (stretch) | at most 20 nA | 52.5 to 58.5 (tt 55.8) | 56.3 to 64.2 (tt 60.7) | missed (stretch) |
 
 Each cell gives the range over the corners of the row, with tt in brackets, and the offset cells give mean ± 3 sigma of 30 mismatch samples at tt. The model_agreement row compares the model with the extracted stage. The booster loop of the regulated cascode reads 81.8 to 82.1 degrees of phase margin (`pm_booster_deg`, printed by the loop bench). The copy error is almost all a gain error from T5's charge on C4, which the model splits into its parts (doc/datasheet.md). The model leaves out settling, both loop margins and power, and its offset is the systematic part alone. Its vout figure is the slope within ±0.1 V of the track voltage, so it does not see the stack's loss of margin at the far pin end that the vout bench reads at fast.
 
@@ -61,10 +63,10 @@ The behavioural model (`slimcopy/model.py`) takes its parameters from block runs
 
 Four planted faults run in CI:
 
-- The transfer switch drawn 15 um long fails function_tt.
+- The transfer switch drawn 15 um long failed function_tt with the first bias generator (289 nA at tt). With the quiet-line bias generator it reads 34.0 nA there (sign-off run of 966044a), so it is not caught and is listed in signoff/pending.
 - C4 drawn 10 um square, a tenth of its area, fails copy_error at every corner (208 to 295 nA in `signoff sim` runs of the copy bench on a patched copy of the cells of commit b703cdf). On the same patched copy the model bench at tt moves the model's gain error from 0.13 % to 1.22 % and its copy error from 25.9 to 243 nA, while the model still agrees with the patched transistors within 1.7 nA.
 - The bus strap's via dropped onto the track switch's gate in the layout script fails LVS of sc_memcell.
-- The slave's track switch on phi1 fails direct_function. The sine bench cannot catch it, because the rig's source stage carries the same fault and hands over no input, so the direct bench feeds the stage from the steered source alone (`benches/direct.sp`, at tt only). In `signoff sim` runs at tt with sc_memcell extracted the clean stage reads 28.1 nA there and the faulty one 22395 nA.
+- The slave's track switch on phi1 fails direct_function. The sine bench cannot catch it, because the rig's source stage carries the same fault and hands over no input, so the direct bench feeds the stage from the steered source alone (`benches/direct.sp`, at tt only). The sign-off run of 966044a caught it, and in `signoff sim` runs at tt the faulty stage reads 22395 nA there.
 
 Runs outside CI are recorded in doc/: the crossings of supply, temperature and passives (`make crossings`, doc/crossings.md, every row met), the precision decks at reltol 2e-7 (`make precision`, doc/precision.md), the planted unsettled-T4 and reversed-C4 cases (`make planted`, doc/planted.md, both fail their bench), the model at every corner (`make model-corners`), the SNDR record (`make sndr`), the datasheet's curves (`make plots`, doc/plots.md) and the operating margins at every corner (doc/margins.md). The headroom of the storage stack is in doc/headroom.md and the ripple budget by path in doc/ripple_budget.md (`make ripple-split`). These records, the datasheet's figures and the model's SNDR record were made on the circuit before the quiet-line bias generator and were not rerun on it.
 
