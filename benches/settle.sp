@@ -58,9 +58,11 @@ vtrack2 clk2s 0 pwl(0 {vdd} {tclock/2} {vdd} {tclock/2+tedge} 0
 
 * PRECISION
 * reltol is set again in the control block from this parameter, so that a rerun can tighten it.
-.param precision=1e-6
+* 1e-5 halves the time points of this 43-period deck against 1e-6 and gives the same settling
+* times, which keeps the deck at slow within 8 minutes of one core.
+.param precision=1e-5
 .csparam precision={precision}
-.options method=gear reltol=1e-6 vntol=1e-8 abstol=1e-13
+.options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-13
 .tran 2n {tclock+43*tclk+250n}
 .control
 save v(phi1) v(phi2) v(track2) i(viin) i(viout)

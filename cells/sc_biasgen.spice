@@ -59,13 +59,13 @@ xpc1 midp vcp vdd vdd sg13_hv_pmos w=0.8u l=2u ng=1       ; triode, sets the I0 
 xpc2 vcp vcp midp vdd sg13_hv_pmos w=2.4u l=1u ng=1       ; at the I0 cascode's density
 
 * VCL STACK
-xpl1 midl vcl vdd vdd sg13_hv_pmos w=0.4u l=2.7u ng=1     ; triode, sets T4's VSD near 1.0 V
-xpl2 vcl vcl midl vdd sg13_hv_pmos w=2u l=0.5u ng=1       ; at T4's cascode density at 105 uA
+xpl1 midl vcl vdd vdd sg13_hv_pmos w=0.4u l=3u ng=1       ; triode, lifts vcl so that xn3c keeps its VDSsat + 0.1 V at slow
+xpl2 vcl vcl midl vdd sg13_hv_pmos w=1.2u l=0.5u ng=1     ; at T4's cascode density at 97 uA
 
 * VB6 STACK
 * T6's gate line: a diode at T6's density above a diode that sets D3 near 0.9 V in track.
 xp6 vb6 vbp vdd vdd sg13_hv_pmos w=1.6u l=2u ng=1         ; 5 uA from vbp
-xn6t vb6 vb6 d3ref vss sg13_hv_nmos w=1u l=1u ng=1        ; at T6's density, same body as T6
+xn6t vb6 vb6 d3ref vss sg13_hv_nmos w=2u l=1u ng=1        ; at T6's density, same body as T6
 xn6b d3ref d3ref vss vss sg13_hv_nmos w=2u l=2u ng=1      ; sets D3 in track
 xc6 vb6 vss cap_cmim w=18u l=18u                          ; 0.49 pF, holds vb6 to ground against its pMOS feed
 * WIRE LOADS

@@ -204,3 +204,16 @@ Two binding rows fail, so the load was taken back and the stage keeps the first 
 - settling at slow and -20 C, which gives no figure within the sign-off's time limit. The cause of the slow cold transients was not traced. The first cut at slow (`/tmp/runs/miller/settle_v3_slow`) read 150 ns at -20 C in a deck that finished, with the clamp at ten times xabr and no resistor on abg.
 
 The design is kept in the history at commit 665b543 and is the first recorded attempt of this design. We would look first at the slew path's nodes at -20 C, where a mirror that idles near cut-off can force small time steps, and at the extra held ripple at slow.
+
+## Cold transients of the restored load
+
+The track-regulated load came back from commit 665b543 with two changes made ahead of it: `options = "noopiter"` under `[spice]` in signoff/slimcopy.toml, and the scratch vcl sizes (xpl1 0.4/3.0 um, xpl2 1.2/0.5 um, T4's cascode 24/0.5 um). The cold runs of 665b543 took four to five times as long as tt with the same time steps, and the cause was the solver, not the circuit. Sparse fixes its pivot order at the first Newton iteration of the operating point, with every node at 0 V, and at -20 C the off conductances of small devices fall under `pivtol`, so those diagonals are refused and the factors fill in about ten times.
+
+We ran the settle deck of the restored stage at slow and -20 C, cut to its first three periods, in plain ngspice with `rusage all` and the header that `signoff sim` writes (`build/runs/prof`, not kept):
+
+| Setting | Fill-in non-zeroes | Matrix factor time | Analysis time | Accepted time points |
+|---|---|---|---|---|
+| default | 24798 | 124.4 s | 162.5 s | 5648 |
+| noopiter | 2056 | 4.6 s | 32.4 s | 5644 |
+
+Fix: `noopiter`, so the first factorization happens inside gmin stepping, which every deck of the stage needs anyway. With it the whole settle deck at slow and -20 C read 120 ns in 563 s of wall time in a `signoff sim` run (one thread, `build/runs/s20`), still over the 8 minutes that a deck may take. Its matrix load (device evaluation) took three quarters of the time over 82196 time points. The deck now runs at reltol 1e-5, which halved the time points (43162) and gave the same figures (settle 120 ns, up 110 ns, down 120 ns, reference spread 0.020 nA against 0.023 nA), In `signoff sim` runs at reltol 1e-5 the deck took 369 s at -20 C and 332 s at 85 C and read 120 and 150 ns as before (`build/runs/me`). `make precision` compares the settle deck at its own reltol and at a tighter one.
