@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 PACKAGES := numpy matplotlib pytest gdstk
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv sim check signoff tables gds layout-plot crossings precision planted ripple-split plots model-corners sndr clean
+.PHONY: venv sim check signoff tables gds layout-plot crossings precision planted ripple-split margins plots model-corners sndr clean
 
 venv: build/venv/ready
 
@@ -42,6 +42,11 @@ planted: venv gds
 # Held ripple split by path with ideal stand-ins, at tt and slow
 ripple-split: venv gds
 	$(PYTHON) scripts/ripple_split.py --corner tt,slow
+
+# Operating margins at every corner, tables for doc/margins.md
+margins: venv gds
+	signoff sim signoff/slimcopy.toml margins --corner tt,slow,fast,sf,fs -j 5 --out build/margins
+	$(PYTHON) scripts/margins_tables.py build/margins
 
 # DATASHEET CURVES
 plots: venv gds

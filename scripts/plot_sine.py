@@ -15,7 +15,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot held input and output samples of the sine bench.")
     parser.add_argument("rawfile")
     parser.add_argument("png")
-    parser.add_argument("--title", default="sine bench, schematic, tt")
+    parser.add_argument("--title", default="sine bench at tt, sc_memcell extracted, other cells as schematics")
     parser.add_argument("--skip", type=int, default=4, help="start-up windows left out, as in the extractor")
     arguments = parser.parse_args(argv)
 

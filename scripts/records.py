@@ -32,11 +32,13 @@ PRECISION = (("copy", "tt", {}), ("vout", "tt", {}), ("ripple", "tt", {}), ("set
              ("model", "tt", {}))
 PRECISION_FIGURES = {"copy": "error_na", "vout": "sensitivity_na_per_mv", "ripple": "ripple_na",
                      "settle": "settle_ns", "model": "agreement_na"}
-RELTOL = ("1e-6", "2e-7")
+# Each precision deck's own reltol, and the tighter one that it is rerun at
+RELTOL = {"copy": ("1e-6", "2e-7"), "vout": ("1e-6", "2e-7"), "ripple": ("1e-6", "2e-7"),
+          "settle": ("1e-5", "2e-6"), "model": ("1e-6", "2e-7")}
 
-# Planted cases, each a deliberate test bug under tests/faults that one bench must fail.
+# Planted cases, each a deliberate test bug under tests/faults that must miss the named row.
 PLANTED = (
-    ("unsettled_t4", "settle", "slow", {"temp": "85"}),
+    ("unsettled_t4", "settling", "slow", {"temp": "85"}),
     ("c4_reversed", "ripple", "tt", {}),
 )
 
@@ -50,6 +52,10 @@ class RecordError(Exception):
 def limits():
     rows = tomllib.loads(LIMITS.read_text())["spec"]
     return {row["figure"]: row for row in rows if not row.get("stretch")}
+
+
+def named_rows():
+    return {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
 
 
 def simulate(project, config, benches, corner, at, out, jobs=2, reuse=False):
@@ -95,6 +101,10 @@ def judged(figure, value, bounds):
     row = bounds.get(figure)
     if row is None:
         return ""
+    return row_state(row, value)
+
+
+def row_state(row, value):
     low, high = row.get("min"), row.get("max")
     met = (low is None or value >= low) and (high is None or value <= high)
     return "met" if met else "missed"
@@ -155,12 +165,12 @@ def precision(jobs, reuse=False):
         "precision deck runs at its own reltol and again at a tighter one, and a figure must move by less",
         "than a tenth of its limit.",
         "",
-        f"| Bench | Corner | Figure at reltol {RELTOL[0]} | at {RELTOL[1]} | Move | A tenth of the limit | Within |",
-        "|---|---|---|---|---|---|---|",
+        "| Bench | Corner | Own reltol | Figure | Tighter reltol | Figure | Move | A tenth of the limit | Within |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for bench, corner, at in PRECISION:
         values = []
-        for reltol in RELTOL:
+        for reltol in RELTOL[bench]:
             try:
                 figures, _ = simulate(ROOT, "signoff/slimcopy.toml", [bench], corner, {**at, "precision": reltol},
                                       BUILD / f"precision_{bench}_{reltol}", jobs, reuse)
@@ -171,17 +181,35 @@ def precision(jobs, reuse=False):
         figure = f"{bench}.{PRECISION_FIGURES[bench]}"
         tenth = bounds[figure]["max"] / 10
         where = corner + "".join(f", {key} {value}" for key, value in at.items())
+        own, tight = RELTOL[bench]
         if None in values:
-            lines.append(f"| {bench} | {where} | {values[0]} | {values[1]} | run failed | {tenth:.4g} | no |")
+            lines.append(f"| {bench} | {where} | {own} | {values[0]} | {tight} | {values[1]} | run failed | {tenth:.4g} "
+                         "| no |")
             continue
         move = abs(values[1] - values[0])
-        lines.append(f"| {bench} | {where} | {values[0]:.4g} | {values[1]:.4g} | {move:.3g} | {tenth:.4g} | "
+        lines.append(f"| {bench} | {where} | {own} | {values[0]:.4g} | {tight} | {values[1]:.4g} | {move:.3g} | "
+                     f"{tenth:.4g} | "
                      f"{'yes' if move < tenth else 'no'} |")
     (ROOT / "doc" / "precision.md").write_text("\n".join(lines) + "\n")
 
 
+def planted_copy(case):
+    copy = BUILD / f"planted_{case}"
+    shutil.rmtree(copy, ignore_errors=True)
+    shutil.copytree(ROOT, copy, symlinks=True, ignore=shutil.ignore_patterns("build", ".git"))
+    (copy / "build").mkdir()
+    (copy / "build" / "venv").symlink_to(ROOT / "build" / "venv")
+    shutil.copytree(ROOT / "build" / "gds", copy / "build" / "gds")
+    patch = ROOT / "tests" / "faults" / f"{case}.patch"
+    result = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)], cwd=copy,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RecordError(f"{patch.name} does not apply: {result.stdout}{result.stderr}")
+    return copy
+
+
 def planted(jobs, reuse=False):
-    bounds = limits()
+    rows = named_rows()
     lines = [
         "# Planted cases outside CI",
         "",
@@ -190,35 +218,38 @@ def planted(jobs, reuse=False):
         "a deliberate test bug under tests/faults, applied to a copy of the project, and its bench must",
         "miss the row that it guards.",
         "",
-        "| Case | Bench | Corner | Clean figure | Planted figure | Row |",
-        "|---|---|---|---|---|---|",
+        "| Case | Row | Figure | Corner | Clean figure | Planted figure | State |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for case, bench, corner, at in PLANTED:
-        copy = BUILD / f"planted_{case}"
-        shutil.rmtree(copy, ignore_errors=True)
-        shutil.copytree(ROOT, copy, symlinks=True, ignore=shutil.ignore_patterns("build", ".git"))
-        (copy / "build").mkdir()
-        (copy / "build" / "venv").symlink_to(ROOT / "build" / "venv")
-        shutil.copytree(ROOT / "build" / "gds", copy / "build" / "gds")
-        patch = ROOT / "tests" / "faults" / f"{case}.patch"
-        result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise RecordError(f"{patch.name} does not apply: {result.stdout}{result.stderr}")
+    failed = []
+    for case, name, corner, at in PLANTED:
+        row = rows[name]
+        bench = row["figure"].split(".")[0]
+        where = corner + "".join(f", {key} {value}" for key, value in at.items())
+        try:
+            copy = planted_copy(case)
+        except RecordError as error:
+            print(f"records: {case}: {error}", file=sys.stderr)
+            failed.append(case)
+            lines.append(f"| {case} | {name} | {row['figure']} | {where} | | | patch does not apply |")
+            continue
         values = []
         for project, label in ((ROOT, "clean"), (copy, case)):
             try:
                 figures, _ = simulate(project, "signoff/slimcopy.toml", [bench], corner, at,
                                       BUILD / f"planted_{case}_{label}_run", jobs, reuse)
-                values.append(figures.get(f"{bench}.{PRECISION_FIGURES[bench]}"))
+                values.append(figures.get(row["figure"]))
             except RecordError as error:
                 values.append(None)
                 print(f"records: {case} ({label}): {error}", file=sys.stderr)
-        figure = f"{bench}.{PRECISION_FIGURES[bench]}"
         shown = [f"{value:.4g}" if value is not None else "no figure" for value in values]
-        state = judged(figure, values[1], bounds) if values[1] is not None else "no figure"
-        where = corner + "".join(f", {key} {value}" for key, value in at.items())
-        lines.append(f"| {case} | {bench} | {where} | {shown[0]} | {shown[1]} | {state} |")
+        state = row_state(row, values[1]) if values[1] is not None else "no figure"
+        if state != "missed":
+            failed.append(case)
+        lines.append(f"| {case} | {name} | {row['figure']} | {where} | {shown[0]} | {shown[1]} | {state} |")
     (ROOT / "doc" / "planted.md").write_text("\n".join(lines) + "\n")
+    if failed:
+        raise RecordError(f"not caught or not run: {', '.join(failed)}")
 
 
 def main(argv=None):

@@ -2,10 +2,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from slimcopy.bench import (ROOT, LoopError, add_ports, command_arguments, control_lines, logical_lines,
+                            loop_gain_from_runs, mos_lines, phase_margin, require_netlists, run_ngspice,
+                            spice_init, subcircuits)
 from slimcopy.errors import ExtractError
-from slimcopy.loop import (ROOT, LoopError, add_ports, command_arguments, control_lines, logical_lines,
-                           loop_gain_from_runs, mos_lines, phase_margin, require_netlists, run_ngspice,
-                           spice_init, subcircuits)
 from slimcopy.rawfile import read_raw
 
 CELLS = ("sc_pbias", "sc_biasgen")

@@ -1,114 +1,23 @@
-import argparse
-import os
 import re
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
-from slimcopy.errors import ExtractError, SignalError
+from slimcopy import lines as line_loops
+from slimcopy.bench import (ROOT, LoopError, add_ports, command_arguments, control_lines, instance_nodes, logical_lines,
+                            loop_gain_from_runs, mos_lines, netlist_cells, phase_margin, require_netlists, run_ngspice,
+                            spice_init, subcircuits)
+from slimcopy.errors import ExtractError
 from slimcopy.rawfile import read_raw
 
-ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ("sc_memcell", "sc_miller", "sc_pbias", "sc_biasgen")
 SIGNALS_UA = (-20, 0, 20)  # master holds 50 + i, slave 50 - i
 BIAS_UA = 50
 PHASES = ("phi1", "phi2")
 FORCE_HENRY = 1e12  # DC short, open in the swept band
-SWEEP = "dec 40 1k 20g"
-KIT_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-
-
-class LoopError(ExtractError):
-    pass
-
-
-# LOOP GAIN
-
-def middlebrook(voltage_x, voltage_y, probe_current):
-    # Voltage injection gives Tv = -v(y)/v(x). Current injection of 1 A into
-    # x gives Ti as the ratio of the currents entering the two sides.
-    forward = -voltage_y / voltage_x
-    reverse = probe_current / (1 - probe_current)
-    return (forward * reverse - 1) / (forward + reverse + 2)
-
-
-def phase_margin(frequency, gain):
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.size < 2 or frequency.shape != gain.shape:
-        raise SignalError("the loop gain needs at least two points, one a frequency")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
-        raise SignalError("the loop gain holds non-finite values")
-    order = np.argsort(frequency)
-    frequency, gain = frequency[order], gain[order]
-
-    magnitude = np.abs(gain)
-    if magnitude[0] <= 1:
-        raise SignalError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, below unity at the sweep start")
-    if magnitude[-1] >= 1:
-        raise SignalError(f"the loop gain is still {magnitude[-1]:.3g} at {frequency[-1]:.3g} Hz")
-
-    # Unwrapped from the first point, which sits near 0 degrees for negative feedback
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    if abs(phase[0]) >= 90:
-        raise SignalError(
-            f"the loop gain's phase is {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, "
-            "so the loop is not in negative feedback or the break is reversed"
-        )
-    crossing = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))
-    margins, unity = [], []
-    for index in crossing:
-        low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
-        fraction = low / (low - high)
-        unity.append(np.exp(np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index])))
-        margins.append(180 + phase[index] + fraction * (phase[index + 1] - phase[index]))
-    worst = int(np.argmin(margins))
-    return float(margins[worst]), float(unity[worst])
-
-
-def loop_gain_from_runs(voltage_plot, current_plot, probe):
-    frequency = voltage_plot.data[:, 0].real
-    if current_plot.points != voltage_plot.points or not np.allclose(current_plot.data[:, 0].real, frequency):
-        raise SignalError(f"the two injection runs of {probe} have different sweeps")
-    return frequency, middlebrook(
-        voltage_plot.vector(f"v({probe}_x)"),
-        voltage_plot.vector(f"v({probe}_y)"),
-        current_plot.vector(f"i(v{probe})"),
-    )
 
 
 # NETLIST EDITS
-
-def subcircuits(text):
-    found = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends\b[^\n]*$", text, re.M | re.S | re.I):
-        found[match.group(1).lower()] = match.group(0)
-    return found
-
-
-def logical_lines(block):
-    lines = []
-    for line in block.splitlines():
-        line = line.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def mos_lines(lines):
-    # X d g s b model ...
-    found = []
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if fields and fields[0][0].lower() == "x" and len(fields) >= 6 and "mos" in fields[5].lower():
-            found.append((index, fields))
-    return found
-
 
 def switch_on(lines, gate_net):
     matches = [(index, fields) for index, fields in mos_lines(lines) if fields[2].lower() == gate_net]
@@ -125,13 +34,6 @@ def retarget(lines, index, fields, old, new):
             lines[index] = " ".join(fields)
             return
     raise LoopError(f"{fields[0]} does not reach {old}")
-
-
-def add_ports(lines, name, ports):
-    header = lines[0].split()
-    header[1] = name
-    lines[0] = " ".join(header + list(ports))
-    return "\n".join(lines) + "\n"
 
 
 def cascode_on_bus(lines, switch_index):
@@ -188,10 +90,6 @@ def broken_miller(block):
     fields[2] = "g4_t4"
     lines[index] = " ".join(fields)
     return add_ports(lines, "sc_miller_loop", [line_net, "g4_t4"])
-
-
-def instance_nodes(fields):
-    return [field for field in fields[1:-1] if "=" not in field]
 
 
 def broken_top(block):
@@ -322,20 +220,6 @@ def deck_text(header, cells_text, cells, gates, phase, signal_ua):
     return lines, probes
 
 
-def control_lines(probes, name):
-    lines = [".control"]
-    for probe in probes:
-        for injection, source in (("v", f"v{probe}"), ("i", f"i{probe}")):
-            lines += [
-                f"alter {source} acmag = 1",
-                f"ac {SWEEP}",
-                f"write {name}_{probe}_{injection}.raw v({probe}_x) v({probe}_y) i(v{probe})",
-                f"alter {source} acmag = 0",
-            ]
-    lines += ["quit", ".endc", ".end"]
-    return lines
-
-
 def gate_deck(header, cells_text, cells):
     # Both phases high: each cell of a lone stage tracks half of 2 x 50 uA plus the injected current.
     lines = ["* tracked gate voltages", f".include {header}", cells_text, ".param inject=0",
@@ -356,32 +240,6 @@ def gate_deck(header, cells_text, cells):
 
 
 # SIMULATION
-
-def spice_init(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / model}" for model in KIT_MODELS]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(folder, deck, text):
-    path = folder / deck
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / f"{path.stem}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I) or "Timestep too small" in log:
-        raise LoopError(f"ngspice failed on {deck}, see {path.stem}.log")
-    return log
-
-
-def netlist_cells(path):
-    text = Path(path).read_text()
-    found = subcircuits(text)
-    missing = [name for name in LEAVES if name not in found]
-    if missing:
-        raise LoopError(f"{path} holds no {', '.join(missing)}")
-    return found
-
 
 def build_cells(found):
     top = subcircuits((ROOT / "cells" / "slimcopy.spice").read_text())["slimcopy"]
@@ -461,19 +319,6 @@ def report(results):
     return "\n".join(lines) + "\n"
 
 
-def command_arguments(prog, description, argv):
-    parser = argparse.ArgumentParser(prog=prog, description=description)
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    return parser.parse_args(argv)
-
-
-def require_netlists(arguments):
-    if not arguments.header or not arguments.netlist:
-        raise LoopError("the model header and the cell netlist are needed (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
-
-
 def main(argv=None):
     arguments = command_arguments(
         "python3 -m slimcopy.loop",
@@ -482,21 +327,19 @@ def main(argv=None):
     )
 
     # The bias generator's own loops are printed beside the stage's, each as a figure of its own.
-    from slimcopy import lines
-
     try:
         require_netlists(arguments)
         results = measure(arguments.header, arguments.netlist, arguments.folder)
         values = figures(results)
         values.update(booster_figures(results))
-        line_results = lines.measure(arguments.header, arguments.netlist, arguments.folder)
-        values.update(lines.figures(line_results))
+        line_results = line_loops.measure(arguments.header, arguments.netlist, arguments.folder)
+        values.update(line_loops.figures(line_results))
     except (ExtractError, OSError, subprocess.TimeoutExpired) as error:
         print(f"slimcopy.loop: error: {error}", file=sys.stderr)
         return 2
 
     sys.stdout.write(report(results))
-    sys.stdout.write(lines.report(line_results))
+    sys.stdout.write(line_loops.report(line_results))
     sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in values.items()))
     return 0
 

@@ -5,7 +5,7 @@ import pytest
 
 from slimcopy import lines
 from slimcopy.errors import MissingVectorError, RawFileError
-from slimcopy.loop import LoopError
+from slimcopy.bench import LoopError
 from slimcopy.rawfile import Plot
 
 FREQUENCY = np.logspace(3, 10, 701)

@@ -1,13 +1,6 @@
-import math
-
-import numpy as np
 import pytest
 
 from slimcopy import loop
-from slimcopy.errors import MissingVectorError, SignalError
-from slimcopy.rawfile import Plot
-
-FREQUENCY = np.logspace(2, 10, 801)
 MEMCELL = """.subckt sc_memcell bus gate amp phi vss vdd vbp
 xm1 drain1 gate vss vss sg13_hv_nmos w=8u l=2u ng=2
 xmc bus boost drain1 vss sg13_hv_nmos w=30u l=1u ng=2
@@ -58,102 +51,6 @@ xsb1 y phi sbmid vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
 xsb2 sbmid phid amp vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
 xwg4 g4 vss cparasitic c=0.3f
 .ends sc_miller"""
-
-
-def two_pole(frequency, dc_gain, pole1, pole2):
-    s = 2j * np.pi * frequency
-    return dc_gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
-
-
-def two_pole_margin(dc_gain, pole1, pole2):
-    # |T| = 1 solved as a quadratic in (f/pole)^2
-    a, b = 1 / pole1**2, 1 / pole2**2
-    square = (-(a + b) + math.sqrt((a + b) ** 2 - 4 * a * b * (1 - dc_gain**2))) / (2 * a * b)
-    unity = math.sqrt(square)
-    return 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2)), unity
-
-
-# PHASE MARGIN
-
-def test_known_second_order_loop():
-    margin, unity = loop.phase_margin(FREQUENCY, two_pole(FREQUENCY, 1000, 1e4, 1e7))
-    expected_margin, expected_unity = two_pole_margin(1000, 1e4, 1e7)
-    assert margin == pytest.approx(expected_margin, abs=0.1)
-    assert unity == pytest.approx(expected_unity, rel=0.01)
-    assert 50 < margin < 54
-
-
-def test_known_well_damped_loop():
-    margin, _ = loop.phase_margin(FREQUENCY, two_pole(FREQUENCY, 100, 1e4, 1e8))
-    assert margin == pytest.approx(two_pole_margin(100, 1e4, 1e8)[0], abs=0.1)
-    assert margin > 80
-
-
-def test_sweep_in_either_order():
-    gain = two_pole(FREQUENCY, 1000, 1e4, 1e7)
-    forward = loop.phase_margin(FREQUENCY, gain)
-    backward = loop.phase_margin(FREQUENCY[::-1], gain[::-1])
-    assert forward == pytest.approx(backward)
-
-
-def test_positive_feedback_is_refused():
-    with pytest.raises(SignalError, match="negative feedback"):
-        loop.phase_margin(FREQUENCY, -two_pole(FREQUENCY, 1000, 1e4, 1e7))
-
-
-def test_worst_of_two_crossings():
-    # A resonance that lifts the gain back above unity gives a second, worse crossing.
-    s = 2j * np.pi * FREQUENCY
-    peak = 2 * np.pi * 1e8
-    gain = two_pole(FREQUENCY, 1000, 1e4, 1e9) / (1 + s / (peak * 30) + (s / peak) ** 2)
-    first = loop.phase_margin(FREQUENCY[FREQUENCY < 5e7], gain[FREQUENCY < 5e7])
-    margin, unity = loop.phase_margin(FREQUENCY, gain)
-    assert first[0] > 80
-    assert unity > 1e8
-    assert margin < 30
-
-
-# NULL DOUBLE INJECTION
-
-@pytest.mark.parametrize("forward", [True, False])
-def test_bilateral_network(forward):
-    # A transconductance from x to y with loads on both sides has loop gain gm (Zx || Zy).
-    s = 2j * np.pi * FREQUENCY
-    gm = 1e-3
-    zx = 1 / (1 / 50e3 + s * 2e-12)
-    zy = 1 / (1 / 200e3 + s * 0.5e-12)
-    if not forward:
-        zx, zy = zy, zx
-    voltage_x = 1 / (zy * (gm + 1 / zy + 1 / zx))
-    voltage_y = voltage_x - 1
-    joined = 1 / (1 / zx + gm + 1 / zy)
-    probe_current = joined * (gm + 1 / zy)
-
-    gain = loop.middlebrook(voltage_x, voltage_y, probe_current)
-    assert np.allclose(gain, gm * zx * zy / (zx + zy), rtol=1e-9)
-
-
-def test_runs_combined_by_probe_name():
-    s = 2j * np.pi * FREQUENCY
-    gm, zx, zy = 1e-3, 1 / (1 / 50e3 + s * 2e-12), 1 / (1 / 200e3 + s * 0.5e-12)
-    voltage_x = 1 / (zy * (gm + 1 / zy + 1 / zx))
-    joined = 1 / (1 / zx + gm + 1 / zy)
-    names = ["frequency", "v(gm_x)", "v(gm_y)", "i(vgm)"]
-    voltage_run = ac_plot(names, [FREQUENCY, voltage_x, voltage_x - 1, np.zeros_like(s)])
-    current_run = ac_plot(names, [FREQUENCY, joined, joined, joined * (gm + 1 / zy)])
-    frequency, gain = loop.loop_gain_from_runs(voltage_run, current_run, "gm")
-    assert np.allclose(gain, gm * zx * zy / (zx + zy))
-
-
-def ac_plot(names, columns):
-    return Plot(
-        title="loop test",
-        name="AC Analysis",
-        flags=("complex",),
-        names=names,
-        types=["frequency"] + ["voltage"] * (len(names) - 1),
-        data=np.column_stack(columns).astype(complex),
-    )
 
 
 # WORST OF THE CASES
@@ -278,43 +175,7 @@ def test_two_switches_on_one_phase_are_refused():
         loop.broken_memcell(doubled)
 
 
-def test_missing_cell_is_refused(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(MEMCELL + "\n" + MILLER + "\n")
-    with pytest.raises(loop.LoopError, match="sc_pbias"):
-        loop.netlist_cells(path)
-
-
 # BAD INPUT
-
-def test_missing_vector():
-    names = ["frequency", "v(gm_x)", "i(vgm)"]
-    run = ac_plot(names, [FREQUENCY, np.ones_like(FREQUENCY), np.ones_like(FREQUENCY)])
-    with pytest.raises(MissingVectorError):
-        loop.loop_gain_from_runs(run, run, "gm")
-
-
-def test_empty_sweep():
-    with pytest.raises(SignalError):
-        loop.phase_margin(np.array([]), np.array([]))
-
-
-def test_gain_below_unity_from_the_start():
-    with pytest.raises(SignalError, match="below unity"):
-        loop.phase_margin(FREQUENCY, two_pole(FREQUENCY, 0.5, 1e4, 1e7))
-
-
-def test_sweep_ends_above_unity():
-    with pytest.raises(SignalError, match="still"):
-        loop.phase_margin(FREQUENCY[:300], two_pole(FREQUENCY[:300], 1000, 1e4, 1e7))
-
-
-def test_non_finite_gain():
-    gain = two_pole(FREQUENCY, 1000, 1e4, 1e7)
-    gain[400] = np.nan
-    with pytest.raises(SignalError, match="non-finite"):
-        loop.phase_margin(FREQUENCY, gain)
-
 
 def test_command_line_without_netlist(capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)

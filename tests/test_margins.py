@@ -1,57 +1,162 @@
 import pytest
 
-from slimcopy import loop, margins
+from slimcopy import bench, margins
 from slimcopy.errors import SignalError
 
-LEAF = """.subckt leaf out gate phi vdd vss
-xn1 mid gate vss vss sg13_hv_nmos w=1u l=1u ng=1   ; storage, saturated
-xn2 out vb mid vss sg13_hv_nmos w=1u l=1u ng=1     ; cascode, keeps xn1 out of triode
-xp1 ref ref vdd vdd sg13_hv_pmos w=1u l=4u ng=1    ; triode, sets the reference
-xs out phi gate vss sg13_hv_nmos w=1u l=0.45u ng=1
-.ends leaf
+MEMCELL = """.subckt sc_memcell bus gate amp phi vss
+xm1 bus gate vss vss sg13_hv_nmos w=4u l=2u ng=1
+xms bus phi gate vss sg13_hv_nmos w=1u l=0.45u ng=1
+xcm amp gate cap_cmim w=11.5u l=11.5u
+.ends sc_memcell
 """
-MILLER = """.subckt sc_miller gate phi vdd
-xm4 a g4 vdd vdd sg13_hv_pmos w=1u l=1u ng=1
-xm5 a phi g4 vdd sg13_hv_nmos w=1u l=1u ng=1
+MILLER = """.subckt sc_miller gate amp phi phid vb6 vbp vcp vcn vcl vdd vss
+xm3 drain3 gate vss vss sg13_hv_nmos w=12u l=2u ng=3
+xm3c amp vcn drain3 vss sg13_hv_nmos w=40u l=1u ng=4
+xm4 drain4 g4 vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+xm4c amp vcl drain4 vdd sg13_hv_pmos w=24u l=0.5u ng=4
+xc4 g4 vdd cap_cmim w=31.6u l=31.6u
+xm6 y vb6 amp vss sg13_hv_nmos w=4u l=1u ng=2
+xmib drainib vbp vdd vdd sg13_hv_pmos w=3.2u l=2u ng=1
+xmibc y vcp drainib vdd sg13_hv_pmos w=2u l=1u ng=1
+xm5n g4 phi y vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xm5p g4 phib y vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+xinvn phib phi vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xinvp phib phi vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+xsb1 y phi sbmid vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+xsb2 sbmid phid amp vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+xabs abd vbp vdd vdd sg13_hv_pmos w=1.6u l=2u ng=1      ; 5 uA trip current, in triode while the path is off
+xabn abd amp abe vss sg13_hv_nmos w=0.8u l=2u ng=1
+xabe abe phi vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xabp y abd vdd vdd sg13_hv_pmos w=5u l=0.5u ng=2
+xabc amp abg vss vss sg13_hv_nmos w=2.5u l=0.5u ng=1
+xwg4 g4 vss cparasitic c=0.2f
+xwy y vss cparasitic c=1f
+xwamp amp vss cparasitic c=3f
 .ends sc_miller
 """
-TOP = """.subckt slimcopy vdd vss iin phi1 phi2
-xa iin g phi1d vdd vss leaf
-xma g phi1 vdd sc_miller
-xmb h phi2 vdd sc_miller
+BIASGEN = """.subckt sc_biasgen iref vbp vcp vcl vcn vb6 vdd vss
+xps1 vgn vgn iref iref sg13_hv_pmos w=1u l=4u ng=1
+xps2 vgn vgn iref iref sg13_hv_pmos w=1u l=4u ng=1
+xn3 s3 vgn vss vss sg13_hv_nmos w=7.2u l=8u ng=1
+xn3c vcl vbc s3 vss sg13_hv_nmos w=2.2u l=2u ng=1
+xnb1 nb vbc vss vss sg13_hv_nmos w=0.5u l=10u ng=1    ; triode, sets the sinks' VDS
+.ends sc_biasgen
+"""
+TOP = """.subckt slimcopy vdd vss iin iout iref phi1 phi2
+xbias iref vbp vcp vcl vcn vb6 vdd vss sc_biasgen
+xcellm iin gatem ampm phi1d vss sc_memcell
+xampm gatem ampm phi1 phi1d vb6 vbp vcp vcn vcl vdd vss sc_miller
+xcells bus2 gates amps phi2d vss sc_memcell
+xamps gates amps phi2 phi2d vb6 vbp vcp vcn vcl vdd vss sc_miller
 xmt iin phi2d bus2 vss sg13_hv_nmos w=4u l=0.45u ng=2
+xwbus2 bus2 vss cparasitic c=10f
 .ends slimcopy
 """
+CASES = (30, 70)
+
+
+def parsed(*texts):
+    found = {}
+    for text in texts:
+        found.update(bench.subcircuits(text))
+    return found
 
 
 @pytest.fixture
 def cells():
-    found = {}
-    for text in (LEAF, MILLER, TOP):
-        found.update(loop.subcircuits(text))
-    return found
+    return parsed(MEMCELL, MILLER, BIASGEN, TOP)
 
 
-def test_roles(cells):
-    devices = margins.stage_devices(cells, margins.triode_devices(cells))
+@pytest.fixture
+def stage(cells):
+    devices = margins.stage_devices(cells, margins.triode_devices(cells), cells)
+    loads = margins.miller_loads(cells, devices)
+    return cells, devices, loads, margins.stage_capacitors(cells)
+
+
+def labels(group):
+    return sorted(device.label for device in group)
+
+
+# NETLIST
+
+def test_roles(stage):
+    _, devices, _, _ = stage
     roles = {device.label: device.role for device in devices}
-    assert roles == {
-        "xa.xn1": "saturated", "xa.xn2": "saturated", "xa.xp1": "triode", "xa.xs": "switch",
-        "xma.xm4": "saturated", "xma.xm5": "switch", "xmb.xm4": "saturated", "xmb.xm5": "switch",
-        "xmt": "switch",
-    }
-    assert [device.label for device in margins.t5_devices(devices, cells)] == ["xma.xm5", "xmb.xm5"]
-    assert devices[0].path == "n.xdut.xa.xn1.nsg13_hv_nmos"
+    assert roles["xampm.xm4"] == "saturated"
+    assert roles["xampm.xm5n"] == roles["xampm.xm5p"] == roles["xamps.xsb2"] == roles["xmt"] == "switch"
+    assert roles["xampm.xabs"] == roles["xampm.xabc"] == "slew"
+    assert roles["xbias.xnb1"] == "triode"
+    assert roles["xbias.xn3c"] == "saturated"
+    device = next(device for device in devices if device.label == "xamps.xm6")
+    assert device.path == "n.xdut.xamps.xm6.nsg13_hv_nmos"
+    assert device.pins == ("xamps.y", "vb6", "amps", "vss")
+
+
+def test_load_found_by_nets(stage):
+    _, _, loads, _ = stage
+    master, slave = loads
+    assert (master.instance, master.phase, slave.phase) == ("xampm", "phi1", "phi2")
+    assert (slave.amp, slave.y, slave.g4) == ("amps", "xamps.y", "xamps.g4")
+    assert labels(slave.t4) == ["xamps.xm4"]
+    assert labels(slave.t4_cascode) == ["xamps.xm4c"]
+    assert labels(slave.t6) == ["xamps.xm6"]
+    assert labels(slave.ib) == ["xamps.xmib"]
+    assert labels(slave.ib_cascode) == ["xamps.xmibc"]
+    assert labels(slave.t5) == ["xamps.xm5n", "xamps.xm5p"]
+    assert labels(slave.sb) == ["xamps.xsb1", "xamps.xsb2"]
+    assert labels(slave.slew_out) == ["xamps.xabc", "xamps.xabp"]
+    assert slave.held_node == {"amps", "xamps.y", "xamps.sbmid"}
+
+
+def test_load_found_whatever_the_sizes(cells):
+    resized = dict(cells)
+    resized["sc_miller"] = bench.subcircuits(MILLER.replace("w=31.6u l=31.6u", "w=40u l=40u").replace(
+        "xm4c amp vcl drain4 vdd sg13_hv_pmos w=24u", "xm4c drain4 vcl amp vdd sg13_hv_pmos w=30u"))["sc_miller"]
+    devices = margins.stage_devices(resized, margins.triode_devices(resized))
+    loads = margins.miller_loads(resized, devices)
+    assert labels(loads[1].t4_cascode) == ["xamps.xm4c"]
+    assert labels(margins.t5_devices(devices, resized)) == ["xampm.xm5n", "xampm.xm5p", "xamps.xm5n", "xamps.xm5p"]
+
+
+def test_load_without_t6_is_refused(cells):
+    broken = dict(cells)
+    broken["sc_miller"] = bench.subcircuits(MILLER.replace("xm6 y vb6 amp", "xm6 y vdd amp"))["sc_miller"]
+    devices = margins.stage_devices(broken, margins.triode_devices(broken))
+    with pytest.raises(margins.MarginError, match="T6"):
+        margins.miller_loads(broken, devices)
 
 
 def test_extracted_fingers_take_schematic_names(cells):
     extracted = dict(cells)
-    extracted["leaf"] = LEAF.replace("xn1 mid gate vss vss", "X4 vss gate mid vss").replace(
-        "xp1 ref ref vdd vdd", "X7 ref ref vdd vdd")
+    extracted["sc_biasgen"] = BIASGEN.replace("xn3c vcl vbc s3 vss", "X4 s3 vbc vcl vss").replace(
+        "xnb1 nb vbc vss vss", "X7 vss vbc nb vss")
     devices = margins.stage_devices(extracted, margins.triode_devices(cells), cells)
     found = {device.label: (device.alias, device.role) for device in devices}
-    assert found["xa.x4"] == ("xn1", "saturated")
-    assert found["xa.x7"] == ("xp1", "triode")
+    assert found["xbias.x4"] == ("xn3c", "saturated")
+    assert found["xbias.x7"] == ("xnb1", "triode")
+
+
+def test_twin_schematic_devices_keep_their_names(stage):
+    _, devices, _, _ = stage
+    names = [device.name for device in devices if device.instance == "xbias"]
+    assert names.count("xps1") == 1 and names.count("xps2") == 1
+
+
+def test_capacitors(stage):
+    _, _, _, capacitors = stage
+    found = {capacitor.label: (capacitor.path, capacitor.nets) for capacitor in capacitors}
+    assert found["xamps.xwy"] == ("c.xdut.xamps.xwy.c1", ("xamps.y", "vss"))
+    assert found["xwbus2"] == ("c.xdut.xwbus2.c1", ("bus2", "vss"))
+    assert not any("xcm" in label or "xc4" in label for label in found)
+
+
+def test_extracted_capacitor(cells):
+    extracted = dict(cells)
+    extracted["sc_memcell"] = MEMCELL.replace(".ends", "Cw7 amp vss 1.5e-15\n.ends")
+    found = {capacitor.label: capacitor for capacitor in margins.stage_capacitors(extracted)}
+    assert found["xcells.cw7"].path == "c.xdut.xcells.cw7"
+    assert found["xcells.cw7"].nets == ("amps", "vss")
 
 
 def test_no_top(cells):
@@ -60,114 +165,206 @@ def test_no_top(cells):
         margins.stage_devices(cells, set())
 
 
-def log_for(devices, table):
+# DECKS
+
+def test_hold_deck_reads_scalars_after_each_transient(stage):
+    _, devices, loads, capacitors = stage
+    text = margins.hold_deck("header.spice", "", devices, loads, capacitors)
+    save = next(line for line in text.splitlines() if line.startswith("save "))
+    assert "@" not in save  # an indexed device vector stopped the deck before
+    assert text.count("tran 2n 700n") == 2 * len(margins.SIGNALS_UA)
+    assert "echo device 70 xamps.xm4 " in text
+    assert "echo device 70 xampm.xm4 " not in text
+    assert "echo wire 30 xamps.xwamp $&p0" in text
+
+
+def test_track_deck_steps_the_supply(stage):
+    _, devices, loads, capacitors = stage
+    text = margins.track_deck("header.spice", "", devices, loads, capacitors)
+    assert text.count("\nop\n") == 2 * len(margins.SIGNALS_UA)
+    assert "alterparam supplystep=0.01" in text
+    assert "vdd vdd 0 {vdd + supplystep}" in text
+    assert "echo step 30 xampm.y " in text
+
+
+# PRINTS
+
+def full_prints(devices, loads, capacitors, held=False):
+    chosen = [load for load in loads if load.phase == "phi2"] if held else loads
+    targets = set().union(*(margins.node_targets(load, held) for load in chosen))
+    shown = [device for device in devices if not held or device.instance == "xamps" or set(device.pins) & targets]
+    prints = {kind: {} for kind in margins.COUNTS}
+    for case in CASES:
+        for device in shown:
+            prints["device"][(case, device.label)] = (0.5, 0.9, 0.5, 1e-6)
+            if set(device.pins) & targets:
+                prints["cap"][(case, device.label)] = (0.0,) * len(margins.CAPACITANCES)
+        for load in chosen:
+            prints["node"][(case, load.instance)] = (2.2, 1.0, 2.2)
+        for capacitor in capacitors:
+            if set(capacitor.nets) & targets:
+                prints["wire"][(case, capacitor.label)] = (0.0,)
+        for net in margins.nets_around(targets, shown, capacitors):
+            prints["level"][(case, net)] = (1.0,)
+            prints["step"][(case, net)] = (1.0,)
+    return prints
+
+
+def log_of(prints):
     lines = []
-    for signal in margins.SIGNALS_UA:
-        for device in devices:
-            lines.append(f"margin {margins.case_name(signal)} {device.label} " + " ".join(map(str, table[(signal, device.label)])))
+    for kind, entries in prints.items():
+        for (case, label), numbers in entries.items():
+            lines.append(f"{kind} {case} {label} " + " ".join(map(str, numbers)))
     return "\n".join(lines) + "\n"
 
 
-@pytest.fixture
-def devices(cells):
-    return margins.stage_devices(cells, margins.triode_devices(cells))
+def test_prints_round_trip(stage):
+    _, devices, loads, capacitors = stage
+    prints = full_prints(devices, loads, capacitors)
+    assert margins.parse_prints(log_of(prints)) == prints
 
 
-def plain_table(devices):
-    # 0.5 V of overdrive and 0.4 V of saturation margin everywhere
-    return {(signal, device.label): (0.5, 0.9, 0.5) for signal in margins.SIGNALS_UA for device in devices}
-
-
-def test_pmos_sign(devices, cells):
-    table = plain_table(devices)
-    table[(20, "xma.xm4")] = (0.5, -0.62, -0.5)  # pMOS voltages are negative
-    values = margins.parse_log(log_for(devices, table), devices)
-    (margin, signal, label), _ = margins.figures(values, devices, margins.t5_devices(devices, cells))
-    assert margin == pytest.approx(0.12)
-    assert (signal, label) == (20, "xma.xm4")
-
-
-@pytest.mark.parametrize("order", [(-20, 20), (20, -20)])
-def test_worst_in_either_order(devices, cells, order):
-    table = plain_table(devices)
-    table[(order[0], "xa.xn1")] = (0.5, 0.55, 0.5)
-    table[(order[1], "xa.xn1")] = (0.5, 0.65, 0.5)
-    table[(order[0], "xmb.xm5")] = (0.21, 0.0, 0.0)
-    table[(order[1], "xmb.xm5")] = (0.42, 0.0, 0.0)
-    values = margins.parse_log(log_for(devices, table), devices)
-    (margin, signal, label), (drive, drive_signal, drive_label) = margins.figures(
-        values, devices, margins.t5_devices(devices, cells))
-    assert margin == pytest.approx(0.05) and (signal, label) == (order[0], "xa.xn1")
-    assert drive == pytest.approx(0.21) and (drive_signal, drive_label) == (order[0], "xmb.xm5")
-
-
-def test_triode_reference_not_judged(devices, cells):
-    table = plain_table(devices)
-    table[(-20, "xa.xp1")] = (0.5, 0.1, 0.6)
-    values = margins.parse_log(log_for(devices, table), devices)
-    (margin, _, _), _ = margins.figures(values, devices, margins.t5_devices(devices, cells))
-    assert margin == pytest.approx(0.4)
-
-
-def test_missing_device(devices):
-    text = log_for(devices, plain_table(devices))
-    text = "\n".join(line for line in text.splitlines() if " xa.xn2 " not in line)
-    with pytest.raises(SignalError, match="xa.xn2"):
-        margins.parse_log(text, devices)
-
-
-def test_garbled_value(devices):
-    text = log_for(devices, plain_table(devices)).replace("margin 20 xa.xn1 0.5 0.9 0.5", "margin 20 xa.xn1 0.5 nan(x) 0.5")
+def test_garbled_print():
     with pytest.raises(SignalError):
-        margins.parse_log(text, devices)
+        margins.parse_prints("device 30 xampm.xm4 0.5 nan(x) 0.5 1e-6\n")
 
 
-# MILLER LOAD
-
-def test_load_window_and_slew_in_either_order():
-    for first, second in ((("xampm", 0.30), ("xamps", 0.12)), (("xampm", 0.12), ("xamps", 0.30))):
-        track = {}
-        for instance, window in (first, second):
-            for signal in margins.SIGNALS_UA:
-                # g4, D3, Y, VDSsat of T6, slew current
-                track[(signal, instance)] = (1.0 + window + 0.2, 1.0, 2.2, 0.2, 1e-9)
-        track[(20, "xamps")] = track[(20, "xamps")][:4] + (3e-6,)
-        hold = {(signal, "xamps"): (2.1, 1.3, 1.3, 2e-12) for signal in margins.SIGNALS_UA}
-        found = margins.load_figures(track, hold)
-        assert found["t6_window_mv"][0] == pytest.approx(120)
-        assert found["t6_window_mv"][2] == (first if first[1] == 0.12 else second)[0]
-        assert found["slew_track_ua"][:3] == (pytest.approx(3.0), 20, "xamps")
-        assert found["slew_hold_ua"][0] == pytest.approx(2e-6)
+def test_short_print():
+    with pytest.raises(SignalError, match="expected 4"):
+        margins.parse_prints("device 30 xampm.xm4 0.5 0.9 0.5\n")
 
 
-def test_load_prints_parsed_and_checked():
-    log = "load m20 xampm 2.3 1.0 2.2 0.2 1e-12\nhold 20 xamps 2.1 1.3 1.3 4e-12\n"
-    assert margins.parse_loads(log, [], "load", 5) == {(-20, "xampm"): (2.3, 1.0, 2.2, 0.2, 1e-12)}
-    assert margins.parse_loads(log, [], "hold", 4) == {(20, "xamps"): (2.1, 1.3, 1.3, 4e-12)}
-    with pytest.raises(SignalError):
-        margins.parse_loads(log, [], "load", 4)
-    with pytest.raises(SignalError):
-        margins.parse_loads("load 20 xampm 2.3 nan(x) 2.2 0.2 1e-12\n", [], "load", 5)
+def test_missing_device_print(stage):
+    _, devices, loads, capacitors = stage
+    log = "\n".join(line for line in log_of(full_prints(devices, loads, capacitors)).splitlines()
+                    if not line.startswith("device 70 xbias.xn3c "))
+    with pytest.raises(SignalError, match="xbias.xn3c at 70"):
+        margins.require_prints(margins.parse_prints(log), "device", [device.label for device in devices], "track")
 
 
-def test_no_load_prints():
-    with pytest.raises(SignalError):
-        margins.load_figures({}, {(20, "xamps"): (2.1, 1.3, 1.3, 0.0)})
+# FIGURES
+
+def results(stage, track=None, hold=None):
+    cells, devices, loads, capacitors = stage
+    track = track or full_prints(devices, loads, capacitors)
+    hold = hold or full_prints(devices, loads, capacitors, held=True)
+    return margins.figures(track, hold, devices, loads, capacitors, cells)[0]
 
 
-def test_transmission_gate_counts_its_better_half(cells):
-    cells = dict(cells)
-    cells["sc_miller"] = MILLER.replace(
-        "xm5 a phi g4 vdd sg13_hv_nmos w=1u l=1u ng=1",
-        "xm5n a phi g4 vss sg13_hv_nmos w=1u l=1u ng=1\nxm5p a phib g4 vdd sg13_hv_pmos w=1u l=1u ng=1")
-    devices = margins.stage_devices(cells, margins.triode_devices(cells))
-    t5 = margins.t5_devices(devices, cells)
-    assert sorted(device.label for device in t5) == ["xma.xm5n", "xma.xm5p", "xmb.xm5n", "xmb.xm5p"]
-    table = plain_table(devices)
-    table[(20, "xma.xm5n")] = (-0.1, 0.0, 0.0)  # off at the high end, its pMOS half carries
-    table[(20, "xma.xm5p")] = (0.3, 0.0, 0.0)
-    table[(-20, "xmb.xm5p")] = (-0.2, 0.0, 0.0)
-    table[(-20, "xmb.xm5n")] = (0.25, 0.0, 0.0)
-    values = margins.parse_log(log_for(devices, table), devices)
-    _, (drive, signal, label) = margins.figures(values, devices, t5)
-    assert drive == pytest.approx(0.25) and (signal, label) == (-20, "xmb.xm5n")
+def test_plain_figures(stage):
+    values = results(stage)
+    assert values["saturation_mv"] == pytest.approx(400)
+    assert values["t6_window_30_mv"] == pytest.approx(700)
+    assert values["t5_overdrive_mv"] == pytest.approx(500)
+    assert values["biasgen_xn3c_mv"] == pytest.approx(400)
+    assert "biasgen_xnb1_mv" not in values
+    assert values["slew_track_70_ua"] == pytest.approx(2.0)  # both output devices at 1 uA
+    assert values["y_quiet_30_ff"] == 0 and values["d3_supply_70_ff"] == 0
+
+
+def test_pmos_sign(stage):
+    _, devices, loads, capacitors = stage
+    track = full_prints(devices, loads, capacitors)
+    track["device"][(70, "xamps.xm4")] = (0.5, -0.62, -0.5, -80e-6)  # a pMOS drawn with its pins swapped
+    values = results(stage, track=track)
+    assert values["t4_70_mv"] == pytest.approx(120)
+    assert values["saturation_mv"] == pytest.approx(120)
+
+
+@pytest.mark.parametrize("order", [("xampm", "xamps"), ("xamps", "xampm")])
+def test_worst_in_either_order(stage, order):
+    _, devices, loads, capacitors = stage
+    track = full_prints(devices, loads, capacitors)
+    track["node"][(30, f"{order[0]}")] = (1.62, 1.0, 1.62)
+    track["node"][(30, f"{order[1]}")] = (1.90, 1.0, 1.90)
+    track["device"][(70, f"{order[0]}.xmibc")] = (0.5, 0.55, 0.5, 10e-6)
+    track["device"][(70, f"{order[1]}.xmibc")] = (0.5, 0.65, 0.5, 10e-6)
+    values = results(stage, track=track)
+    assert values["t6_window_30_mv"] == pytest.approx(120)
+    assert values["t6_window_mv"] == pytest.approx(120)
+    assert values["ib_cascode_70_mv"] == pytest.approx(50)
+
+
+def test_transmission_gate_counts_its_better_half(stage):
+    _, devices, loads, capacitors = stage
+    track = full_prints(devices, loads, capacitors)
+    track["device"][(70, "xampm.xm5n")] = (-0.1, 0.0, 0.0, 0.0)  # off at the high end, its pMOS half carries
+    track["device"][(70, "xampm.xm5p")] = (0.3, 0.0, 0.0, 0.0)
+    track["device"][(30, "xamps.xm5p")] = (-0.2, 0.0, 0.0, 0.0)
+    track["device"][(30, "xamps.xm5n")] = (0.25, 0.0, 0.0, 0.0)
+    values = results(stage, track=track)
+    assert values["t5_overdrive_mv"] == pytest.approx(250)
+    assert values["t5n_overdrive_70_mv"] == pytest.approx(-100)
+    assert values["t5p_overdrive_30_mv"] == pytest.approx(-200)
+
+
+def test_idle_slew_path_and_triode_not_judged(stage):
+    _, devices, loads, capacitors = stage
+    track = full_prints(devices, loads, capacitors)
+    for case in CASES:
+        track["device"][(case, "xampm.xabs")] = (0.5, 0.1, 0.6, 2e-6)
+        track["device"][(case, "xbias.xnb1")] = (0.5, 0.1, 0.6, 2e-6)
+    assert results(stage, track=track)["saturation_mv"] == pytest.approx(400)
+
+
+def test_slew_current_in_hold(stage):
+    _, devices, loads, capacitors = stage
+    hold = full_prints(devices, loads, capacitors, held=True)
+    hold["device"][(30, "xamps.xabp")] = (0.5, 0.9, 0.5, -3e-6)
+    values = results(stage, hold=hold)
+    assert values["slew_hold_30_ua"] == pytest.approx(4.0)
+    assert values["slew_hold_ua"] == pytest.approx(4.0)
+
+
+# STRAYS
+
+def capacitances(**values):
+    return tuple(values.get(name, 0.0) for name in margins.CAPACITANCES)
+
+
+def test_stray_classes_of_y(stage):
+    _, devices, loads, capacitors = stage
+    track = full_prints(devices, loads, capacitors)
+    for case in CASES:
+        # T6: drain junction to the substrate and overlap to vb6. Ib's cascode: drain junction to its well.
+        track["cap"][(case, "xamps.xm6")] = capacitances(cjd=1.5e-15, cgdol=0.5e-15)
+        track["cap"][(case, "xamps.xmibc")] = capacitances(cjd=0.8e-15)
+        track["wire"][(case, "xamps.xwy")] = (1e-15,)
+        # Y follows vdd, vb6 and vss do not, the wells are on vdd
+        track["level"][(case, "xamps.y")] = (2.2,)
+        track["step"][(case, "xamps.y")] = (2.21,)
+        track["step"][(case, "vdd")] = (1.01,)
+    values = results(stage, track=track)
+    assert values["y_ground_30_ff"] == pytest.approx(2.5)
+    assert values["y_wells_30_ff"] == pytest.approx(0.8)
+    assert values["y_quiet_30_ff"] == pytest.approx(3.0)
+
+
+def test_biased_device_intrinsic_part_counts_only_by_its_motion(stage):
+    _, devices, loads, capacitors = stage
+    hold = full_prints(devices, loads, capacitors, held=True)
+    for case in CASES:
+        # T4's cascode in saturation: its gate (vcl) and source move with vdd, so their
+        # transcapacitances into D3 nearly cancel, and its overlap to vcl stays.
+        hold["cap"][(case, "xamps.xm4c")] = capacitances(cdg=4e-15, cds=-3.5e-15, cgdol=1e-15, cjd=2e-15)
+        for net in ("vcl", "xamps.drain4", "vdd"):
+            hold["step"][(case, net)] = (1.01,)
+    values = results(stage, hold=hold)
+    assert values["d3_vcl_30_ff"] == pytest.approx(1.0)
+    assert values["d3_wells_30_ff"] == pytest.approx(2.0)
+    assert values["d3_supply_30_ff"] == pytest.approx(4 - 3.5 + 1 + 2)
+
+
+def test_missing_capacitance_print(stage):
+    _, devices, loads, capacitors = stage
+    hold = full_prints(devices, loads, capacitors, held=True)
+    del hold["cap"][(70, "xamps.xm6")]
+    with pytest.raises(SignalError, match="xamps.xm6 at 70"):
+        results(stage, hold=hold)
+
+
+def test_command_line_without_netlist(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert margins.main([]) == 2
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
