@@ -17,7 +17,9 @@ WARM_UP = 4  # periods at zero input before the first level
 REPEAT = 2  # periods per level, the last one is read
 STEP_V = 0.1  # hold node moved by this much either way for the conductance
 RIPPLE_V = 0.1
-RELTOL = 1e-6  # as the precision decks, tightened by SIGNOFF_PRECISION for the precision record
+# Six block decks and the whole copy deck run in turn, so 1e-5 keeps the bench within 8 minutes
+# of one core. SIGNOFF_PRECISION tightens it for the precision record.
+RELTOL = 1e-5
 VBR_GUESS = 1.1  # V, replaced by the tracked bus voltage at zero input after the first run
 TCLOCK = 200e-9
 TCLK = 500e-9

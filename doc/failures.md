@@ -217,3 +217,7 @@ We ran the settle deck of the restored stage at slow and -20 C, cut to its first
 | noopiter | 2056 | 4.6 s | 32.4 s | 5644 |
 
 Fix: `noopiter`, so the first factorization happens inside gmin stepping, which every deck of the stage needs anyway. With it the whole settle deck at slow and -20 C read 120 ns in 563 s of wall time in a `signoff sim` run (one thread, `build/runs/s20`), still over the 8 minutes that a deck may take. Its matrix load (device evaluation) took three quarters of the time over 82196 time points. The deck now runs at reltol 1e-5, which halved the time points (43162) and gave the same figures (settle 120 ns, up 110 ns, down 120 ns, reference spread 0.020 nA against 0.023 nA), In `signoff sim` runs at reltol 1e-5 the deck took 369 s at -20 C and 332 s at 85 C and read 120 and 150 ns as before (`build/runs/me`). `make precision` compares the settle deck at its own reltol and at a tighter one.
+
+## Model bench run time
+
+The model bench at tt took 530 s in a `signoff sim` run on the restored load (`build/runs/me/model_tt`): six block decks of about 27 s each, six noise runs and then the whole copy deck of the stage, 5.1 minutes on its own. Fix: the bench's decks run at reltol 1e-5. The same bench then took 335 s and read agreement 2.67 nA against 2.72 nA (`build/runs/me/model_tt_r5`), and `make precision` reruns it at 2e-6.
