@@ -30,8 +30,8 @@ xnc1 midn vcn vss vss sg13_hv_nmos w=0.5u l=6u ng=1       ; triode, sets the VDS
 * cascode feeds from vdd the current that the sink's drain and its line draw to ground.
 xn1 s1 vgn vss vss sg13_hv_nmos w=18u l=8u ng=2           ; with xn1b 25 uA into the vbp sense node
 xn1b s1 vgn vss vss sg13_hv_nmos w=18u l=8u ng=2          ; as xn1
-xn1c pd boost s1 vss sg13_hv_nmos w=3u l=0.5u ng=1        ; 8 uA/um, short and narrow for a small drain on pd, the booster gives the gain
-xcx1 s1 vdd cap_cmim w=2.3u l=2.3u                        ; 8.3 fF, set by the I0 block run over the corners (source_ripple)
+xn1c pd boost s1 vss sg13_hv_nmos w=6u l=0.5u ng=2        ; short, the booster gives the gain; two fingers on one drain stripe keep pd small and 0.1 V above VDSsat at the ripple trough
+xcx1 s1 vdd cap_cmim w=2.5u l=2.5u                        ; 9.4 fF, set by the I0 block run over the corners (source_ripple)
 xn2 s2 vgn vss vss sg13_hv_nmos w=14.4u l=8u ng=2         ; 10 uA into the vcp stack
 xn2c vcp vbc s2 vss sg13_hv_nmos w=4.4u l=2u ng=1         ; as xn1c
 xcx2 s2 vdd cap_cmim w=2.75u l=2.75u                      ; 12 fF, as xcx1 for vcp
@@ -59,8 +59,8 @@ xpc1 midp vcp vdd vdd sg13_hv_pmos w=0.8u l=2u ng=1       ; triode, sets the I0 
 xpc2 vcp vcp midp vdd sg13_hv_pmos w=2.4u l=1u ng=1       ; at the I0 cascode's density
 
 * VCL STACK
-xpl1 midl vcl vdd vdd sg13_hv_pmos w=0.4u l=3u ng=1       ; triode, lifts vcl so that xn3c keeps its VDSsat + 0.1 V at slow
-xpl2 vcl vcl midl vdd sg13_hv_pmos w=1.2u l=0.5u ng=1     ; at T4's cascode density at 97 uA
+xpl1 midl vcl vdd vdd sg13_hv_pmos w=0.4u l=2.6u ng=1     ; triode, sets T4's VSD; vcl 0.87 V at slow keeps xn3c 0.1 V above VDSsat at the ripple trough
+xpl2 vcl vcl midl vdd sg13_hv_pmos w=1.05u l=0.4u ng=1    ; at T4's cascode density at 95 uA
 
 * VB6 STACK
 * T6's gate line: a diode at T6's density above a diode that sets D3 near 0.9 V in track.

@@ -6,8 +6,8 @@ xm3c amp vcn drain3 vss sg13_hv_nmos w=40u l=1u ng=4     ; cascode at gm/ID 9 (n
 
 * TRACKING LOAD
 xm4 drain4 g4 vdd vdd sg13_hv_pmos w=8u l=1u ng=2         ; T4, wide enough for T6's window at 95 uA, slow and cold
-xm4c amp vcl drain4 vdd sg13_hv_pmos w=24u l=0.5u ng=4    ; cascode, wide for T4's VSD with vcl raised, D3 on the inner stripes only
-xc4 g4 vdd cap_cmim w=31.6u l=31.6u                       ; C4 1.5 pF, bottom plate on vdd so that T4 holds through ripple
+xm4c amp vcl drain4 vdd sg13_hv_pmos w=20u l=0.4u ng=2    ; cascode, short for a low VSG under the raised vcl, D3 on the middle stripe only
+xc4 g4 vdd cap_cmim w=40.8u l=40.8u                       ; C4 2.5 pF, bottom plate on vdd so that T4 holds through ripple; larger divides T5's edge and the hold drift, settling bounds it
 
 * COMMON-GATE BUFFER
 xm6 y vb6 amp vss sg13_hv_nmos w=4u l=1u ng=2             ; T6, at the density of the vb6 stack's top diode, drain between the fingers
@@ -43,7 +43,7 @@ xrab abg vss vss rhigh w=0.5u l=300u                        ; about 0.9 MOhm, so
 
 * WIRE LOADS
 xwg4 g4 vss cparasitic c=0.2f                             ; T4 gate line under its vdd shield, short hops to T5 and C4
-xwc4 vdd vss cparasitic c=13f                             ; C4 bottom plate to substrate, estimated for its 1000 um2 of Metal5
+xwc4 vdd vss cparasitic c=21.7f                           ; C4 bottom plate to substrate, 13 fF per 1000 um2 of Metal5
 xwy y vss cparasitic c=1f                                 ; Y, Metal2 from T6's drain to T5, Ib, Sb and xabp
 xwamp amp vss cparasitic c=3f                             ; D3 line from the Miller plate to T3, T4 and T6
 xwvcl vcl vss cparasitic c=2f                             ; vcl feed to T4's cascode
