@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it by hand. Each finding below is a failing case that was shown in that reading, with the fix that went into the circuit or the benches and the run that covers it. A second reading of the plan added N1 to N3, and the review of the plan's revision added R14 to R18. The circuit designed for that revision (a D3 loop, bias-line loops and a regulated storage cascode) was read once more before it was built in full, by working cases through it with the gm/ID tables and block runs, which added R19 to R21. The plan's revision after the drawn core added R22 to R26, and its circuit (the track-regulated load and the quiet bias lines), once sized, was read by working cases through it with `signoff sim` runs and scratch decks, which added R27 to R31.
+The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it by hand. Each finding below is a failing case that was shown in that reading, with the fix that went into the circuit or the benches and the run that covers it. A second reading of the plan added N1 to N3, and the review of the plan's revision added R14 to R18. The circuit designed for that revision (a D3 loop, bias-line loops and a regulated storage cascode) was read once more before it was built in full, by working cases through it with the gm/ID tables and block runs, which added R19 to R21. The plan's revision after the drawn core added R22 to R26, and its circuit (the track-regulated load and the quiet bias lines), once sized, was read by working cases through it with `signoff sim` runs and scratch decks, which added R27 to R31. Its first build was taken back, and the runs that traced why added R32 to R36. The restored load, once sized again, was read by working cases through it (headroom at slow and fast, both step directions, the gaps, start-up from a supply ramp, each loop, the strays, power and run time), which added R37 to R41.
 
-The state column gives the figures of the sign-off run described in the README (commit 8b16196, sc_memcell extracted, the other cells as schematics), except where another run is named. No limit was eased for any fix.
+The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, and the states from R22 on those of the sign-off run of the cells of commit 1500609 described in the README (sc_memcell extracted, the other cells as schematics) or of the margins run in doc/margins.md, except where another run is named. No limit was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -146,67 +146,127 @@ The state column gives the figures of the sign-off run described in the README (
      - high
      - A class-AB slew path (xab*): a comparator at D3 against a 5 uA trip current mirrors the surplus ten times into Y and five times into a clamp at D3, and is disabled in hold.
      - settle bench at slow, both temperatures, both step directions; margins bench prints the path's current in settled track and in hold
-     - built and taken back. The settle bench read 160 ns at slow and 85 C, and its deck at -20 C ran past the sign-off's 30 minute limit (`signoff sim` runs of commit 665b543 before it was taken back)
+     - fixed. Settling reads 120 ns at -20 C and 150 ns at 85 C (the sign-off run of 1500609), and the path carries under 1 nA in settled track and under 0.1 nA in hold at every corner (margins run)
    * - R23
      - The hold-side strays cost about 37 nA where 15 nA was budgeted: T4's gate near 1.4 fF to ground, D3 near 20 fF to nodes that move with vdd, and Y drawing its ground load's current from T6.
      - high
-     - T4's cascode at a fifth of its width (8/0.5 um, D3 between its fingers), Ib's cascode, Sb and T5 at minimum, wire loads of 0.2 fF on g4, 1 fF on Y and 3 fF on D3.
-     - ripple bench at every corner, the path split at tt and slow
-     - built and taken back. Ripple read 25.1 to 29.5 nA at tt, fast, fs and sf and 51.9 nA at slow, and the split at tt is in doc/ripple_budget.md (`signoff sim` runs of commit 665b543 before it was taken back)
+     - T4's cascode narrowed, D3 on its middle stripe, Ib's cascode, Sb and T5 at minimum, wire loads of 0.2 fF on g4, 1 fF on Y and 3 fF on D3.
+     - ripple bench at every corner, strays printed by the margins bench
+     - fixed for the row, ripple 22.2 to 26.0 nA (the sign-off run of 1500609). The stray targets themselves are still missed (R40)
    * - R24
      - Most of T5's charge lands on C4 once T5 opens onto Y, so the signal-dependent gain error grows 1.5 to 2 times (45 to 60 nA at fast), and Sb on the raw phase would pass Y's swing into D3 while G still tracks.
      - high
      - T5 is a transmission gate of the smallest halves, whose overlap charges cancel, and Sb takes both phases (two pMOS in series), so it closes only after the delayed falling edge.
      - copy bench at every corner with sc_memcell extracted
-     - built and taken back. Copy read 6.2 to 16.3 nA over the five corners, under the 20 nA stretch row (`signoff sim` runs of commit 665b543 before it was taken back)
+     - fixed. Copy reads 3.5 to 7.5 nA over the five corners with C4 at 2.5 pF, under the 20 nA stretch row (the sign-off run of 1500609)
    * - R25
      - No width of T4 gives both T6's window at slow and T5's drive at sf with an nMOS T5.
      - high
      - T5's pMOS half conducts where the nMOS half is weak, so T4 widens to 8/1 um.
      - margins bench: T6's window and each half of T5 at both signal ends
-     - built and taken back. T6's window read 0.22 V at slow and 0.99 V at fast with 70 uA, and T5 conducts through at least one half by 0.57 V at both ends (plain ngspice operating points)
+     - fixed. T6's window reads at least 0.21 V (slow, 70 uA), and T5 conducts through its better half by at least 0.50 V at every corner (margins run)
    * - R26
      - vcl and vcp cannot use a pMOS follower at 3.0 V, and vcl's 3.7 mV per 100 mV reaches I4 in hold.
      - medium
-     - The plan's nMOS source followers were built and failed, since a follower with its bulk on vss passes only about 0.8 of the supply step (5.5 mV on vcp, 6.1 mV on vcl). vcp and vcl stay diode-connected replica stacks, now on cascoded L = 8 um sinks, with a capacitor from vdd into each sink's cascode source that feeds the current drawn by the line's ground load.
+     - The plan's nMOS source followers were built and failed, since a follower with its bulk on vss passes only about 0.8 of the supply step. vcp and vcl stay diode-connected replica stacks on cascoded L = 8 um sinks, with a capacitor from vdd into each sink's cascode source that feeds the current drawn by the line's ground load.
      - line_ripple block run and the lines loop margins at every corner
-     - built and kept. vdd - vcp moves 5 to 43 uV and vdd - vcl 14 to 67 uV per 100 mV over the corners (line_ripple), one I0 source 2.6 to 3.1 nA (source_ripple), and the vbp loop keeps 61.5 to 66.8 degrees (loop bench)
+     - built and kept. vcl's own movement at slow stays under its figure before vcl was raised (doc/ripple_budget.md)
    * - R27
-     - With both phases high the slew path's mirrors carry no current and the clamp's mirror node abg floats, so at slow (3.0 V, -20 C) the ripple bench's operating point failed gmin stepping, source stepping and the transient fallback, the settle bench started only through the fallback and the loop bench timed out.
+     - With both phases high the slew path's mirrors carry no current and the clamp's mirror node abg floats, so at slow the operating point failed gmin stepping, source stepping and the transient fallback.
      - high
      - A kit rhigh of about 0.9 MOhm from abg to vss defines the node and steals under 0.5 uA from the clamp's mirror.
      - ripple, settle and loop benches at slow and sf
-     - fixed in the taken-back load. The operating point then converged at slow, but the ripple deck took 29 minutes and the settle deck at -20 C passed 30 minutes (`signoff sim` runs of commit 665b543 before it was taken back)
+     - fixed. Every bench starts at slow and sf (the sign-off run of 1500609)
    * - R28
      - The margins bench stopped on the new load ("indexing a scalar") when it read the slew path's currents in hold, and it held the deliberately idle slew devices to saturation, which would hide a real miss.
      - medium
-     - The saved device currents are copied before they are indexed, and the slew devices are printed without being judged.
+     - The hold deck reads device values as scalars at its last point, a deck that stops fails the bench, and the slew devices are printed without being judged.
      - margins bench at every corner, its tests
-     - fixed in the bench and its tests. The hold deck still stopped on the taken-back load at slow and fast, which was not traced
+     - fixed. The hold deck runs at every corner (margins run)
    * - R29
-     - At fast with a cell at 30 uA, Ib's cascode keeps only 12 mV over VDSsat in track (Y at g4, 2.49 V), and Ib differs by 5.5 nA between Y in track and D3 in hold, against the 2 nA that the plan allows, about 3 nA of held current per cell.
+     - At fast with a cell at 30 uA, Ib's cascode keeps only 12 mV over VDSsat in track (Y at g4, 2.49 V), and Ib differs between Y in track and D3 in hold by more than the 2 nA that the plan allows.
      - low
      - Give Ib's cascode a lower gate or more width, so that it keeps 0.1 V at fast at 30 uA.
      - margins bench at fast, copy bench at fast
-     - open, with the load taken back. The copy row read 6.2 nA at fast with it
+     - open. Ib's cascode keeps 12 mV at fast (margins run), and the copy row reads 7.2 nA at fast (the sign-off run of 1500609)
    * - R30
-     - At slow the vcl sink's cascode xn3c sits 74 mV inside triode and its sink keeps 90 mV, since vcl sits at 0.57 V, against the 0.1 V that the bias generator was sized for.
+     - At slow the vcl sink's cascode xn3c sits 74 mV inside triode and its sink keeps 90 mV, since vcl sits at 0.57 V.
      - low
-     - Give xn3c its own gate tap below vbc, or take some of xpl1's drop back.
+     - vcl is raised (xpl1 2.6 um long, xpl2 1.05/0.4 um) to about 0.87 V at slow.
      - margins bench at slow, line_ripple at slow
-     - open, estimated under 1 nA of held current through T4's cascode
+     - fixed. xn3c keeps at least 0.22 V above VDSsat at slow (margins run)
    * - R31
-     - Y carries 2.75 fF of device capacitance to ground-referenced nodes at slow (T6's drain and overlap to vb6, T5's channels to the clock lines), 3.75 fF with its wire, against 3 fF, about 3.2 nA of held ripple against a 2.5 nA share.
+     - Y carries 2.75 fF of device capacitance to ground-referenced nodes at slow, 3.75 fF with its wire, against 3 fF, about 3.2 nA of held ripple against a 2.5 nA share.
      - low
      - T6 at 2/1 um, with its D3 pole checked against the T4 loop's crossover, or a shorter Y wire.
-     - ripple bench at every corner
-     - open, with the load taken back
+     - margins bench prints Y's strays, ripple bench at every corner
+     - open. Y reads 3.5 to 4.0 fF against quiet nets (margins run), within the ripple row's margin (R40)
+   * - R32
+     - Slow, 3.0 V, -20 C: every transient of the stage runs four to five times longer than at tt with the same time points. Sparse fixes its pivot order at the first Newton iteration with every device off, and at -20 C the factors fill in ten times (24798 against 2056 non-zeroes on the settle deck).
+     - high
+     - `options = "noopiter"` under `[spice]`, so the first factorization happens inside gmin stepping. The settle and model decks run at reltol 1e-5, which halves their time points with the same figures, and `make precision` reruns both at a tighter reltol.
+     - every bench at slow, with its run time
+     - fixed. The longest deck of the sign-off run of 1500609 took 413 s (ripple at sf) on a loaded machine, the settle deck at slow and -20 C 370 s
+   * - R33
+     - Slow: vcl sits at 0.565 V, so the vcl sink's cascode is 74 mV inside triode, the sink line moves, vdd - vbp moves 44 uV for 100 mV (13 uV at tt), and the ripple row reads 51.9 nA against 40 nA.
+     - high
+     - vcl is raised until every sink and cascode of the generator keeps 0.1 V above VDSsat at slow across the ripple's trough, and T4's cascode is shortened to 20/0.4 um so that T4 keeps its headroom.
+     - margins bench prints xn3c and every sink at slow; ripple bench at every corner
+     - fixed. Ripple reads 26.0 nA at slow and 22.2 to 24.3 nA at the other corners (the sign-off run of 1500609), and T4 keeps at least 0.25 V at slow (margins run)
+   * - R34
+     - With the lines ideal, tt and slow still read 25 to 26 nA at 90 degrees, three times the 8 nA budgeted for vcl and T4's gate in hold.
+     - high
+     - The held ripple is split by path with ideal stand-ins, T4's gate in hold by its parts (doc/ripple_budget.md), and C4 grows from 1.5 to 2.5 pF, which also cuts the copy error, while settling at slow keeps its 150 ns.
+     - the path split at tt and slow in the ripple budget, ripple and settle benches
+     - improved, ripple 26.0 nA at slow against 29.4 nA at 1.5 pF. Only about 10 nA of the 90 degree part scales with 1/C4 (R37)
+   * - R35
+     - The margins bench's hold deck stopped with "indexing a scalar" on the load at slow and fast, so the hold currents were not printed where they are tightest.
+     - medium
+     - The hold deck runs at every corner and prints every device that the plan judges, and a corner whose deck stops fails the bench.
+     - margins bench at every corner
+     - fixed (doc/margins.md)
+   * - R36
+     - A 15 um transfer switch, once caught by the sine bench at tt (289 nA), reads 22.5 nA there.
+     - medium
+     - Traced: the master bus must rise to 2.3 to 2.7 V at the end of phi2 to pass a negative full-scale sample, the master's I0 source runs out of headroom and the transfer clips at 18.1 to 18.2 uA. On the sine bench the stage ahead carries the same fault and clips the input in the same way, so the stage copies the clipped sample. The direct bench reads 1726 nA. No design change is made to catch it.
+     - direct bench and sine bench at tt on the patched copy
+     - listed as a miss in signoff/pending, the fault still aimed at function_tt
+   * - R37
+     - At slow the ripple row reads 26.0 nA (9.1 / 24.4) with C4 at 2.5 pF and 29.4 nA (8.4 / 28.4) with 1.5 pF. Only about 10 nA of the 90 degree part scales with 1/C4, so about 18 nA comes through another path, more than twice the 8 nA budget line for vcl and T4's gate in hold.
+     - medium
+     - Raise C4 no further. Split the 90 degree part at slow with ideal stand-ins for vcn, Ib's source lines and D3's strays in hold, since T3 near triode (R39) makes I3 follow vcn.
+     - ripple bench at every corner, the path split at tt and slow
+     - open. The row is met with 14 nA of margin (ripple runs at slow with C4 at 2.5 and 1.5 pF on the cells of 1500609)
+   * - R38
+     - The delay resistors make phi1d lag phi1 by only 0.41 ns at fast, 0.51 ns at fs and 0.62 ns at slow at half swing, against about 1 ns in the plan. With 1 ns edges T5's pMOS half stops conducting only 0.35 to 0.41 ns before the track switch opens, and with 3 ns edges at slow only 0.16 ns.
+     - medium
+     - Lengthen xrd1 and xrd2 (about 30 um of rhigh) so that the delay stays near 1 ns at fast, with the delayed edges still inside the 4 ns gap and the track time checked.
+     - a print of the edge order at every corner with 1 ns and 3 ns edges
+     - open (plain ngspice edge decks at slow, fast and fs on the cells of 1500609, threshold crossings at the margins bench's VT)
+   * - R39
+     - T3 (xm3) keeps only 36 mV over VDSsat at slow and sf and 44 mV at tt with the cell at 70 uA, while its cascode has 0.32 V to spare. Every other device but Ib's cascode (R29) keeps 0.1 V.
+     - low
+     - Raise vcn by about 0.1 V (a longer xnc1), so that T3 gets about 0.13 V and its cascode keeps about 0.2 V.
+     - margins bench with a 0.1 V floor for these devices
+     - open (margins run)
+   * - R40
+     - All three stray targets are missed: D3 in hold sees 8.4 to 8.7 fF against nets that move with vdd (target 5 fF), 3.3 to 3.5 fF of it T4's cascode overlap to vcl and 3.8 to 4.6 fF well junctions; Y sees 3.5 to 4.0 fF to ground (target 3 fF); T4's gate 0.43 to 0.44 fF at tt, slow and sf (target 0.4 fF). By the plan's weights the excess costs about 3 nA, 0.4 to 0.8 nA and 0.3 nA of ripple.
+     - low
+     - T4's cascode narrower (about 8/0.4 um, which still leaves it 0.9 V), Sb's and Ib's cascode on one small well, T6 at 2/1 um with its D3 pole checked.
+     - strays printed by the margins bench, ripple bench
+     - open (margins run)
+   * - R41
+     - The ripple deck took 417 s of one core at slow with C4 at 2.5 pF, against 363 s with 1.5 pF, 87 % of the 8 minute limit for a deck.
+     - low
+     - Run the ripple-free, 0 degree and 90 degree transients as three decks of one command bench, or shorten the run ahead of the first scored period.
+     - run time of every bench at slow in the closing record
+     - open. The longest deck of the sign-off run of 1500609 took 413 s (ripple at sf)
    * - N1
      - 100 mV, 1 MHz ripple in track moves D3 with vdd, since T4 is a diode to vdd. CM then carries about 126 nA into G, which is stored, and T4 keeps the same excess when T5 opens, so each cell holds about (1 + k) x 126 nA and the output about 300 nA.
      - high
      - D3 must be held at a ground-referenced level in track while T4's gate follows vdd, and CD3 x dVdd/dt belongs in the ripple budget.
      - ripple bench at every corner
-     - open and listed, 313 nA at tt. The D3 loop that fixes it met the row at tt, fast and fs but broke settling and was taken back (doc/failures.md)
+     - fixed by the track-regulated load, ripple 22.2 to 26.0 nA over the corners (sign-off run of 1500609)
    * - N2
      - The 1 MHz ripple is half the clock, so one ripple phase locked to the clock can read near zero at the sampling instants.
      - high

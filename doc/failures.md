@@ -221,3 +221,7 @@ Fix: `noopiter`, so the first factorization happens inside gmin stepping, which 
 ## Model bench run time
 
 The model bench at tt took 530 s in a `signoff sim` run on the restored load (`build/runs/me/model_tt`): six block decks of about 27 s each, six noise runs and then the whole copy deck of the stage, 5.1 minutes on its own. Fix: the bench's decks run at reltol 1e-5. The same bench then took 335 s and read agreement 2.67 nA against 2.72 nA (`build/runs/me/model_tt_r5`), and `make precision` reruns it at 2e-6.
+
+## Size of C4 on the restored load
+
+With the vcl line raised, the ripple bench at slow read 29.4 nA (8.4 nA at 0 degrees, 28.4 nA at 90 degrees) with C4 at 1.5 pF, most of it T4's gate in hold. A larger C4 divides both T5's opening edge and the drift in hold, and settling at slow bounds it. The settle deck at slow and 85 C read 150 ns with C4 at 2.0 pF and at 2.5 pF and 190 ns at 3.0 pF (`signoff sim` runs, run folders `build/runs/A/settle_c2_s85`, `settle_c25_s85`, `settle_c3_s85`), so 3.0 pF left only 10 ns under the 200 ns limit. C4 is 2.5 pF: ripple 26.0 nA at slow and 22.2 to 24.3 nA at the other corners, copy 3.5 to 7.5 nA, settling 120 and 150 ns (sign-off run of 1500609). Only about 10 nA of the 90 degree part scaled with 1/C4, so the rest comes through another path (R37 in doc/design_review.rst).

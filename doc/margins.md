@@ -1,10 +1,10 @@
 # Operating margins
 
-The margins bench (`slimcopy/margins.py`) reads the operating point of every device of the stage and the capacitances around the track-regulated load, with each cell at both signal ends (30 and 70 uA). It is a command bench that no locked row uses, so `signoff run` skips it. We run it with
+The margins bench (`slimcopy/margins.py`) reads the operating point of every device of the stage and the capacitances around the track-regulated load, with each cell at both signal ends (30 and 70 uA). It is a command bench that no locked row uses, so `signoff run` skips it. `make margins` runs it at every corner with
 
-    signoff sim signoff/slimcopy.toml margins --corner tt,slow,fast,sf,fs --out build/runs/NAME
+    signoff sim signoff/slimcopy.toml margins --corner tt,slow,fast,sf,fs --out build/margins
 
-and the tables below are printed from that folder by `scripts/margins_tables.py build/runs/NAME`. The figures here come from the run `build/runs/B/margins_5c`, made on commit ec1f3a8 with the working copy's vcl stack and T4's cascode of that run (xpl1 0.4/2.6 um, xpl2 1.05/0.4 um, xm4c 20/0.4 um). sc_memcell is extracted, and sc_miller, sc_pbias and sc_biasgen are schematics with their estimated wire loads.
+and prints the tables below from that folder with `scripts/margins_tables.py build/margins`. The figures here come from one such run (folder `build/runs/R/margins_5c`) on the cells of commit 1500609 (C4 2.5 pF, xpl1 0.4/2.6 um, xpl2 1.05/0.4 um, xm4c 20/0.4 um). sc_memcell is extracted, and sc_miller, sc_pbias and sc_biasgen are schematics with their estimated wire loads.
 
 ## How the bench works
 
@@ -54,8 +54,8 @@ The least margin is T3's at 70 uA (xm3, whose drain is set by its cascode on vcn
 | T4, VSD - VSDsat (mV) | 70 | 458 | 468 | 464 | 433 | 501 |
 | T4 cascode, VSD - VSDsat (mV) | 30 | 1168 | 910 | 1402 | 951 | 1357 |
 | T4 cascode, VSD - VSDsat (mV) | 70 | 1172 | 914 | 1405 | 954 | 1361 |
-| Ib cascode, VSD - VSDsat (mV) | 30 | 668 | 487 | 843 | 597 | 718 |
-| Ib cascode, VSD - VSDsat (mV) | 70 | 659 | 479 | 832 | 586 | 708 |
+| Ib cascode, VSD - VSDsat (mV) | 30 | 668 | 488 | 843 | 598 | 719 |
+| Ib cascode, VSD - VSDsat (mV) | 70 | 660 | 480 | 832 | 586 | 709 |
 | slew path current (uA) | 30 | 2.5e-07 | 4.9e-10 | 5.3e-05 | 5.0e-09 | 1.3e-05 |
 | slew path current (uA) | 70 | 2.5e-07 | 4.9e-10 | 5.3e-05 | 5.0e-09 | 1.3e-05 |
 
@@ -80,22 +80,22 @@ The rows "against quiet nets" and "against nets that follow vdd" weigh every cap
 | Y in track, to vss | 70 | 1.65 | 1.82 | 1.49 | 1.69 | 1.62 |
 | Y in track, to the wells | 30 | 1.52 | 1.59 | 1.45 | 1.45 | 1.6 |
 | Y in track, to the wells | 70 | 1.44 | 1.51 | 1.36 | 1.38 | 1.5 |
-| D3 in hold, against nets that follow vdd | 30 | 8.58 | 8.66 | 8.41 | 8.54 | 8.59 |
-| D3 in hold, against nets that follow vdd | 70 | 8.57 | 8.62 | 8.42 | 8.51 | 8.59 |
+| D3 in hold, against nets that follow vdd | 30 | 8.56 | 8.66 | 8.4 | 8.53 | 8.59 |
+| D3 in hold, against nets that follow vdd | 70 | 8.56 | 8.68 | 8.39 | 8.5 | 8.58 |
 | D3 in hold, to vss | 30 | 14 | 15 | 13 | 14 | 14 |
 | D3 in hold, to vss | 70 | 14 | 15 | 13 | 14 | 14 |
 | D3 in hold, to vdd | 30 | 5.8e-03 | 5.8e-03 | 5.8e-03 | 5.8e-03 | 5.8e-03 |
 | D3 in hold, to vdd | 70 | 5.8e-03 | 5.8e-03 | 5.8e-03 | 5.8e-03 | 5.8e-03 |
 | D3 in hold, to vcl | 30 | 3.41 | 3.29 | 3.54 | 3.48 | 3.34 |
 | D3 in hold, to vcl | 70 | 3.41 | 3.29 | 3.54 | 3.48 | 3.34 |
-| D3 in hold, to the wells | 30 | 4.17 | 4.61 | 3.76 | 4.11 | 4.24 |
+| D3 in hold, to the wells | 30 | 4.17 | 4.61 | 3.76 | 4.1 | 4.24 |
 | D3 in hold, to the wells | 70 | 4.17 | 4.61 | 3.76 | 4.11 | 4.24 |
-| T4's gate in hold, against quiet nets | 30 | 0.429 | 0.427 | 0.372 | 0.405 | 0.394 |
-| T4's gate in hold, against quiet nets | 70 | 0.431 | 0.429 | 0.404 | 0.437 | 0.396 |
+| T4's gate in hold, against quiet nets | 30 | 0.428 | 0.427 | 0.402 | 0.405 | 0.396 |
+| T4's gate in hold, against quiet nets | 70 | 0.431 | 0.429 | 0.404 | 0.435 | 0.426 |
 
 - Y sees 3.5 to 4.0 fF against quiet nets, over the 3 fF target of R31.
 - D3 sees 8.4 to 8.7 fF against nets that follow vdd in hold, over the 5 fF target of R23. About 3.3 to 3.5 fF of it is the overlap of T4's cascode to vcl and 3.8 to 4.6 fF the junctions to the wells.
-- T4's gate sees 0.37 to 0.44 fF against quiet nets in hold, at the 0.4 fF target.
+- T4's gate sees 0.40 to 0.44 fF against quiet nets in hold, at the 0.4 fF target.
 
 ## Bias generator
 
