@@ -7,21 +7,47 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build" / "records" / "ripple_split"
+RECORDS = ROOT / "build" / "records" / "ripple_split"
 FIGURE_LINE = re.compile(r"^(ripple\w*) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$", re.M | re.I)
 VDD_LINES = ("vbp", "vcp", "vcl")  # held against vdd
 GROUND_LINES = ("vcn", "vb6")  # held against ground
 
 # Each study removes one more path than the one before it, so a path is read as the drop that
 # its stand-in gives. The stand-ins exist only in these study decks.
+LINES = VDD_LINES + GROUND_LINES
 STUDIES = (
     ("stage", "the ripple bench as built", {}),
     ("sources", "vbp and vcp ideal", {"lines": ("vbp", "vcp")}),
-    ("lines", "every bias line ideal", {"lines": VDD_LINES + GROUND_LINES}),
-    ("gate", "every line ideal, T4's gate load moved to vdd", {"lines": VDD_LINES + GROUND_LINES, "gate": True}),
-    ("buses", "as above, I0 sources on a clean supply", {"lines": VDD_LINES + GROUND_LINES, "gate": True,
-                                                         "sources": True}),
+    ("lines", "every bias line ideal", {"lines": LINES}),
+    ("gate", "every line ideal, T4's gate load moved to vdd", {"lines": LINES, "gate": ("wire",)}),
+    ("buses", "as above, I0 sources on a clean supply", {"lines": LINES, "gate": ("wire",), "sources": True}),
+    ("junction", "as above, T5's junction on T4's gate removed", {"lines": LINES, "sources": True,
+                                                                  "gate": ("wire", "junction")}),
+    ("isolated", "as above, T5 cut from T4's gate by an ideal switch in hold", {
+        "lines": LINES, "sources": True, "gate": ("wire", "junction", "isolated")}),
+    ("nmos", "as above, T5's nMOS half an ideal switch", {"lines": LINES, "sources": True,
+                                                         "gate": ("wire", "junction", "isolated", "nmos")}),
+    ("pmos", "as above, T5's pMOS half an ideal switch too", {
+        "lines": LINES, "sources": True, "gate": ("wire", "junction", "isolated", "nmos", "pmos")}),
+    ("c4", "as above, C4 doubled by a second equal capacitor", {
+        "lines": LINES, "sources": True, "gate": ("wire", "junction", "isolated", "nmos", "pmos", "c4")}),
 )
+
+# Ideal switches of the T5 studies are behavioural conductances with a smooth turn-on, since
+# ngspice's own switch element stops the ripple bench on "timestep too small". The turn-on is a cubic
+# over 0.3 V either side of half the supply, so the off conductance is exactly zero. The cut-off switch
+# follows the raw phase through 3 ns, so that it opens after T5's own edge and keeps that edge's
+# charge on C4.
+SWITCH_SIEMENS = 1e-3
+SWITCH_WIDTH = 0.3  # V
+
+
+def switch(name, plus, minus, control):
+    x = f"min(max(({control}-{{vdd}}/2)/{SWITCH_WIDTH},-1),1)"
+    return f"b{name} {plus} {minus} i=(v({plus})-v({minus}))*{SWITCH_SIEMENS:g}*(0.5+0.75*{x}-0.25*{x}*{x}*{x})"
+
+
+JUNCTION_Z1 = 0.34e-6  # the kit's drain extension for an edge stripe
 
 
 class SplitError(Exception):
@@ -74,26 +100,73 @@ def study_stage(text, lines_ideal=(), sources=False):
     return "\n".join(lines) + "\n"
 
 
-def study_cells(text, gate=False):
-    # T4's gate line load is the wire load in sc_miller from g4 to vss.
+def miller_line(lines, start, end, name):
+    found = [index for index in range(start, end) if lines[index].split() and lines[index].split()[0].lower() == name]
+    if len(found) != 1:
+        raise SplitError(f"expected one {name} in sc_miller, found {len(found)}")
+    return found[0]
+
+
+def size(fields, key):
+    value = next((field.split("=", 1)[1] for field in fields if field.lower().startswith(f"{key}=")), None)
+    if value is None:
+        raise SplitError(f"no {key} on {fields[0]}")
+    scale = {"u": 1e-6, "n": 1e-9}.get(value[-1].lower(), 1)
+    return float(value.rstrip("uUnN")) * scale
+
+
+def study_cells(text, gate=()):
+    # Every T4 gate study edits sc_miller: "wire" moves the g4 wire load to vdd, "junction" gives
+    # T5's nMOS half no drain junction on g4, "isolated" puts an ideal switch between T5 and g4,
+    # "nmos" and "pmos" make a half of T5 an ideal switch, and "c4" doubles C4.
     if not gate:
         return text
     lines = text.splitlines()
     start, end = subcircuit_span(lines, "sc_miller")
-    found = [index for index in range(start, end) if "cparasitic" in lines[index].lower()
-             and lines[index].split()[1:3] == ["g4", "vss"]]
-    if len(found) != 1:
-        raise SplitError(f"expected one wire load from g4 to vss in sc_miller, found {len(found)}")
-    fields = lines[found[0]].split()
-    fields[2] = "vdd"
-    lines[found[0]] = " ".join(fields)
+    added = []
+    if "wire" in gate:
+        found = [index for index in range(start, end) if "cparasitic" in lines[index].lower()
+                 and lines[index].split()[1:3] == ["g4", "vss"]]
+        if len(found) != 1:
+            raise SplitError(f"expected one wire load from g4 to vss in sc_miller, found {len(found)}")
+        fields = lines[found[0]].split()
+        fields[2] = "vdd"
+        lines[found[0]] = " ".join(fields)
+
+    nmos, pmos = miller_line(lines, start, end, "xm5n"), miller_line(lines, start, end, "xm5p")
+    for index in (nmos, pmos):
+        if lines[index].split()[1] != "g4":
+            raise SplitError(f"{lines[index].split()[0]} has no drain on g4")
+    if "junction" in gate:
+        # An odd finger count puts g4 on an edge stripe; given areas replace the kit's own.
+        fields = lines[nmos].split()
+        width, fingers = size(fields, "w"), round(size(fields, "ng"))
+        if fingers != 1:
+            raise SplitError("the junction study expects T5's nMOS half with one finger")
+        lines[nmos] = " ".join(fields + [f"as={width * JUNCTION_Z1:.4g}", f"ps={2 * (width + JUNCTION_Z1):.4g}",
+                                         "ad=0", "pd=0"])
+    if "isolated" in gate:
+        for index in (nmos, pmos):
+            fields = lines[index].split()
+            fields[1] = "g4t"
+            lines[index] = " ".join(fields)
+        added += ["rstudy phi phistudy 10k", "cstudy phistudy vss 0.3p",
+                  switch("study", "g4t", "g4", "v(phistudy)-v(vss)")]
+    if "nmos" in gate:
+        lines[nmos] = switch("studyn", "g4t", "y", "v(phi)-v(vss)")
+    if "pmos" in gate:
+        lines[pmos] = switch("studyp", "g4t", "y", "v(vdd)-v(phib)")
+    if "c4" in gate:
+        fields = lines[miller_line(lines, start, end, "xc4")].split()
+        added.append(" ".join(["xstudyc4"] + fields[1:]))
+    lines[end:end] = added
     return "\n".join(lines) + "\n"
 
 
 # RUNS
 
-def bench_run(corner, jobs):
-    out = BUILD / f"{corner}_bench"
+def bench_run(build, corner, jobs):
+    out = build / f"{corner}_bench"
     command = ["signoff", "sim", "signoff/slimcopy.toml", "ripple", "--corner", corner, "--out", str(out),
                "-j", str(jobs)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
@@ -111,17 +184,22 @@ def bench_figures(folder):
     return figures
 
 
-def study_run(template, spiceinit, name, options):
+def study_run(build, template, spiceinit, name, options, reuse=False):
     if not options:
         return bench_figures(template)
-    folder = BUILD / f"{template.name}_{name}"
+    folder = build / f"{template.name}_{name}"
+    deck = study_stage((template / "run.sp").read_text(), options.get("lines", ()), options.get("sources", False))
+    cells = study_cells((template / "cells.spice").read_text(), options.get("gate", ()))
+    if reuse and (folder / "post.log").exists() and (folder / "run.sp").read_text() == deck \
+            and (folder / "cells.spice").read_text() == cells:
+        figures = {match.group(1): float(match.group(2)) for match in FIGURE_LINE.finditer((folder / "post.log").read_text())}
+        if "ripple_na" in figures:
+            return figures
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "run.sp").write_text(study_stage((template / "run.sp").read_text(), options.get("lines", ()),
-                                               options.get("sources", False)))
-    (folder / "cells.spice").write_text(study_cells((template / "cells.spice").read_text(),
-                                                    options.get("gate", False)))
+    (folder / "run.sp").write_text(deck)
+    (folder / "cells.spice").write_text(cells)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     post = subprocess.run([sys.executable, "-m", "slimcopy.ripple", str(folder)], cwd=ROOT,
@@ -133,12 +211,21 @@ def study_run(template, spiceinit, name, options):
     return figures
 
 
-def split(corners, jobs):
-    BUILD.mkdir(parents=True, exist_ok=True)
+def split(corners, jobs, build=RECORDS, reuse=False):
+    # With reuse, a bench run already in the folder and every study whose deck is unchanged are read
+    # again instead of being rerun.
+    build.mkdir(parents=True, exist_ok=True)
     templates = {}
-    for corner in corners:
-        out, folder = bench_run(corner, 1)
-        templates[corner] = (folder, out / "spice" / ".spiceinit")
+
+    def template(corner):
+        out, folder = build / f"{corner}_bench", build / f"{corner}_bench" / "spec" / "ripple" / corner
+        if reuse and (folder / "post.log").exists():
+            return out, folder
+        return bench_run(build, corner, 1)
+
+    with ThreadPoolExecutor(max_workers=min(jobs, len(corners))) as pool:
+        for corner, (out, folder) in zip(corners, pool.map(template, corners)):
+            templates[corner] = (folder, out / "spice" / ".spiceinit")
 
     tasks = [(corner, name, options) for corner in corners for name, _, options in STUDIES]
 
@@ -146,7 +233,7 @@ def split(corners, jobs):
         corner, name, options = task
         folder, spiceinit = templates[corner]
         try:
-            return study_run(folder, spiceinit, name, options)
+            return study_run(build, folder, spiceinit, name, options, reuse)
         except (SplitError, subprocess.TimeoutExpired) as error:
             print(f"ripple_split: {corner} {name}: {error}", file=sys.stderr)
             return None
@@ -172,9 +259,11 @@ def main(argv=None):
                                      description="Held-output ripple split by path with ideal stand-ins.")
     parser.add_argument("--corner", default="tt,slow")
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--out", type=Path, default=RECORDS, help=f"run folder (default {RECORDS.relative_to(ROOT)})")
+    parser.add_argument("--reuse", action="store_true", help="keep the runs already in the folder whose decks are unchanged")
     arguments = parser.parse_args(argv)
     try:
-        return split(arguments.corner.split(","), arguments.jobs)
+        return split(arguments.corner.split(","), arguments.jobs, arguments.out.resolve(), arguments.reuse)
     except SplitError as error:
         print(f"ripple_split: error: {error}", file=sys.stderr)
         return 2

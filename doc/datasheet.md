@@ -8,9 +8,9 @@ These notes are for the designers of the ADC. Every figure names the run that ma
 
 | Pin | Type | Range | Requirement |
 |---|---|---|---|
-| vdd | supply | 3.0 to 3.6 V | the stage's own supply, 1.137 mW at 3.3 V (typical) |
+| vdd | supply | 3.0 to 3.6 V | the stage's own supply, 1.123 mW at 3.3 V (typical) |
 | vss | ground | 0 V | |
-| iin | current input | ±20 uA in phi1 | a high-impedance source, normally the previous stage's iout. The pin sits at VBR (1.065 V at fast to 1.170 V at slow) within ±0.15 V at the end of each phase (copy bench of the sign-off run) |
+| iin | current input | ±20 uA in phi1 | a high-impedance source, normally the previous stage's iout. The pin sits at VBR (1.065 V at fast to 1.175 V at slow) within ±0.15 V at the end of each phase (copy bench of the sign-off run of 1500609) |
 | iout | current output | ±20 uA in phi1 | a node held within VBR ± 0.3 V, normally the next stage's iin. Positive current leaves the pin when positive current entered iin |
 | iref | bias input | 10 uA into the pin | a current from vdd. The pin sits at 0.85 to 0.99 V over the corners (a .op of the stage with both cells extracted and phi1 high) |
 | phi1, phi2 | clock inputs | 0 V to vdd | non-overlapping at 2 MHz. The benches drive them through 200 Ohm with 1 ns edges and 4 ns gaps, and no other timing has been run |
@@ -19,7 +19,7 @@ Positive current at iin flows into the stage. The bus voltage VBR is the track v
 
 ## Clocking
 
-In phi1 the master tracks iin and the slave drives iout. In phi2 the master drives the slave through the transfer switch, and iin and iout are open. T5 of each cell takes its phase directly, while the track, transfer and output switches take it through a 44 kOhm rhigh resistor (about 1 ns), so that T4 is held before its cell. The benches read the output 3 ns before the falling edge of phi1.
+In phi1 the master tracks iin and the slave drives iout. In phi2 the master drives the slave through the transfer switch, and iin and iout are open. T5 of each cell takes its phase directly, while the track, transfer and output switches take it through a 44 kOhm rhigh resistor, so that T4 is held before its cell. The delay is only 0.4 ns at fast to 0.6 ns at slow at half swing, which leaves T5's pMOS half 0.35 to 0.41 ns ahead of the track switch with 1 ns edges (R38 in doc/design_review.rst). The benches read the output 3 ns before the falling edge of phi1.
 
 ## Operating conditions
 
@@ -35,55 +35,56 @@ The sign-off runs every row at the five corners below. The settling row runs at 
 
 ## Results
 
-| Row | Limit | Schematic | Extracted core | Model |
-|---|---|---|---|---|
-| copy_error | at most 40 nA | 21.3 to 30.0 (tt 25.1) | 21.5 to 30.1 (tt 25.2) | 21.7 to 31.0 (tt 25.9) |
-| offset | -100 to 100 nA | -2.45 to 2.58 | -2.45 to 2.47 | 0.0266 to 0.0478 (tt 0.0358) |
-| vout_sensitivity | at most 0.1 nA/mV | 0.00231 to 0.0247 (tt 0.00346) | 0.00236 to 0.0247 (tt 0.00369) | 0.00174 to 0.00201 (tt 0.0018) |
-| settling | at most 200 ns | 110 to 120 | 110 to 120 | not modelled |
-| ripple | at most 40 nA | 276 to 345 (tt 311) | 278 to 347 (tt 313) | 294 to 365 (tt 330) |
-| pm_track | at least 50 deg | 76.6 to 79.9 (tt 78.2) | 76.6 to 79.8 (tt 78.1) | not modelled |
-| pm_hold | at least 50 deg | 69.5 to 70.8 (tt 70.0) | 70.6 to 71.9 (tt 71.1) | not modelled |
-| power | at most 1.3 mW | 1.14 | 1.14 | not modelled |
-| function_tt | at most 100 nA | 24.8 | 24.9 | 25.9 |
-| function | at most 100 nA | 21.2 to 29.7 (tt 24.8) | 21.3 to 29.7 (tt 24.9) | 21.7 to 31.0 (tt 25.9) |
-| model_agreement | at most 10 nA | not run | 0.832 | 0.832 |
-| copy_error_stretch (stretch) | at most 20 nA | 21.3 to 30.0 (tt 25.1) | 21.5 to 30.1 (tt 25.2) | 21.7 to 31.0 (tt 25.9) |
-| noise (stretch) | at most 20 nA | 56.4 to 64.3 (tt 60.7) | 56.3 to 64.2 (tt 60.7) | 56.3 to 64.2 (tt 60.7) |
+| Row | Limit | Extracted core | Model |
+|---|---|---|---|
+| copy_error | at most 40 nA | 3.53 to 7.47 (tt 5.56) | tt 7.82 |
+| offset | -100 to 100 nA | -2.26 to 1.84 | tt 0.0031 |
+| vout_sensitivity | at most 0.1 nA/mV | 0.0059 to 0.0266 (tt 0.0059) | tt 0.0045 |
+| settling | at most 200 ns | 120 (-20 C) and 150 (85 C) | not modelled |
+| ripple | at most 40 nA | 22.2 to 26.0 (tt 23.2) | tt 21.6 |
+| pm_track | at least 50 deg | 68.7 to 69.5 (tt 69.2) | not modelled |
+| pm_hold | at least 50 deg | 79.0 to 85.4 (tt 81.4) | not modelled |
+| power | at most 1.3 mW | 1.123 | not modelled |
+| function_tt | at most 100 nA | 5.43 | 7.82 |
+| function | at most 100 nA | 3.26 to 7.34 (tt 5.43) | tt 7.82 |
+| model_agreement | at most 10 nA | 2.43 | 2.43 |
+| copy_error_stretch (stretch) | at most 20 nA | 3.53 to 7.47 (tt 5.56) | tt 7.82 |
+| noise (stretch) | at most 20 nA | 49.1 to 54.1 (tt 51.8) | tt 51.8 |
 
-Each cell gives the least and the greatest figure over the corners of its row, with the typical corner in brackets. The offset cells give mean - 3 sigma and mean + 3 sigma of 30 mismatch samples at tt, and settling reads 110 ns at -20 C and 120 ns at 85 C at slow in both transistor views. The model_agreement row compares the model with the extracted stage, so its figure stands in both of those columns. The columns come from these runs:
+Each cell gives the least and the greatest figure over the corners of its row, with the typical corner in brackets. The offset cell gives mean - 3 sigma and mean + 3 sigma of 30 mismatch samples at tt. The model_agreement row compares the model with the extracted stage, so its figure stands in both columns. The columns come from these runs:
 
-- **Extracted core**: the sign-off run `signoff run signoff/slimcopy.toml` under `.ci/run` on a clean clone of commit 8b16196, with both memory cells drawn and extracted (C only) and the other cells as schematics with estimated wire loads.
-- **Schematic**: `signoff sim signoff/slimcopy.toml sine copy vout settle ripple loop --schematic` at every corner of commit 416d343, whose cells and benches are those of the sign-off run, and the noise and offset benches with `--schematic` at commits 3325975 and 75c2d3d (the same cells).
-- **Model**: `make model-corners` at commit 3325975, the model bench at every corner, which builds the model from block runs of the extracted memory cell and the schematic amplifier, source and bias cells.
+- **Extracted core**: one `signoff run signoff/slimcopy.toml` on the cells of commit 1500609, with both memory cells drawn and extracted (C only) and the other cells as schematics with estimated wire loads.
+- **Model**: the model bench of the same run, at tt only. The model at every corner (`make model-corners`) and a schematic-only run were not made on this circuit.
 
-The model leaves out settling, both loop margins and power. Its offset is the systematic part alone, because its block runs use no mismatch. The noise figures in every column are estimates from .noise of the frozen sample, not a transient noise simulation. The model's vout figure is the slope of the held current within ±0.1 V of the track voltage, so it does not see the loss of stack margin at the far end of the pin range that the vout bench finds at fast (0.0247 nA/mV).
+The model leaves out settling, both loop margins and power. Its offset is the systematic part alone, because its block runs use no mismatch. The noise figures are estimates from .noise of the frozen sample, not a transient noise simulation.
 
-The ripple row misses by a factor of about eight at every corner and stays open. In track T4 is a diode to vdd, so D3 follows the supply and CM carries its slope into the storage gate. `doc/ripple_budget.md` gives the budget by path and `doc/failures.md` the attempts. The model reproduces the figure from a block run of one cell (294 to 365 nA against 278 to 347 nA on the stage).
+The ripple row is met at every corner with 14 nA of margin. T6 holds D3 on the quiet line vb6 in track, so CM no longer carries the supply's slope into the storage gate, and what is left is mostly the 90 degree part, T4's gate in hold (`doc/ripple_budget.md`).
+
+The sine plot at tt comes from the sine bench of the same run. The other curves below (copying error, output-voltage sensitivity and ripple phase) and the behavioural model's tables were made on the first circuit's Miller amplifier at commit 6b31917 and were not rerun on the restored load. Their shapes show how each figure is read, and their values are those of that circuit.
 
 ### Mismatch
 
-The offset row runs 30 samples of the kit's mismatch models at tt with a fixed seed. In the sign-off run the zero-input offset reads -2.45 to 2.47 nA as mean ± 3 sigma (mean 0.01 nA, sigma 0.82 nA). On the schematic it reads -2.45 to 2.58 nA (mean 0.06 nA, sigma 0.84 nA). The untrimmed offset is small because master and slave carry the same feedthrough, which cancels in the output, and what is left comes from the mismatch between the two cells.
+The offset row runs 30 samples of the kit's mismatch models at tt with a fixed seed. In the sign-off run of 1500609 the zero-input offset reads -2.26 to 1.84 nA as mean ± 3 sigma (mean -0.21 nA, sigma 0.68 nA). The untrimmed offset is small because master and slave carry the same feedthrough, which cancels in the output, and what is left comes from the mismatch between the two cells.
 
 ### Copying error
 
 ![Copying error against input at every corner](copy_error.png)
 
-The copying error is almost all a gain error, +0.11 % at slow to +0.16 % at fast in the model. Its source is T5's channel charge on C4. When T5 opens, T4's gate steps down by 0.5 to 0.7 mV (the model bench's first block run at tt, sc_memcell extracted), T4 then carries more current, and the storage gate rises in hold until T3 takes that current. The charge follows VSG4 and so the signal. The master's and slave's constant parts cancel and their slopes add. The track switch's own charge, divided by the Miller-enhanced gate capacitance, gives only 0.5 to 3 nA per cell.
+The copying error is almost all a gain error, +0.029 % at tt on the sine bench of the sign-off run of 1500609 (+0.11 % at slow to +0.16 % at fast in the model of the first circuit, with C4 at 1.5 pF). Its source is T5's channel charge on C4. When T5 opens, T4's gate steps down by 0.5 to 0.7 mV (the model bench's first block run at tt, sc_memcell extracted), T4 then carries more current, and the storage gate rises in hold until T3 takes that current. The charge follows VSG4 and so the signal. The master's and slave's constant parts cancel and their slopes add. The track switch's own charge, divided by the Miller-enhanced gate capacitance, gives only 0.5 to 3 nA per cell.
 
-![Held output against input at tt, schematic](sine_tt.png)
+![Held output against input at tt, sc_memcell extracted](sine_tt.png)
 
 ### Output-voltage sensitivity
 
 ![Held output current against output pin voltage](vout.png)
 
-The regulated storage cascode keeps the held current within 0.025 nA/mV over VBR ± 0.3 V at every corner (vout bench of the sign-off run, sc_memcell extracted). The worst slope is in the lowest pin step at fast, where the slave holds 70 uA and the stack has least headroom (`doc/headroom.md`).
+The regulated storage cascode keeps the held current within 0.027 nA/mV over VBR ± 0.3 V at every corner (vout bench of the sign-off run of 1500609, sc_memcell extracted). The worst slope is in the lowest pin step at fast, where the slave holds 70 uA and the stack has least headroom (`doc/headroom.md`).
 
 ### Supply ripple
 
 ![Held-output error against ripple phase at tt](ripple_phase.png)
 
-The held-output error under 100 mV, 1 MHz on vdd is close to a sinusoid in the ripple phase, with its peaks near 0 and 180 degrees at the phi1 rising edge of the output window (ripple bench at tt with sc_memcell extracted, three runs made by `make plots`). It reaches 313 nA at tt, eight times the row, so the ADC's supply should be filtered until the row is closed. The model's supply transfer gives 208 nA per cell for 100 mV at zero input (the c and s columns below).
+The held-output error under 100 mV, 1 MHz on vdd is close to a sinusoid in the ripple phase, with its peaks near 0 and 180 degrees at the phi1 rising edge of the output window (ripple bench at tt with sc_memcell extracted, three runs made by `make plots`). On that circuit it reached 313 nA at tt, eight times the row. The restored load reads 23.2 nA at tt and at most 26.0 nA at slow in the sign-off run of 1500609, and its phase curve has not been made. The model's supply transfer gives 208 nA per cell for 100 mV at zero input (the c and s columns below).
 
 ## Behavioural model
 
@@ -143,4 +144,4 @@ The memory cell is 25.6 x 18.9 um, drawn by `layout/sc_memcell.py` (`doc/sc_memc
 
 ## Open items
 
-`signoff/pending` lists what is not met, and CI prints it. At this release these are the ripple row, the slave-track planted fault, which the rig cannot catch, and the two stretch rows (copying error within 20 nA and sampled noise within 20 nA). The list also names the bus swing in the non-overlap gaps, the I0 source's ripple against its budget and the kit-rule script that is not written.
+`signoff/pending` lists what is not met, and CI prints it. At this release these are the stretch row for sampled noise (49.1 to 54.1 nA against 20 nA) and the transfer-switch planted fault, which the sine bench no longer sees because the stage ahead clips in the same way. The list also names the bus swing in the non-overlap gaps and the kit-rule script that is not written. The open rows of the design review (R29, R31 and R37 to R41 in doc/design_review.rst) leave every limit met.

@@ -1,11 +1,11 @@
 # Planted cases outside CI
 
-Made by `make planted` (scripts/records.py) at commit 59b74ee, with sc_memcell extracted
+Made by `make planted` (scripts/records.py) at commit 55d3663 (the cells of 1500609; the tree differed only in documents and the split script), with sc_memcell extracted
 and the other cells as schematics. Each case is
 a deliberate test bug under tests/faults, applied to a copy of the project, and its bench must
-miss the row that it guards. The c4_reversed runs were read back from the same build folder, made at commit 124efa9 on the same circuit.
+miss the row that it guards.
 
-| Case | Bench | Corner | Clean figure | Planted figure | Row |
-|---|---|---|---|---|---|
-| unsettled_t4 | settle | slow, temp 85 | 120 | 230 | missed |
-| c4_reversed | ripple | tt | 313.2 | 376.6 | missed |
+| Case | Row | Figure | Corner | Clean figure | Planted figure | State |
+|---|---|---|---|---|---|---|
+| unsettled_t4 | settling | settle.settle_ns | slow, temp 85 | 150 | 220 | missed |
+| c4_reversed | ripple | ripple.ripple_na | tt | 23.18 | 228.4 | missed |

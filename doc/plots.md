@@ -7,7 +7,7 @@ The curves below are generated files and must not be edited by hand. `make plots
 | copy_error.png | copy at tt, slow, fast, sf and fs | out[n] - in[n-1] less the zero-input offset against in[n-1], staircase and alternating steps together |
 | vout.png | vout at tt and fast | held output change against pin voltage minus VBR, for the three held levels |
 | ripple_phase.png | ripple at tt, with `--at rphase=0,45,135` | held output error under 100 mV, 1 MHz supply ripple against ripple phase, for the three held levels |
-| sine_tt.png | sine at tt, schematic | made by `scripts/plot_sine.py`, see the README |
+| sine_tt.png | sine at tt, sign-off run of the cells of 1500609, sc_memcell extracted | made by `scripts/plot_sine.py` from that run's sine.raw |
 
 ## How each curve is read
 

@@ -166,3 +166,120 @@ Read against the plan's budget, by the drop that each stand-in gives:
 | D3 and Y in track, D3 in hold | 6 nA and part of 8 nA | 18.5 to 20 nA left with every other path removed |
 
 At tt the path that is left once the lines and T4's gate are ideal is the D3 side, about 19 nA, against 14 nA budgeted for D3 and Y in track and D3 in hold together. The split at slow, where the row missed, was not run.
+
+## The track-regulated load, restored
+
+The track-regulated load is back in sc_miller (T4 8/1 um, T6 on vb6, Ib into Y, T5 a transmission gate from Y to T4's gate, Sb and the clamped slew path), with the solver setting `noopiter` in the configuration. Two changes follow from it: the vcl line is raised so that the bias generator keeps its headroom at the slow corner, and C4 grows from 1.5 to 2.5 pF, which divides T4's gate error in hold. Every figure below comes from a `signoff sim` run with sc_memcell extracted and the other cells on the schematic, unless it is named as an own deck. Run folders are under `build/runs/A/`.
+
+### vcl line
+
+At slow the vcl stack put vcl at 0.747 V, so the vcl sink's cascode xn3c kept 0.104 V above VDSsat at 3.0 V and only 5 mV at the trough of the ripple (2.9 V). The vbp sink's cascode xn1c had the same problem on pd (0.168 V at 3.0 V, 0.066 V at 2.9 V). We changed four devices:
+
+- xpl1 is now 2.6 um long, which puts vcl at 0.866 V at slow.
+- xpl2 is 1.05/0.4 um, at the density of T4's cascode, so that T4's VSD follows the VSD of xpl1 over the corners.
+- T4's cascode xm4c is 20/0.4 um on two fingers. The short channel lowers its VSG by about 0.09 V against 24/0.5 um, so T4 keeps its headroom under the raised vcl with a smaller drain on D3.
+- xn1c is 6/0.5 um on two fingers, which lowers its VDSsat with the same drain area on pd. xcx1 grows from 8.3 to 9.4 fF to match, since the cascode's larger gate overlap adds to pd's load.
+
+Headroom (VDS - VDSsat) at slow, with both phases high and each cell tracking 30 or 70 uA. The margins bench stopped in its hold deck at slow when these were read, so they come from an own operating-point deck with the margins bench's stimulus, at 3.0 V and at the ripple trough (2.9 V), folder `hr_t1_slow`:
+
+| Device | 30 uA, 3.0 V | 70 uA, 3.0 V | 30 uA, 2.9 V | 70 uA, 2.9 V |
+|---|---|---|---|---|
+| xn0, reference sink | 0.116 | 0.116 | 0.116 | 0.116 |
+| xn0c, its cascode | 0.360 | 0.360 | 0.360 | 0.360 |
+| xn1 and xn1b, vbp sink | 0.117 | 0.117 | 0.117 | 0.117 |
+| xn1c, its cascode | 0.208 | 0.208 | 0.106 | 0.106 |
+| xn2, vcp sink | 0.102 | 0.102 | 0.101 | 0.101 |
+| xn2c, its cascode | 0.267 | 0.267 | 0.168 | 0.168 |
+| xn3, vcl sink | 0.104 | 0.104 | 0.103 | 0.103 |
+| xn3c, its cascode | 0.223 | 0.223 | 0.123 | 0.123 |
+| T4, master | 0.571 | 0.255 | 0.571 | 0.253 |
+| T4, slave | 0.554 | 0.275 | 0.553 | 0.275 |
+
+All values are in volts. A transient with the ripple on (folder `hr_tran_slow`) gives the same minima within 1 mV. The sinks sit on the cascode line vbc, which is referenced to ground, so only the cascodes whose drains follow vdd (xn1c, xn2c, xn3c) lose headroom at the trough. The same deck at sf, tt, fast and fs leaves every sink and cascode above 0.10 V and T4 above 0.26 V. The lines bench reads 79.6 and 66.9 degrees (s1 and pd loops) at slow and 77.2 and 61.5 degrees at fast (`lines_t1_slow`, `lines_t1_fast`).
+
+Line movement at slow for 100 mV at 1 MHz, peak to peak, from the `line_ripple` block run, and one I0 source from `source_ripple`:
+
+| Circuit | vdd - vcl | vdd - vbp | vdd - vcp | one I0 source |
+|---|---|---|---|---|
+| commit 7549b88 (`lr_head_slow`) | 76 uV | 30 uV | 45 uV | |
+| scratch sizes before the change (`lr_start_slow`, `sr_start_slow`) | 304 uV | 31 uV | 53 uV | 3.3 nA |
+| vcl raised (`lr_final_slow`, `sr_final_slow`) | 59 uV | 31 uV | 43 uV | 2.5 nA |
+
+With these sizes and C4 still at 1.5 pF the ripple row read 27.9 nA at tt and 29.4 nA at slow (bench runs of `split_t1`), against 25.8 and 27.0 nA with the scratch sizes. The cause of that rise was not traced.
+
+One I0 source reads 2.4 to 2.9 nA over the five corners with the new xcx1, against 2.6 to 3.3 nA before (own runs of the `source_ripple` deck, folders `sr_x2.5_CORNER` and `sr_start_CORNER`).
+
+### Strays on D3 and T4's gate
+
+In hold Y joins D3 through Sb, so the stray of D3 counts every capacitance from D3, Y and Sb's middle node to vdd, vcl, the pMOS wells and the inverted phase (at vdd in hold). We read it from an ac run of each device at its slow operating point with every such node driven together (own deck, folder `d3_w20_2`):
+
+| Device | Stray |
+|---|---|
+| T4's cascode xm4c (drain junction in its vdd well, overlap to vcl) | 5.9 fF |
+| slew path output xabp (drain at Y) | 1.5 fF |
+| Ib cascode xmibc (drain at Y) | 0.9 fF |
+| Sb, both devices | 0.4 fF |
+| T5's pMOS half (Y side) | 0.15 fF |
+| sc_memcell, extracted D3 to vdd | 0.01 fF |
+| total | 8.8 fF |
+
+The target is 5 fF, so D3 is 3.8 fF over it. The scratch cascode (24/0.5 um, four fingers) gave 7.3 fF on its own and 10.2 fF in all. The cascode's drain junction carries about 80 % of its share, so only a narrower cascode can close the gap, and that costs T4's headroom. T4's gate carries 0.40 fF to ground in hold: 0.2 fF of wire, 0.10 fF of T5's nMOS junction and 0.10 fF of its overlap to the grounded phase. That is exactly the target.
+
+### Split of the held ripple
+
+`scripts/ripple_split.py` now splits T4's gate in hold by its parts. Each study keeps the stand-ins above it and adds one more:
+
+- T5's nMOS half gets no drain junction on T4's gate;
+- an ideal switch cuts T5 from T4's gate 3 ns after the raw phase falls, so T5's leakage and its overlap to the grounded phase no longer reach the gate in hold while the charge of its opening edge stays on C4;
+- T5's nMOS half, then its pMOS half, becomes an ideal switch, which takes that half's opening edge away;
+- a second capacitor equal to C4 doubles C4, which shows what is left that scales with gm4 against C4.
+
+The ideal switches are behavioural conductances with a cubic turn-on, because ngspice's switch element stopped the bench on "timestep too small". C4's bottom-plate load xwc4 sits across the bench's ideal supply, so it has no path into the held current in these benches and gets no study.
+
+With C4 at 1.5 pF (folder `split_t1`):
+
+| Study | tt: ripple_na (0 / 90 deg) | slow: ripple_na (0 / 90 deg) |
+|---|---|---|
+| the ripple bench as built | 27.9 (10.5 / 27.8) | 29.4 (8.4 / 28.4) |
+| vbp and vcp ideal | 23.9 (9.8 / 23.8) | 25.7 (8.5 / 24.4) |
+| every bias line ideal | 21.9 (7.5 / 21.3) | 23.5 (10.2 / 22.9) |
+| every line ideal, T4's gate load moved to vdd | 19.0 (7.2 / 18.4) | 20.4 (9.2 / 19.7) |
+| as above, I0 sources on a clean supply | 22.1 (11.7 / 19.5) | 23.3 (9.7 / 21.2) |
+| as above, T5's junction on T4's gate removed | 21.0 (11.5 / 18.3) | 22.0 (9.5 / 19.8) |
+| as above, T5 cut from T4's gate by an ideal switch in hold | 19.6 (11.2 / 16.8) | 20.5 (9.2 / 18.4) |
+| as above, T5's nMOS half an ideal switch | 18.0 (11.0 / 15.8) | 20.0 (9.6 / 17.9) |
+| as above, T5's pMOS half an ideal switch too | 13.3 (7.0 / 11.4) | 16.3 (6.3 / 15.0) |
+| as above, C4 doubled by a second equal capacitor | 12.3 (5.8 / 11.0) | 15.6 (6.1 / 14.7) |
+
+Read against the plan's budget as the drop that each stand-in gives in ripple_na:
+
+| Path | Budget | tt | slow |
+|---|---|---|---|
+| D3 and Y in track | 6 nA | part of what is left | part of what is left |
+| I0 and Ib sources (vbp, vcp) | 8 nA | 4.0 nA | 3.7 nA |
+| vcl and T4's gate in hold | 8 nA | 14.7 nA in all | 13.0 nA in all |
+| of it: vcl, vcn and vb6 lines | | 2.0 nA | 2.2 nA |
+| of it: wire load on T4's gate (0.2 fF) | | 2.9 nA | 3.1 nA |
+| of it: T5's nMOS junction on the gate | | 1.1 nA | 1.3 nA |
+| of it: T5 in hold (leakage, overlap to the grounded phase) | | 1.4 nA | 1.5 nA |
+| of it: opening edge of T5's nMOS half | | 1.6 nA | 0.5 nA |
+| of it: opening edge of T5's pMOS half | | 4.7 nA | 3.7 nA |
+| of it: what is left that scales with gm4 against C4 | | 1.0 nA | 0.7 nA |
+| D3 in hold, junctions on the buses | 8 nA | the figure rose by 3.1 nA | the figure rose by 2.9 nA |
+| total, left with every stand-in | 30 nA | 12.3 nA | 15.6 nA |
+
+The parts do not add in a straight line, since the 0 and 90 degree runs combine by root sum of squares and the bus junctions partly cancel the gate side. At the wire's rate of about 14 nA per fF, T5's overlap to the grounded phase (0.10 fF) accounts for the whole of T5's part in hold, so its leakage is negligible, and its junction (0.10 fF) gives the expected 1.1 to 1.3 nA.
+
+The largest part of T4's gate is the opening edge of T5's pMOS half. Its gate is driven by the inverter on the stage's own supply, so the edge that opens it swings to vdd at that instant. This is consistent with the earlier finding that moving the nMOS half's gate level changed nothing. The next part is the wire load on the gate, which is already at the plan's 0.2 fF.
+
+### C4 at 2.5 pF
+
+We took one step against these parts. C4 grows from 1.5 to 2.5 pF (40.8 um square), which divides the edge charge and the drift in hold alike, and its bottom-plate load xwc4 grows with its area to 21.7 fF. T4's gate keeps 0.40 fF to ground. Settling at slow did not move at 2.0 and 2.5 pF and reached 190 ns at 85 C with 3.0 pF, so 2.5 pF keeps 50 ns of margin.
+
+| Row | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| ripple_na (0 / 90 deg) | 23.2 (7.0 / 22.9) | 26.0 (9.1 / 24.4) | 22.3 (6.7 / 22.1) | 24.3 (6.8 / 23.7) | 22.2 (6.1 / 22.0) |
+| copy_error (nA) | 5.6 | 4.5 | 7.2 | 7.5 | 3.5 |
+| pm_track / pm_hold (deg) | not run | 69.5 / 85.4 | 68.7 / 79.0 | not run | not run |
+
+Settling at slow reads 120 ns at -20 C and 150 ns at 85 C (`settle_c25_s20`, `settle_c25_s85`), the same as with 1.5 pF. The ripple figures at tt and slow are the bench runs of `split_c25`, the others are `ripple_c25_CORNER`, the copy figures `copy_c25_CORNER` and the loop margins `loop_c25_CORNER`. With C4 at 2.0 pF settling read 150 ns at 85 C (`settle_c2_s85`), and at 3.0 pF 190 ns (`settle_c3_s85`).
