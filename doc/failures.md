@@ -225,3 +225,7 @@ The model bench at tt took 530 s in a `signoff sim` run on the restored load (`b
 ## Size of C4 on the restored load
 
 With the vcl line raised, the ripple bench at slow read 29.4 nA (8.4 nA at 0 degrees, 28.4 nA at 90 degrees) with C4 at 1.5 pF, most of it T4's gate in hold. A larger C4 divides both T5's opening edge and the drift in hold, and settling at slow bounds it. The settle deck at slow and 85 C read 150 ns with C4 at 2.0 pF and at 2.5 pF and 190 ns at 3.0 pF (`signoff sim` runs, run folders `build/runs/A/settle_c2_s85`, `settle_c25_s85`, `settle_c3_s85`), so 3.0 pF left only 10 ns under the 200 ns limit. C4 is 2.5 pF: ripple 26.0 nA at slow and 22.2 to 24.3 nA at the other corners, copy 3.5 to 7.5 nA, settling 120 and 150 ns (sign-off run of 1500609). Only about 10 nA of the 90 degree part scaled with 1/C4, so the rest comes through another path (R37 in doc/design_review.rst).
+
+## Cold copy deck of the memory cell's configuration
+
+The copy row of signoff/sc_memcell.toml ran without the solver setting, and in a `.ci/run` on a clean clone of commit 55d3663 its copy deck at slow was still running after 20 minutes. Fix: `options = "noopiter"` under `[spice]` in that configuration too.
