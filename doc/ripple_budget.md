@@ -251,24 +251,38 @@ With C4 at 1.5 pF (folder `split_t1`):
 | as above, T5's pMOS half an ideal switch too | 13.3 (7.0 / 11.4) | 16.3 (6.3 / 15.0) |
 | as above, C4 doubled by a second equal capacitor | 12.3 (5.8 / 11.0) | 15.6 (6.1 / 14.7) |
 
-Read against the plan's budget as the drop that each stand-in gives in ripple_na:
+With C4 at 2.5 pF, the final sizes (folder `split_c25`):
 
-| Path | Budget | tt | slow |
-|---|---|---|---|
-| D3 and Y in track | 6 nA | part of what is left | part of what is left |
-| I0 and Ib sources (vbp, vcp) | 8 nA | 4.0 nA | 3.7 nA |
-| vcl and T4's gate in hold | 8 nA | 14.7 nA in all | 13.0 nA in all |
-| of it: vcl, vcn and vb6 lines | | 2.0 nA | 2.2 nA |
-| of it: wire load on T4's gate (0.2 fF) | | 2.9 nA | 3.1 nA |
-| of it: T5's nMOS junction on the gate | | 1.1 nA | 1.3 nA |
-| of it: T5 in hold (leakage, overlap to the grounded phase) | | 1.4 nA | 1.5 nA |
-| of it: opening edge of T5's nMOS half | | 1.6 nA | 0.5 nA |
-| of it: opening edge of T5's pMOS half | | 4.7 nA | 3.7 nA |
-| of it: what is left that scales with gm4 against C4 | | 1.0 nA | 0.7 nA |
-| D3 in hold, junctions on the buses | 8 nA | the figure rose by 3.1 nA | the figure rose by 2.9 nA |
-| total, left with every stand-in | 30 nA | 12.3 nA | 15.6 nA |
+| Study | tt: ripple_na (0 / 90 deg) | slow: ripple_na (0 / 90 deg) |
+|---|---|---|
+| the ripple bench as built | 23.2 (7.0 / 22.9) | 26.0 (9.1 / 24.4) |
+| vbp and vcp ideal | 19.2 (6.4 / 18.7) | 22.0 (9.6 / 19.8) |
+| every bias line ideal | 17.3 (6.2 / 16.2) | 20.0 (11.2 / 19.0) |
+| every line ideal, T4's gate load moved to vdd | 15.4 (5.6 / 14.4) | 18.1 (10.6 / 17.1) |
+| as above, I0 sources on a clean supply | 17.9 (8.6 / 15.8) | 20.0 (7.1 / 18.7) |
+| as above, T5's junction on T4's gate removed | 17.2 (8.5 / 15.0) | 19.2 (7.0 / 17.9) |
+| as above, T5 cut from T4's gate by an ideal switch in hold | 16.4 (8.4 / 14.1) | 18.4 (6.8 / 17.0) |
+| as above, T5's nMOS half an ideal switch | 15.3 (8.4 / 13.4) | 18.0 (7.4 / 16.7) |
+| as above, T5's pMOS half an ideal switch too | 12.6 (6.1 / 11.1) | 15.7 (5.9 / 14.7) |
+| as above, C4 doubled by a second equal capacitor | 11.9 (4.8 / 10.9) | 15.3 (6.9 / 14.8) |
 
-The parts do not add in a straight line, since the 0 and 90 degree runs combine by root sum of squares and the bus junctions partly cancel the gate side. At the wire's rate of about 14 nA per fF, T5's overlap to the grounded phase (0.10 fF) accounts for the whole of T5's part in hold, so its leakage is negligible, and its junction (0.10 fF) gives the expected 1.1 to 1.3 nA.
+Read against the plan's budget as the drop in ripple_na that each stand-in gives:
+
+| Path | Budget | tt, 1.5 pF | slow, 1.5 pF | tt, 2.5 pF | slow, 2.5 pF |
+|---|---|---|---|---|---|
+| I0 and Ib sources (vbp, vcp) | 8 nA | 4.0 | 3.7 | 4.0 | 4.0 |
+| vcl and T4's gate in hold, in all | 8 nA | 14.7 | 13.0 | 9.8 | 8.6 |
+| of it: vcl, vcn and vb6 lines | | 2.0 | 2.2 | 1.9 | 2.0 |
+| of it: wire load on T4's gate (0.2 fF) | | 2.9 | 3.1 | 1.9 | 1.9 |
+| of it: T5's nMOS junction on the gate | | 1.1 | 1.3 | 0.7 | 0.8 |
+| of it: T5 in hold (leakage, overlap to the grounded phase) | | 1.4 | 1.5 | 0.8 | 0.8 |
+| of it: opening edge of T5's nMOS half | | 1.6 | 0.5 | 1.1 | 0.4 |
+| of it: opening edge of T5's pMOS half | | 4.7 | 3.7 | 2.7 | 2.3 |
+| of it: what is left that scales with gm4 against C4 | | 1.0 | 0.7 | 0.7 | 0.4 |
+| junctions on the buses (I0 sources on a clean supply) | part of 8 nA | -3.1 | -2.9 | -2.5 | -1.9 |
+| D3 and Y in track, D3 in hold, left with every stand-in | 6 nA and part of 8 nA | 12.3 | 15.6 | 11.9 | 15.3 |
+
+All figures are in nA, and a negative drop means that the figure rose when the stand-in was added. The parts do not add in a straight line, since the 0 and 90 degree runs combine by root sum of squares and the bus junctions partly cancel the gate side. At the wire's rate of about 14 nA per fF, T5's overlap to the grounded phase (0.10 fF) accounts for the whole of T5's part in hold, so its leakage is negligible, and its junction (0.10 fF) gives the expected 1.1 to 1.3 nA.
 
 The largest part of T4's gate is the opening edge of T5's pMOS half. Its gate is driven by the inverter on the stage's own supply, so the edge that opens it swings to vdd at that instant. This is consistent with the earlier finding that moving the nMOS half's gate level changed nothing. The next part is the wire load on the gate, which is already at the plan's 0.2 fF.
 
@@ -282,4 +296,4 @@ We took one step against these parts. C4 grows from 1.5 to 2.5 pF (40.8 um squar
 | copy_error (nA) | 5.6 | 4.5 | 7.2 | 7.5 | 3.5 |
 | pm_track / pm_hold (deg) | not run | 69.5 / 85.4 | 68.7 / 79.0 | not run | not run |
 
-Settling at slow reads 120 ns at -20 C and 150 ns at 85 C (`settle_c25_s20`, `settle_c25_s85`), the same as with 1.5 pF. The ripple figures at tt and slow are the bench runs of `split_c25`, the others are `ripple_c25_CORNER`, the copy figures `copy_c25_CORNER` and the loop margins `loop_c25_CORNER`. With C4 at 2.0 pF settling read 150 ns at 85 C (`settle_c2_s85`), and at 3.0 pF 190 ns (`settle_c3_s85`).
+T4's gate parts fell by about the ratio of the two capacitors, from 14.7 to 9.8 nA at tt and from 13.0 to 8.6 nA at slow, and the row fell from 27.9 to 23.2 nA at tt and from 29.4 to 26.0 nA at slow. It is now under the 30 nA aim at every corner and above the 20 nA stretch aim at every corner. The path left once every stand-in is in place (D3 and Y in track, D3 in hold) is the largest one, 11.9 nA at tt and 15.3 nA at slow. Settling at slow reads 120 ns at -20 C and 150 ns at 85 C (`settle_c25_s20`, `settle_c25_s85`), the same as with 1.5 pF. The ripple figures at tt and slow are the bench runs of `split_c25`, the others are `ripple_c25_CORNER`, the copy figures `copy_c25_CORNER` and the loop margins `loop_c25_CORNER`. With C4 at 2.0 pF settling read 150 ns at 85 C (`settle_c2_s85`), and at 3.0 pF 190 ns (`settle_c3_s85`).
