@@ -59,7 +59,7 @@ Each cell gives the range over the corners of the row, with tt in brackets, and 
 
 The longest deck of the run was the ripple deck at sf (413 s), with ripple at tt and slow 410 to 411 s and the settle deck at slow and -20 C 370 s, on a machine running other decks beside the run's four. The settle and model decks run at reltol 1e-5 so that they stay within 8 minutes, and `make precision` reruns them at 2e-6. The solver setting `noopiter` makes the cold runs as fast as tt (doc/failures.md).
 
-The behavioural model (`slimcopy/model.py`) takes its parameters from block runs of the cells at the corner of the run (`slimcopy/modelbench.py`), and the model bench compares it with the copy record of the whole stage, which it reruns on transistors. The SNDR record of the model at tt (`make sndr`, doc/sndr.md), made on the first circuit's Miller amplifier and not rerun on the restored load, reads 47.5 dB SNDR and 71.2 dB SFDR for one stage and 44.5 dB and 66.4 dB for two stages chained, limited by the sampled noise estimate.
+The behavioural model (`slimcopy/model.py`) takes its parameters from block runs of the cells at the corner of the run (`slimcopy/modelbench.py`), and the model bench compares it with the copy record of the whole stage, which it reruns on transistors. The SNDR record of the model at tt (`make sndr`, doc/sndr.md, on the cells of 1500609) reads 48.9 dB SNDR and 72.6 dB SFDR for one stage and 45.9 dB and 67.8 dB for two stages chained, limited by the sampled noise estimate. `make model-corners` on the same cells gives model_agreement 0.79 to 6.89 nA over the five corners (2.43 nA at tt, where the row is judged).
 
 Four planted faults of the stage run in CI:
 
@@ -70,7 +70,7 @@ Four planted faults of the stage run in CI:
 
 A fifth, the bus strap's via dropped onto the track switch's gate in the layout script, fails LVS of sc_memcell.
 
-Runs outside CI are recorded in doc/: the precision decks at a tighter reltol (`make precision`, doc/precision.md) and the planted unsettled-T4 and reversed-C4 cases (`make planted`, doc/planted.md) were rerun on the restored load, with the operating margins at every corner (`make margins`, doc/margins.md) and the held ripple split by path (`make ripple-split`, doc/ripple_budget.md). The crossings of supply, temperature and passives (doc/crossings.md), the model at every corner (`make model-corners`), the SNDR record (doc/sndr.md) and the datasheet's curves (doc/plots.md) were made on earlier circuits and were not rerun on the restored load, and each of those files names the circuit it comes from. The headroom of the storage stack is in doc/headroom.md.
+Runs outside CI are recorded in doc/: the precision decks at a tighter reltol (`make precision`, doc/precision.md) and the planted unsettled-T4 and reversed-C4 cases (`make planted`, doc/planted.md) were rerun on the restored load, with the operating margins at every corner (`make margins`, doc/margins.md) and the held ripple split by path (`make ripple-split`, doc/ripple_budget.md). The crossings of supply, temperature and passives (doc/crossings.md), the model at every corner (`make model-corners`), the SNDR record (doc/sndr.md) and the datasheet's curves (doc/plots.md) were rerun on the cells of 1500609, and each of those files names its run. The headroom of the storage stack is in doc/headroom.md.
 
 The specification asks for an own script that measures LU.b and the wide-metal spacing rules. It is not built, because the kit's DRC deck, which the sign-off runs on sc_memcell, checks both rules, and the project writes no check that the sign-off makes. The `kit-rules` row of `signoff/pending` says so too.
 

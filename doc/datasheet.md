@@ -37,30 +37,30 @@ The sign-off runs every row at the five corners below. The settling row runs at 
 
 | Row | Limit | Extracted core | Model |
 |---|---|---|---|
-| copy_error | at most 40 nA | 3.53 to 7.47 (tt 5.56) | tt 7.82 |
-| offset | -100 to 100 nA | -2.26 to 1.84 | tt 0.0031 |
-| vout_sensitivity | at most 0.1 nA/mV | 0.0059 to 0.0266 (tt 0.0059) | tt 0.0045 |
+| copy_error | at most 40 nA | 3.53 to 7.47 (tt 5.56) | 1.39 to 8.67 (tt 7.82) |
+| offset | -100 to 100 nA | -2.26 to 1.84 | 0.0007 to 0.0034 (tt 0.0031) |
+| vout_sensitivity | at most 0.1 nA/mV | 0.0059 to 0.0266 (tt 0.0059) | 0.0040 to 0.0058 (tt 0.0045) |
 | settling | at most 200 ns | 120 (-20 C) and 150 (85 C) | not modelled |
-| ripple | at most 40 nA | 22.2 to 26.0 (tt 23.2) | tt 21.6 |
+| ripple | at most 40 nA | 22.2 to 26.0 (tt 23.2) | 20.9 to 24.4 (tt 21.6) |
 | pm_track | at least 50 deg | 68.7 to 69.5 (tt 69.2) | not modelled |
 | pm_hold | at least 50 deg | 79.0 to 85.4 (tt 81.4) | not modelled |
 | power | at most 1.3 mW | 1.123 | not modelled |
 | function_tt | at most 100 nA | 5.43 | 7.82 |
-| function | at most 100 nA | 3.26 to 7.34 (tt 5.43) | tt 7.82 |
+| function | at most 100 nA | 3.26 to 7.34 (tt 5.43) | 1.39 to 8.67 (tt 7.82) |
 | model_agreement | at most 10 nA | 2.43 | 2.43 |
-| copy_error_stretch (stretch) | at most 20 nA | 3.53 to 7.47 (tt 5.56) | tt 7.82 |
-| noise (stretch) | at most 20 nA | 49.1 to 54.1 (tt 51.8) | tt 51.8 |
+| copy_error_stretch (stretch) | at most 20 nA | 3.53 to 7.47 (tt 5.56) | 1.39 to 8.67 (tt 7.82) |
+| noise (stretch) | at most 20 nA | 49.1 to 54.1 (tt 51.8) | 49.1 to 54.1 (tt 51.8) |
 
 Each cell gives the least and the greatest figure over the corners of its row, with the typical corner in brackets. The offset cell gives mean - 3 sigma and mean + 3 sigma of 30 mismatch samples at tt. The model_agreement row compares the model with the extracted stage, so its figure stands in both columns. The columns come from these runs:
 
 - **Extracted core**: one `signoff run signoff/slimcopy.toml` on the cells of commit 1500609, with both memory cells drawn and extracted (C only) and the other cells as schematics with estimated wire loads.
-- **Model**: the model bench of the same run, at tt only. The model at every corner (`make model-corners`) and a schematic-only run were not made on this circuit.
+- **Model**: the model bench of the same run at tt, and `make model-corners` on the same cells at the other corners (sc_memcell extracted). The model_agreement row stands at tt only. A schematic-only run was not made on this circuit.
 
 The model leaves out settling, both loop margins and power. Its offset is the systematic part alone, because its block runs use no mismatch. The noise figures are estimates from .noise of the frozen sample, not a transient noise simulation.
 
 The ripple row is met at every corner with 14 nA of margin. T6 holds D3 on the quiet line vb6 in track, so CM no longer carries the supply's slope into the storage gate, and what is left is mostly the 90 degree part, T4's gate in hold (`doc/ripple_budget.md`).
 
-The sine plot at tt comes from the sine bench of the same run. The other curves below (copying error, output-voltage sensitivity and ripple phase) and the behavioural model's tables were made on the first circuit's Miller amplifier at commit 6b31917 and were not rerun on the restored load. Their shapes show how each figure is read, and their values are those of that circuit.
+The sine plot at tt comes from the sine bench of the same run. The other curves below (copying error, output-voltage sensitivity and ripple phase) come from `make plots` on the same cells (doc/plots.md), and the behavioural model's tables from `make model-corners` and `make sndr` on the same cells, each with sc_memcell extracted.
 
 ### Mismatch
 
@@ -70,7 +70,7 @@ The offset row runs 30 samples of the kit's mismatch models at tt with a fixed s
 
 ![Copying error against input at every corner](copy_error.png)
 
-The copying error is almost all a gain error, +0.029 % at tt on the sine bench of the sign-off run of 1500609 (+0.11 % at slow to +0.16 % at fast in the model of the first circuit, with C4 at 1.5 pF). Its source is T5's channel charge on C4. When T5 opens, T4's gate steps down by 0.5 to 0.7 mV (the model bench's first block run at tt, sc_memcell extracted), T4 then carries more current, and the storage gate rises in hold until T3 takes that current. The charge follows VSG4 and so the signal. The master's and slave's constant parts cancel and their slopes add. The track switch's own charge, divided by the Miller-enhanced gate capacitance, gives only 0.5 to 3 nA per cell.
+The copying error is almost all a gain error, +0.029 % at tt on the sine bench of the sign-off run of 1500609 (+0.006 % at fast to +0.045 % at sf in the model, `make model-corners` on the same cells). Its source is T5's channel charge on C4. When T5 opens, T4's gate steps down by 0.5 to 0.7 mV (the model bench's first block run at tt, sc_memcell extracted), T4 then carries more current, and the storage gate rises in hold until T3 takes that current. The charge follows VSG4 and so the signal. The master's and slave's constant parts cancel and their slopes add. The track switch's own charge, divided by the Miller-enhanced gate capacitance, gives only 0.5 to 3 nA per cell.
 
 ![Held output against input at tt, sc_memcell extracted](sine_tt.png)
 
@@ -84,7 +84,7 @@ The regulated storage cascode keeps the held current within 0.027 nA/mV over VBR
 
 ![Held-output error against ripple phase at tt](ripple_phase.png)
 
-The held-output error under 100 mV, 1 MHz on vdd is close to a sinusoid in the ripple phase, with its peaks near 0 and 180 degrees at the phi1 rising edge of the output window (ripple bench at tt with sc_memcell extracted, three runs made by `make plots`). On that circuit it reached 313 nA at tt, eight times the row. The restored load reads 23.2 nA at tt and at most 26.0 nA at slow in the sign-off run of 1500609, and its phase curve has not been made. The model's supply transfer gives 208 nA per cell for 100 mV at zero input (the c and s columns below).
+The held-output error under 100 mV, 1 MHz on vdd is close to a sinusoid in the ripple phase, with its peaks near 90 and 270 degrees at the phi1 rising edge of the output window and at most 22.9 nA over the eight phases (ripple bench at tt with sc_memcell extracted, three runs made by `make plots`). The ripple row reads 23.2 nA at tt and at most 26.0 nA at slow in the sign-off run of 1500609. What is left is mostly the 90 degree part, T4's gate in hold (`doc/ripple_budget.md`). The model's supply transfer gives 13.4 nA per cell for 100 mV at zero input (the c and s columns below, `make model-corners` at tt).
 
 ## Behavioural model
 
@@ -102,17 +102,17 @@ and the constant parts cancel while the slopes add. Each cell also adds a frozen
 
 The storage gate's own frozen noise is left out of the model. In hold the Miller loop sets the gate from T4's held current, so a charge frozen on the gate reaches the output only as the track switch's charge does. A transient run of the track switch alone at tt (gate ramped from 0 to 3.3 V, both ends at 1.1 V, made while writing these notes) gives 5.7 fC of gate charge, about 4 fC of it above threshold, and the switch term is 0.5 to 3 nA per cell, so at most about 3 nA for each fC that reaches the gate (about half of the channel charge). kT/C on the roughly 0.3 pF of the gate node (CM with the gates of T1 and T3) is 0.035 fC rms, which is worth about 0.1 nA rms at most, against about 40 nA from T4's gate.
 
-The model's parameters at tt, from the model bench run at tt in `make model-corners`:
+The model's parameters at tt, from the model bench run at tt in `make model-corners` on the cells of 1500609 (sc_memcell extracted):
 
 | Tracked x | Vt | eps | of it T5 | g | of it source | sigma master / slave | c, s |
 |---|---|---|---|---|---|---|---|
-| -20.0 uA | 1.006 V | +38.9 nA | +40.6 nA | 1.20 nS | 1.00 nS | 34.0 / 44.6 nA | 1.74, -1.21 uA/V |
-| -10.1 uA | 1.065 V | +47.0 nA | +47.6 nA | 1.28 nS | 1.02 nS | 35.5 / 46.7 nA | 1.67, -1.27 uA/V |
-| -0.1 uA | 1.118 V | +54.2 nA | +55.4 nA | 1.40 nS | 1.03 nS | 36.7 / 48.3 nA | 1.59, -1.34 uA/V |
-| +9.9 uA | 1.165 V | +60.4 nA | +62.5 nA | 1.57 nS | 1.04 nS | 37.4 / 49.3 nA | 1.48, -1.43 uA/V |
-| +19.9 uA | 1.208 V | +65.4 nA | +68.6 nA | 1.79 nS | 1.04 nS | 37.8 / 49.7 nA | 1.34, -1.55 uA/V |
+| -20.0 uA | 1.009 V | +7.4 nA | +7.1 nA | 3.67 nS | 3.46 nS | 28.9 / 37.0 nA | -0.075, -0.075 uA/V |
+| -10.1 uA | 1.068 V | +10.5 nA | +10.9 nA | 3.84 nS | 3.55 nS | 30.6 / 39.2 nA | -0.087, -0.082 uA/V |
+| -0.1 uA | 1.120 V | +13.5 nA | +15.0 nA | 3.86 nS | 3.63 nS | 31.9 / 40.9 nA | -0.099, -0.091 uA/V |
+| +9.9 uA | 1.166 V | +15.8 nA | +19.0 nA | 4.30 nS | 3.71 nS | 32.8 / 41.9 nA | -0.114, -0.104 uA/V |
+| +19.9 uA | 1.209 V | +16.9 nA | +22.3 nA | 4.48 nS | 3.73 nS | 33.2 / 42.3 nA | -0.136, -0.122 uA/V |
 
-The model agrees with the extracted stage within 0.83 nA on signal-dependent copying error at tt (the model_agreement row, at most 10 nA), over the staircase and alternating steps of the copy bench, which the model bench reruns on transistors itself. At the other corners it agrees within 0.31 to 1.12 nA (`make model-corners`).
+The model agrees with the extracted stage within 2.43 nA on signal-dependent copying error at tt (the model_agreement row, at most 10 nA, in the sign-off run of 1500609 and again in `make model-corners`), over the staircase and alternating steps of the copy bench, which the model bench reruns on transistors itself. At the other corners `make model-corners` on the same cells reads 0.79 nA at slow, 1.32 nA at sf, 5.26 nA at fs and 6.89 nA at fast. At fast and fs the model gives a copying error of 1.4 and 2.2 nA where the stage reads 7.2 and 3.5 nA, so the model misses a part of the error that grows with the fast devices; the row is judged at tt only.
 
 To use the model, load the parameters that the model bench writes beside its log and run a record:
 
@@ -127,14 +127,14 @@ rippled = stage.run(inputs, ripple_v=0.1, ripple_phase_deg=0)
 
 | Record | SNDR (dB) | SFDR (dB) | ENOB (bit) |
 |---|---|---|---|
-| one stage | 47.5 | 71.2 | 7.61 |
-| two stages | 44.5 | 66.4 | 7.10 |
-| one stage, noise off | 103.7 | 103.7 | 16.93 |
-| two stages, noise off | 97.6 | 97.6 | 15.92 |
+| one stage | 48.9 | 72.6 | 7.83 |
+| two stages | 45.9 | 67.8 | 7.33 |
+| one stage, noise off | 95.0 | 95.0 | 15.48 |
+| two stages, noise off | 88.9 | 88.9 | 14.48 |
 
 ![Spectrum of one and two model stages](sndr_spectrum.png)
 
-The record is made by `make sndr` (scripts/sndr.py, figures in `doc/sndr.md`) from the model at tt with sc_memcell extracted. The input is a full-scale sine at 61/4096 of the clock rate. The second stage takes the first stage's output, with its own noise draw. The record is noise-limited. The sampled noise estimate of about 60 nA rms per stage sets the SNDR near 47.5 dB for one stage, while the copying error alone leaves spurs more than 97 dB down.
+The record is made by `make sndr` (scripts/sndr.py, figures in `doc/sndr.md`) from the model at tt with sc_memcell extracted, on the cells of 1500609. The input is a full-scale sine at 61/4096 of the clock rate. The second stage takes the first stage's output, with its own noise draw. The record is noise-limited. The sampled noise estimate of about 51 nA rms per stage sets the SNDR near 48.9 dB for one stage, while the copying error alone leaves spurs 95 dB down.
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Datasheet curves
 
-The curves below are generated files and must not be edited by hand. `make plots` runs `scripts/plot_datasheet.py`, which makes the `signoff sim` runs it needs into build/plots/ (two ngspice runs at a time) and then writes the PNGs into doc/. Every run has both memory cells extracted from build/gds/sc_memcell.gds (C only), with the other cells as schematics with estimated wire loads, as in the sign-off. The three PNGs that the script writes come from one run of it on commit 6b31917, which took 12.8 minutes on this 8-core machine. Its run folders are not kept.
+The curves below are generated files and must not be edited by hand. `make plots` runs `scripts/plot_datasheet.py`, which makes the `signoff sim` runs it needs into build/plots/ (two ngspice runs at a time) and then writes the PNGs into doc/. Every run has both memory cells extracted from build/gds/sc_memcell.gds (C only), with the other cells as schematics with estimated wire loads, as in the sign-off. The three PNGs that the script writes come from one run of it on the cells of 1500609 (commit f1f5455, the tree differing only in documents), which took 31.2 minutes on this 8-core machine beside other runs (crossings and the model at every corner). Its run folders are not kept.
 
 | PNG | Bench and runs | Curve |
 |---|---|---|
@@ -23,15 +23,15 @@ The table gives the worst point of each curve next to the figure that the bench 
 
 | Curve | Corner | Worst in the curve | Bench figure |
 |---|---|---|---|
-| copying error | tt | 25.19 nA | copy.error_na 25.19 nA |
-| copying error | slow | 21.51 nA | 21.51 nA |
-| copying error | fast | 30.07 nA | 30.07 nA |
-| copying error | sf | 26.16 nA | 26.16 nA |
-| copying error | fs | 24.14 nA | 24.14 nA |
-| vout slope, adjacent pin steps | tt | 0.0037 nA/mV | vout.sensitivity_na_per_mv 0.0037 nA/mV |
-| vout slope, adjacent pin steps | fast | 0.0247 nA/mV | 0.0247 nA/mV |
-| ripple, worst over eight phases | tt | 312.7 nA | ripple.ripple_na 313.2 nA |
+| copying error | tt | 5.563 nA | copy.error_na 5.563 nA |
+| copying error | slow | 4.48 nA | 4.48 nA |
+| copying error | fast | 7.179 nA | 7.179 nA |
+| copying error | sf | 7.466 nA | 7.466 nA |
+| copying error | fs | 3.533 nA | 3.533 nA |
+| vout slope, adjacent pin steps | tt | 0.005906 nA/mV | vout.sensitivity_na_per_mv 0.005906 nA/mV |
+| vout slope, adjacent pin steps | fast | 0.02664 nA/mV | 0.02664 nA/mV |
+| ripple, worst over eight phases | tt | 22.89 nA | ripple.ripple_na 23.18 nA |
 
-The copy and vout figures agree with the bench figures exactly, since they come from the same samples. The vout slope at fast is worst at -20 uA in the lowest pin step, VBR - 0.3 V to VBR - 0.25 V.
+The copy and vout figures agree with the bench figures exactly, since they come from the same samples, and with the sign-off run of 1500609. The copying error is a gain error whose sign follows the corner: positive slope at tt, slow and sf, negative at fast and fs. The vout slope at fast is worst at -20 uA in the lowest pin step, VBR - 0.3 V to VBR - 0.25 V.
 
-The ripple bench figure is the root sum of squares of the 0 and 90 degree errors, which is the peak of a response that is sinusoidal in phase. The worst point over the eight phases is 312.7 nA at 0 degrees and -20 uA, a little below it because the peak lies about 3 degrees away. The curve is close to a sinusoid in phase, with its peaks near 0 and 180 degrees and its zero crossings near 90 and 270 degrees. The ripple row (40 nA) is not met, and stands in signoff/pending.
+The ripple bench figure is the root sum of squares of the 0 and 90 degree errors, which is the peak of a response that is sinusoidal in phase. The worst point over the eight phases is 22.89 nA at 90 degrees and -20 uA, a little below the bench figure because the peak lies between the sampled phases. The curve is close to a sinusoid in phase, with its peaks near 90 and 270 degrees and its zero crossings near 0 and 180 degrees, the 90 degree part that doc/ripple_budget.md traces to T4's gate in hold. The ripple row (40 nA) is met.
