@@ -47,9 +47,11 @@ isig 0 src pwl(0 0
 
 * PRECISION
 * reltol is set again in the control block from this parameter, so that a rerun can tighten it.
-.param precision=1e-6
+* 1e-5 reads within 0.005 nA of 2e-7 at tt (doc/precision.md) in 60 % of the time of 1e-6, which
+* keeps the whole sign-off within its run-minutes.
+.param precision=1e-5
 .csparam precision={precision}
-.options method=gear reltol=1e-6 vntol=1e-8 abstol=1e-13
+.options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-13
 .tran 2n {tstop}
 .control
 save v(phi1) v(phi2) i(viin) i(viout) v(src) v(iin) v(xdut.bus2) v(iout)

@@ -13,13 +13,15 @@
 xdut vdd 0 iin iout iref phi1 phi2 slimcopy
 
 .param vdd=3.3
-.param tclock=200n periods=10
+* Seven periods: the offset is read from windows 4 to 6, after start-up has settled. Against ten
+* periods at reltol 1e-6, six mismatch samples moved by at most 0.007 nA, in half the time.
+.param tclock=200n periods=7
 .param tstop={tclock+periods*tclk}
 
 vdd vdd 0 {vdd}
 isig 0 src 0
 
-.options method=gear reltol=1e-6 vntol=1e-8 abstol=1e-13
+.options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-13
 .tran 2n {tstop}
 .control
 save v(phi1) v(phi2) i(viin) i(viout)

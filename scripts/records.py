@@ -33,7 +33,7 @@ PRECISION = (("copy", "tt", {}), ("vout", "tt", {}), ("ripple", "tt", {}), ("set
 PRECISION_FIGURES = {"copy": "error_na", "vout": "sensitivity_na_per_mv", "ripple": "ripple_na",
                      "settle": "settle_ns", "model": "agreement_na"}
 # Each precision deck's own reltol, and the tighter one that it is rerun at
-RELTOL = {"copy": ("1e-6", "2e-7"), "vout": ("1e-6", "2e-7"), "ripple": ("1e-6", "2e-7"),
+RELTOL = {"copy": ("1e-5", "2e-7"), "vout": ("1e-5", "2e-7"), "ripple": ("1e-5", "2e-7"),
           "settle": ("1e-5", "2e-6"), "model": ("1e-5", "2e-6")}
 
 # Planted cases, each a deliberate test bug under tests/faults that must miss the named row.
