@@ -164,6 +164,8 @@ def precision(jobs, reuse=False):
         "and the other cells as schematics. Each",
         "precision deck runs at its own reltol and again at a tighter one, and a figure must move by less",
         "than a tenth of its limit.",
+        *(["Runs already in build/records were read (`--reuse`), each made by a `signoff sim` command",
+           "like the script's (one corner, the same --at values), whose command line heads its log."] if reuse else []),
         "",
         "| Bench | Corner | Own reltol | Figure | Tighter reltol | Figure | Move | A tenth of the limit | Within |",
         "|---|---|---|---|---|---|---|---|---|",
