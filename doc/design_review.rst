@@ -84,9 +84,9 @@ The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, 
    * - R12
      - reltol 1e-5 allows several nA on G and T4's gate, a tenth of the copy limit.
      - medium
-     - Precision decks run with reltol 1e-6, vntol 1e-8 and abstol 1e-13.
-     - a make target rerunning the precision decks at reltol 2e-7
-     - shown, `make precision` moves no figure by a tenth of its limit, the model bench's agreement included (0.83 to 0.87 nA, doc/precision.md)
+     - Precision decks run with vntol 1e-8 and abstol 1e-13, first with reltol 1e-6. The copy, vout, ripple, settle and model decks now run at reltol 1e-5, because the measured moves are far below the estimate and the whole sign-off must stay within its run-minutes (doc/failures.md).
+     - a make target rerunning the precision decks at a tighter reltol, 2e-7 for copy, vout and ripple
+     - shown, `make precision` at commit 345129e moves no figure by a tenth of its limit: copy 0.005 nA, vout 0.00024 nA/mV, ripple 0.002 nA, settle 0 ns, model agreement 0.009 nA (doc/precision.md)
    * - R13
      - Power reaches 1.25 mW if the load stage shares the stage's supply.
      - low

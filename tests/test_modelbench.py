@@ -128,8 +128,7 @@ def test_agreement_is_not_nan():
 
 def test_copy_deck_takes_the_precision(tmp_path):
     lines = modelbench.copy_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 2e-7).splitlines()
-    assert ".param precision=2e-07" in lines
-    assert not any(line.startswith(".param precision=1e-6") for line in lines)
+    assert [line for line in lines if line.startswith(".param precision=")] == [".param precision=2e-07"]
 
 
 def test_block_deck_takes_the_precision(tmp_path):

@@ -144,4 +144,4 @@ The memory cell is 25.6 x 18.9 um, drawn by `layout/sc_memcell.py` (`doc/sc_memc
 
 ## Open items
 
-`signoff/pending` lists what is not met, and CI prints it. At this release these are the stretch row for sampled noise (49.1 to 54.1 nA against 20 nA) and the transfer-switch planted fault, which the sine bench no longer sees because the stage ahead clips in the same way. The list also names the bus swing in the non-overlap gaps and the kit-rule script that is not written. The open rows of the design review (R29, R31 and R37 to R41 in doc/design_review.rst) leave every limit met.
+`signoff/pending` lists what is not met, and CI prints it. At this release these are the stretch row for sampled noise (49.1 to 54.1 nA against 20 nA) and the transfer-switch planted fault, which the sine bench no longer sees because the stage ahead clips in the same way. The list also names the bus swing in the non-overlap gaps and the kit-rule script that is not written. The open rows of the design review (R29, R31 and R37 to R40 in doc/design_review.rst) leave every limit met.

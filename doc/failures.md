@@ -229,3 +229,9 @@ With the vcl line raised, the ripple bench at slow read 29.4 nA (8.4 nA at 0 deg
 ## Cold copy deck of the memory cell's configuration
 
 The copy row of signoff/sc_memcell.toml ran without the solver setting, and in a `.ci/run` on a clean clone of commit 55d3663 its copy deck at slow was still running after 20 minutes. Fix: `options = "noopiter"` under `[spice]` in that configuration too.
+
+## Run-minutes of the whole sign-off
+
+In the `.ci/run` on a clean clone of commit dc203c7 (eight decks at a time on this 8-core machine), the decks of both configurations took 238 run-minutes over 79 decks, read from the times of each run folder's files: 30 offset samples 41.6 minutes, ripple 28.3, copy 26.3, vout 22.6, loop 17.8, sine 15.8, settle 10.0, model 5.3, noise 3.8, direct 1.5, sc_memcell's copy 15.8, and the fault reruns 49.0 (T6's gate on ripple 24.0, c4_tenth on copy 19.4). A later CI machine may have only 2 cores, and the sign-off must stay within about 150 run-minutes. The copy deck at tt alone took 284 s against 317 s in that run, so the load on the machine explains only about a tenth. Cause: the copy, vout and ripple decks, with the fault reruns and sc_memcell's copy row 136 minutes, ran at reltol 1e-6, and the offset deck ran ten periods at 1e-6 for each of its 30 samples.
+
+Fix: the copy, vout and ripple decks run at reltol 1e-5, as the settle and model decks already do, and the offset deck runs seven periods at 1e-5. At tt, 1e-5 against 2e-7 moved copy by 0.005 nA, vout by 0.00024 nA/mV and ripple by 0.002 nA (doc/precision.md); ripple at slow read 25.99 nA against 26.0 at 1e-6. The copy deck at tt took 172 s against 284 s, and the ripple deck at slow 219 s (`signoff sim` runs in `build/runs/rt`, five at a time). Six offset samples at seven periods and 1e-5 moved by at most 0.007 nA against the sign-off run's ten periods at 1e-6, in 39 to 46 s against 71 to 106 s per sample (`build/runs/off7_1e5` in a scratch worktree).
