@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -73,8 +74,10 @@ def loop_gain_from_runs(voltage_plot, current_plot, probe):
     )
 
 
-def control_lines(probes, name):
-    lines = [".control"]
+def control_lines(probes, name, warm=False):
+    # A warm deck carries the solved operating point as .nodeset lines, so its ac runs start
+    # Newton's iteration from it rather than stepping gmin from every device off.
+    lines = [".control"] + (["option noopiter=0"] if warm else [])
     for probe in probes:
         for injection, source in (("v", f"v{probe}"), ("i", f"i{probe}")):
             lines += [
@@ -154,6 +157,36 @@ def run_ngspice(folder, deck, text):
     if result.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I) or "Timestep too small" in log:
         raise LoopError(f"ngspice failed on {deck}, see {path.stem}.log")
     return log
+
+
+def nodesets(folder, stem, deck_lines):
+    # Each ac run solves its own operating point first. Under the configuration's noopiter that
+    # is a gmin stepping from every device off, about 5 s of one core on the three-stage loop
+    # deck at sf against 0.5 s for the sweep, ten times a case. It is solved once here, with the
+    # configuration's options, and every circuit node's value is handed back as a .nodeset.
+    # A nodeset only starts the iteration, so the ac runs solve the same operating point.
+    table = f"{stem}_op.txt"
+    run_ngspice(folder, f"{stem}_op.sp", "\n".join(deck_lines + [".control", "op", f"print all > {table}", "quit",
+                                                                  ".endc", ".end"]) + "\n")
+    found = []
+    for line in (folder / table).read_text().splitlines():
+        match = re.fullmatch(r"\s*([^\s#()@]+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise LoopError(f"the operating point of {stem}_op.sp gave {match.group(1)} = {match.group(2)}")
+            found.append(f".nodeset v({match.group(1)})={value:.12g}")
+    if not found:
+        raise LoopError(f"the operating point of {stem}_op.sp gave no node voltage")
+    return found
+
+
+def run_ac_loops(folder, stem, deck_lines, probes, name):
+    return run_ngspice(folder, f"{stem}.sp", "\n".join(deck_lines + nodesets(folder, stem, deck_lines)
+                                                      + control_lines(probes, name, warm=True)) + "\n")
 
 
 def command_arguments(prog, description, argv):

@@ -2,8 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from slimcopy.bench import (ROOT, LoopError, add_ports, command_arguments, control_lines, logical_lines,
-                            loop_gain_from_runs, mos_lines, phase_margin, require_netlists, run_ngspice,
+from slimcopy.bench import (ROOT, LoopError, add_ports, command_arguments, logical_lines,
+                            loop_gain_from_runs, mos_lines, phase_margin, require_netlists, run_ac_loops,
                             spice_init, subcircuits)
 from slimcopy.errors import ExtractError
 from slimcopy.rawfile import read_raw
@@ -109,7 +109,7 @@ def measure(header, netlist, folder):
     header = Path(header).resolve()
     spice_init(folder)
     lines, probes = lines_deck(header, netlist_blocks(netlist))
-    run_ngspice(folder, "lines.sp", "\n".join(lines + control_lines(probes, "lines")) + "\n")
+    run_ac_loops(folder, "lines", lines, probes, "lines")
     return margins(read_runs(folder, probes))
 
 

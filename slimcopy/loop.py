@@ -5,9 +5,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from slimcopy import lines as line_loops
-from slimcopy.bench import (ROOT, LoopError, add_ports, command_arguments, control_lines, instance_nodes, logical_lines,
-                            loop_gain_from_runs, mos_lines, netlist_cells, phase_margin, require_netlists, run_ngspice,
-                            spice_init, subcircuits)
+from slimcopy.bench import (ROOT, LoopError, add_ports, command_arguments, instance_nodes, logical_lines,
+                            loop_gain_from_runs, mos_lines, netlist_cells, nodesets, phase_margin, require_netlists,
+                            run_ac_loops, run_ngspice, spice_init, subcircuits)
 from slimcopy.errors import ExtractError
 from slimcopy.rawfile import read_raw
 
@@ -275,7 +275,7 @@ def measure(header, netlist, folder):
         for signal in SIGNALS_UA:
             case = Case(phase, signal)
             lines, probes = deck_text(header, cells_text, cells, gates, phase, signal)
-            run_ngspice(folder, f"loop_{case.name}.sp", "\n".join(lines + control_lines(probes, case.name)) + "\n")
+            run_ac_loops(folder, f"loop_{case.name}", lines, probes, case.name)
             for probe in probes:
                 voltage_run = read_raw(folder / f"{case.name}_{probe}_v.raw")[-1]
                 current_run = read_raw(folder / f"{case.name}_{probe}_i.raw")[-1]

@@ -42,15 +42,23 @@ def parse_log(log, deck):
     return values["total"], values["transfer"]
 
 
-def noise_deck(header, cells_text, cells, gates, phase, signal):
+def noise_circuit(header, cells_text, cells, gates, phase, signal):
     lines, _ = loop.deck_text(header, cells_text, cells, gates, phase, signal)
-    line = f"dut_{cells[TRACKING[phase]][0]}_g4"
     lines[0] = f"* sampled noise of the tracking cell, {phase} high, {signal} uA"
-    lines += [
+    return lines + [
         "itest 0 iin dc 0 ac 1",
         "* Sparse is kept because KLU gives wrong .noise results.",
         ".options sparse",
+    ]
+
+
+def noise_deck(circuit, cells, phase, warm_start):
+    # warm_start holds the .nodeset lines of the solved operating point (loop.nodesets), so that
+    # the ac and noise runs each start their own operating point from it.
+    line = f"dut_{cells[TRACKING[phase]][0]}_g4"
+    lines = circuit + warm_start + [
         ".control",
+        "option noopiter=0",
         "ac lin 1 1k 1k",
         f"let transfer = mag(v({line}))",
         "echo transfer $&transfer",
@@ -71,8 +79,11 @@ def measure(header, netlist, folder):
     cells_noise = {"phi1": {}, "phi2": {}}
     for phase in loop.PHASES:
         for signal in loop.SIGNALS_UA:
-            deck = f"noise_{loop.Case(phase, signal).name}.sp"
-            log = loop.run_ngspice(folder, deck, noise_deck(header, cells_text, cells, gates, phase, signal))
+            stem = f"noise_{loop.Case(phase, signal).name}"
+            deck = f"{stem}.sp"
+            circuit = noise_circuit(header, cells_text, cells, gates, phase, signal)
+            warm_start = loop.nodesets(folder, stem, circuit)
+            log = loop.run_ngspice(folder, deck, noise_deck(circuit, cells, phase, warm_start))
             cells_noise[phase][signal] = held_noise(*parse_log(log, deck))
     return cells_noise["phi1"], cells_noise["phi2"]
 

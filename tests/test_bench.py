@@ -156,3 +156,37 @@ def test_continuation_lines_and_comments():
     assert lines[1] == "xm1 a b vss vss sg13_hv_nmos w=1u l=1u"
     assert [index for index, _ in bench.mos_lines(lines)] == [1]
     assert list(bench.subcircuits(block + "\n")) == ["cell"]
+
+
+def fake_operating_point(table):
+    def run(folder, deck, text):
+        assert "op" in text.split(".control")[1].split()
+        (folder / f"{deck[:-3]}.txt").write_text(table)
+        return ""
+    return run
+
+
+def test_nodesets_take_every_circuit_node(monkeypatch, tmp_path):
+    table = ("bm_x = 1.550841e+00\nxdut.xampm.d3 = 2.5e+00\nvdd#branch = -1.2e-03\n"
+             "n.xdut.xampm.xabc.nsg13_hv_nmos#bi = 3.46e-13\nn.xdut.xrab.nr1#flow(b_re1) = 9.2e-14\n")
+    monkeypatch.setattr(bench, "run_ngspice", fake_operating_point(table))
+    assert bench.nodesets(tmp_path, "case_op", ["* deck"]) == [".nodeset v(bm_x)=1.550841",
+                                                                ".nodeset v(xdut.xampm.d3)=2.5"]
+
+
+def test_operating_point_without_nodes_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "run_ngspice", fake_operating_point("vdd#branch = -1.2e-03\n"))
+    with pytest.raises(bench.LoopError):
+        bench.nodesets(tmp_path, "case_op", ["* deck"])
+
+
+def test_warm_control_turns_the_direct_iteration_back_on():
+    lines = bench.control_lines(["gm"], "case", warm=True)
+    assert lines[:2] == [".control", "option noopiter=0"]
+    assert "option noopiter=0" not in bench.control_lines(["gm"], "case")
+
+
+def test_operating_point_with_an_unreadable_value_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "run_ngspice", fake_operating_point("bm_x = nan\n"))
+    with pytest.raises(bench.LoopError):
+        bench.nodesets(tmp_path, "case_op", ["* deck"])

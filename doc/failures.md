@@ -235,3 +235,13 @@ The copy row of signoff/sc_memcell.toml ran without the solver setting, and in a
 In the `.ci/run` on a clean clone of commit dc203c7 (eight decks at a time on this 8-core machine), the decks of both configurations took 238 run-minutes over 79 decks, read from the times of each run folder's files: 30 offset samples 41.6 minutes, ripple 28.3, copy 26.3, vout 22.6, loop 17.8, sine 15.8, settle 10.0, model 5.3, noise 3.8, direct 1.5, sc_memcell's copy 15.8, and the fault reruns 49.0 (T6's gate on ripple 24.0, c4_tenth on copy 19.4). A later CI machine may have only 2 cores, and the sign-off must stay within about 150 run-minutes. The copy deck at tt alone took 284 s against 317 s in that run, so the load on the machine explains only about a tenth. Cause: the copy, vout and ripple decks, with the fault reruns and sc_memcell's copy row 136 minutes, ran at reltol 1e-6, and the offset deck ran ten periods at 1e-6 for each of its 30 samples.
 
 Fix: the copy, vout and ripple decks run at reltol 1e-5, as the settle and model decks already do, and the offset deck runs seven periods at 1e-5. At tt, 1e-5 against 2e-7 moved copy by 0.005 nA, vout by 0.00024 nA/mV and ripple by 0.002 nA (doc/precision.md); ripple at slow read 25.99 nA against 26.0 at 1e-6. The copy deck at tt took 172 s against 284 s, and the ripple deck at slow 219 s (`signoff sim` runs in `build/runs/rt`, five at a time). Six offset samples at seven periods and 1e-5 moved by at most 0.007 nA against the sign-off run's ten periods at 1e-6, in 39 to 46 s against 71 to 106 s per sample (`build/runs/off7_1e5` in a scratch worktree).
+
+## Run-minutes after the reltol fix
+
+In the `.ci/run` on a clean clone of commit 01f2a31 with an empty HOME (eight decks at a time on this 8-core machine, 32.1 minutes of wall time), the decks of both configurations still took 167.5 run-minutes over 79 decks: 30 offset samples 19.3 minutes, loop 18.0, ripple 17.8, sine 14.9, copy 14.3, vout 14.0, settle 10.8, model 5.1, noise 4.6, direct 1.6, sc_memcell's copy 8.1, and the fault reruns 38.9 (T6's gate on ripple 19.2, c4_tenth on copy 13.9, transfer_switch_length on sine 3.6, slave_track_on_phi1 on direct 2.2). The longest deck was settle at slow and -20 C, 341 s.
+
+Cause: the loop bench took 221 to 274 s a corner for 60 ac sweeps of 0.5 s each. Every ac run solves its own operating point first, and under the configuration's noopiter that is a gmin stepping from every device off: in a scratch run of the loop deck at sf an op took 4.9 s and each ac after it 5.5 s. Without noopiter the direct iteration from zero fails and the op takes 19 s. The noise and model benches solve the same deck's operating point twice a case. The offset deck ran seven periods for a figure read from window 4 on.
+
+Fix: each case's operating point is solved once with the configuration's options, and its 267 node voltages go into the ac and noise decks as .nodeset lines, with noopiter turned off there, so that each op converges in a few Newton iterations (0.3 s). The loop bench at sf took 72 s against 274 s, and its report at sf, tt and slow, the noise bench's at tt and the model bench's at tt are identical to the CI run's, line for line (`signoff sim` runs in `build/runs/loopwarm_sf`, `warm_loop_tt`, `warm_loop_slow`, `warm_noise_tt`, `warm_model_tt`). The offset deck runs five periods: read at window 4 alone, the 30 samples of that CI run moved by at most 0.018 nA, and a `signoff sim` run of the 30 samples at five periods read -2.2517 / +1.8372 nA against -2.251 / +1.832 nA, in 12.9 run-minutes against 19.3 (`build/runs/off5`).
+
+Not taken: a longer maximum time step. On the offset deck at tt, 1714 of 4972 accepted time points are 2 ns steps, and the solver's load time is 34.7 s of 41.5 s (`rusage all`); the copy deck at tt took 167 s and 160 s with a 4 ns and a 10 ns maximum step against 183 s, since the clock edges set the step.
