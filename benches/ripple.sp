@@ -13,7 +13,8 @@
 xdut vdd 0 iin iout iref phi1 phi2 slimcopy
 
 .param vdd=3.3
-.param tclock=0.5u periods=10
+* Eight periods: two of start-up, then the six windows that the figure reads.
+.param tclock=0.5u periods=8
 .param tstop={tclock+periods*tclk}
 
 * STAGE SUPPLY WITH RIPPLE

@@ -14,6 +14,7 @@ RUNS = {
 }
 INSTANT_TOLERANCE = 1e-9  # s
 INPUT_TOLERANCE = 1e-6  # A, the ripple must not move the input stage's samples this far
+SCORED = 6  # windows: three held levels against two ripple polarities
 
 
 def check_same_record(clean, other, name):
@@ -29,8 +30,11 @@ def check_same_record(clean, other, name):
         raise SignalError(f"the {name} run has other input samples ({moved * 1e6:.3g} uA apart), so it is another record")
 
 
-def ripple_figures(clean, phase0, phase90, skip=4):
-    extract.require_windows(clean, skip + 1, "ripple", f"{skip} skipped")
+def ripple_figures(clean, phase0, phase90, skip=2):
+    # Windows 2 and 3 read within 0.07 nA of windows 8 and 9, which hold the same level at the
+    # same ripple polarity, at every corner of a ten-period sign-off run, so two windows of
+    # start-up are enough.
+    extract.require_windows(clean, skip + SCORED, "ripple", f"{skip} skipped and {SCORED} scored")
     check_same_record(clean, phase0, "0 degree")
     check_same_record(clean, phase90, "90 degree")
 
@@ -58,7 +62,7 @@ def main(argv=None):
         description="Held-output supply ripple, from the ripple-free run and the runs with ripple at 0 and 90 degrees.",
     )
     parser.add_argument("folder", help=f"folder holding {', '.join(RUNS.values())}")
-    parser.add_argument("--skip", type=int, default=4, help="clock periods left out for start-up (default 4)")
+    parser.add_argument("--skip", type=int, default=2, help="clock periods left out for start-up (default 2)")
     parser.add_argument(
         "--offset-ns", type=float, default=3.0, help="sampling instant ahead of the phi1 falling edge (default 3)"
     )

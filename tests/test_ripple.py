@@ -141,3 +141,12 @@ def test_command_line_failure_prints_no_figure(tmp_path, capsys):
 def test_command_line_missing_folder(tmp_path, capsys):
     assert ripple.main([str(tmp_path / "absent")]) == 2
     assert capsys.readouterr().out == ""
+
+
+def test_every_level_and_polarity_must_be_scored(tmp_path):
+    # Twelve windows leave only five after seven skipped, so one pairing of level and ripple
+    # polarity would go unread.
+    write_runs(tmp_path, {6: 30e-9}, {6: 40e-9})
+    runs = ripple.load_runs(tmp_path)
+    with pytest.raises(SignalError, match="6 scored"):
+        ripple.ripple_figures(runs["clean"], runs["phase0"], runs["phase90"], skip=7)

@@ -245,3 +245,10 @@ Cause: the loop bench took 221 to 274 s a corner for 60 ac sweeps of 0.5 s each.
 Fix: each case's operating point is solved once with the configuration's options, and its 267 node voltages go into the ac and noise decks as .nodeset lines, with noopiter turned off there, so that each op converges in a few Newton iterations (0.3 s). The loop bench at sf took 72 s against 274 s, and its report at sf, tt and slow, the noise bench's at tt and the model bench's at tt are identical to the CI run's, line for line (`signoff sim` runs in `build/runs/loopwarm_sf`, `warm_loop_tt`, `warm_loop_slow`, `warm_noise_tt`, `warm_model_tt`). The offset deck runs five periods: read at window 4 alone, the 30 samples of that CI run moved by at most 0.018 nA, and a `signoff sim` run of the 30 samples at five periods read -2.2517 / +1.8372 nA against -2.251 / +1.832 nA, in 12.9 run-minutes against 19.3 (`build/runs/off5`).
 
 Not taken: a longer maximum time step. On the offset deck at tt, 1714 of 4972 accepted time points are 2 ns steps, and the solver's load time is 34.7 s of 41.5 s (`rusage all`); the copy deck at tt took 167 s and 160 s with a 4 ns and a 10 ns maximum step against 183 s, since the clock edges set the step.
+
+The `.ci/run` on a clean clone of commit e38cd8d, which has that fix, took 31.1 minutes of wall time and 157.1 run-minutes over the same 79 decks: loop 5.0 minutes, noise 2.9, model 5.0 and the offset samples 16.7, but the decks that did not change ran 5 to 13 % longer than in the run on 01f2a31 (copy 16.2 against 14.3, c4_tenth 15.5 against 13.9, T6's gate on ripple 21.2 against 19.2), so the same deck's time moves with the machine's load, and the margin under 150 was too thin. Cause: the ripple deck ran four periods of start-up ahead of its six scored windows, and the offset deck two more periods than its figure needs.
+
+Second fix, read from the sign-off runs before it was made:
+- The ripple deck runs eight periods and its post skips two. In the ten-period ripple runs of that CI, windows 2 and 3 read within 0.07 nA of windows 8 and 9, which hold the same level at the same ripple polarity, at every corner. `signoff sim` runs at eight periods read 25.93 nA at slow (25.99 at ten) and 23.18 nA at tt (23.17), in 169 s and 154 s (`build/runs/rip8_slow`, `rip8_tt`).
+- The offset deck runs three periods and its post reads window 2. In the 30 samples of the run on 01f2a31, windows 2 to 6 read within 0.032 nA of each other. A `signoff sim` run of the 30 samples at three periods read -2.2489 / +1.8344 nA against -2.2517 / +1.8372 nA at five, in 9.7 run-minutes against 12.9 (`build/runs/off3`, `off5`).
+- The ripple post now refuses a record with fewer than six scored windows, so that every level meets both ripple polarities.
