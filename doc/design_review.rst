@@ -206,7 +206,7 @@ The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, 
      - high
      - `options = "noopiter"` under `[spice]`, so the first factorization happens inside gmin stepping. The settle and model decks run at reltol 1e-5, which halves their time points with the same figures, and `make precision` reruns both at a tighter reltol.
      - every bench at slow, with its run time
-     - fixed. The longest deck of the sign-off run of 1500609 took 413 s (ripple at sf) on a loaded machine, the settle deck at slow and -20 C 370 s
+     - fixed. In the `.ci/run` of 661a967 the cold decks take 3 to 13 % longer than tt (copy 206 s at slow against 183 s, ripple 187 s against 160 s), and the longest deck is the settle deck at slow and -20 C, 319 s
    * - R33
      - Slow: vcl sits at 0.565 V, so the vcl sink's cascode is 74 mV inside triode, the sink line moves, vdd - vbp moves 44 uV for 100 mV (13 uV at tt), and the ripple row reads 51.9 nA against 40 nA.
      - high
@@ -260,7 +260,7 @@ The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, 
      - low
      - Run the ripple-free, 0 degree and 90 degree transients as three decks of one command bench, or shorten the run ahead of the first scored period.
      - run time of every bench at slow in the closing record
-     - open. The longest deck of the sign-off run of 1500609 took 413 s (ripple at sf)
+     - fixed. The ripple deck runs at reltol 1e-5 over eight periods with two of start-up, and took 187 s at slow and at most 209 s with T6's gate on vdd in the `.ci/run` of 661a967, whose 79 decks took 139.0 run-minutes (doc/failures.md)
    * - N1
      - 100 mV, 1 MHz ripple in track moves D3 with vdd, since T4 is a diode to vdd. CM then carries about 126 nA into G, which is stored, and T4 keeps the same excess when T5 opens, so each cell holds about (1 + k) x 126 nA and the output about 300 nA.
      - high

@@ -252,3 +252,5 @@ Second fix, read from the sign-off runs before it was made:
 - The ripple deck runs eight periods and its post skips two. In the ten-period ripple runs of that CI, windows 2 and 3 read within 0.07 nA of windows 8 and 9, which hold the same level at the same ripple polarity, at every corner. `signoff sim` runs at eight periods read 25.93 nA at slow (25.99 at ten) and 23.18 nA at tt (23.17), in 169 s and 154 s (`build/runs/rip8_slow`, `rip8_tt`).
 - The offset deck runs three periods and its post reads window 2. In the 30 samples of the run on 01f2a31, windows 2 to 6 read within 0.032 nA of each other. A `signoff sim` run of the 30 samples at three periods read -2.2489 / +1.8344 nA against -2.2517 / +1.8372 nA at five, in 9.7 run-minutes against 12.9 (`build/runs/off3`, `off5`).
 - The ripple post now refuses a record with fewer than six scored windows, so that every level meets both ripple polarities.
+
+The `.ci/run` on a clean clone of commit 661a967, which has the second fix, passed in 26.0 minutes of wall time, and its 79 decks took 139.0 run-minutes: copy 15.7, sine 15.8, ripple 13.9, vout 13.2, offset 10.3, settle 10.1, sc_memcell's copy 8.3, loop 4.9, model 4.8, noise 3.1, direct 1.5, and the fault reruns 37.3 (T6's gate on ripple 15.9, c4_tenth on copy 15.1, transfer_switch_length on sine 3.9, slave_track_on_phi1 on direct 2.4). The longest deck was settle at slow and -20 C, 319 s. The decks that did not change ran about as long as in the run on e38cd8d (copy at tt 183 s, sine at tt 196 s), and every row read within 0.07 nA of it.
