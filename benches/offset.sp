@@ -14,7 +14,7 @@ xdut vdd 0 iin iout iref phi1 phi2 slimcopy
 
 .param vdd=3.3
 * Three periods: the offset is read from window 2 (the post's --skip 2). In the 30 samples of a
-* sign-off run at seven periods, windows 2 to 6 read within 0.032 nA of each other, and
+* sign-off run at seven periods, windows 2 to 6 read within 0.035 nA of each other, and
 * windows 2 and 3 within 0.024 nA of window 4.
 .param tclock=200n periods=3
 .param tstop={tclock+periods*tclk}

@@ -206,7 +206,7 @@ The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, 
      - high
      - `options = "noopiter"` under `[spice]`, so the first factorization happens inside gmin stepping. The settle and model decks run at reltol 1e-5, which halves their time points with the same figures, and `make precision` reruns both at a tighter reltol.
      - every bench at slow, with its run time
-     - fixed. In the `.ci/run` of 661a967 the cold decks take 3 to 13 % longer than tt (copy 206 s at slow against 183 s, ripple 187 s against 160 s), and the longest deck is the settle deck at slow and -20 C, 319 s
+     - fixed. In the `.ci/run` of 661a967 the cold decks take 1 to 17 % longer than tt (sine 198 s at slow against 196 s, copy 206 s against 183 s, ripple 187 s against 160 s), and the longest deck is the settle deck at slow and -20 C, 319 s
    * - R33
      - Slow: vcl sits at 0.565 V, so the vcl sink's cascode is 74 mV inside triode, the sink line moves, vdd - vbp moves 44 uV for 100 mV (13 uV at tt), and the ripple row reads 51.9 nA against 40 nA.
      - high

@@ -31,7 +31,7 @@ def check_same_record(clean, other, name):
 
 
 def ripple_figures(clean, phase0, phase90, skip=2):
-    # Windows 2 and 3 read within 0.07 nA of windows 8 and 9, which hold the same level at the
+    # Windows 2 and 3 read within 0.08 nA of windows 8 and 9, which hold the same level at the
     # same ripple polarity, at every corner of a ten-period sign-off run, so two windows of
     # start-up are enough.
     extract.require_windows(clean, skip + SCORED, "ripple", f"{skip} skipped and {SCORED} scored")

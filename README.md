@@ -35,7 +35,7 @@ The sizes come from the gm/ID tables in `sizing/tables`, which `sizing/gmid.py` 
 
 ## Results
 
-The stage has the track-regulated Miller load, a regulated storage cascode in sc_memcell, C4 at 2.5 pF and the quiet-line bias generator with vcl raised. The figures come from the `.ci/run` on a clean clone of commit 661a967 with an empty HOME (run folder `build/signoff`, not kept), with both memory cells extracted from the drawn layout (C only) and the other cells as schematics with estimated wire loads. The cells are those of commit 1500609. That run met every binding row at every corner, and `signoff run signoff/slimcopy.toml` ended in SIGNOFF OPEN with only the listed transfer_switch_length fault open. The sign-off run of 1500609, with the ripple deck at ten periods, the offset deck at seven and the copy, vout and ripple decks at reltol 1e-6, read the same current rows within 0.07 nA and vout_sensitivity within 0.0003 nA/mV. The circuit of commit 966044a (the first circuit's Miller amplifier with the same bias generator) is given beside it.
+The stage has the track-regulated Miller load, a regulated storage cascode in sc_memcell, C4 at 2.5 pF and the quiet-line bias generator with vcl raised. The figures come from the `.ci/run` on a clean clone of commit 661a967 with an empty HOME (run folder `build/signoff`, not kept), with both memory cells extracted from the drawn layout (C only) and the other cells as schematics with estimated wire loads. The cells are those of commit 1500609. That run met every binding row at every corner, and `signoff run signoff/slimcopy.toml` ended in SIGNOFF OPEN with only the listed transfer_switch_length fault open. The sign-off run of 1500609, with the ripple and offset decks at ten periods and the copy, vout, ripple and offset decks at reltol 1e-6, read the same current rows within 0.1 nA and vout_sensitivity within 0.0003 nA/mV. The circuit of commit 966044a (the first circuit's Miller amplifier with the same bias generator) is given beside it.
 
 | Row | Limit | Extracted core, 661a967 | Extracted core, 966044a | Status |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ The stage has the track-regulated Miller load, a regulated storage cascode in sc
 
 Each cell gives the range over the corners of the row, with tt in brackets, and the offset cells give mean ± 3 sigma of 30 mismatch samples at tt. Settling is judged at slow only. The model_agreement row compares the model with the extracted stage. The loop bench also prints the booster loop of the regulated cascode at 81.5 to 81.9 degrees and the vbp line loop at 61.5 to 66.9 degrees. The held ripple reads 6.1 to 9.1 nA at 0 degrees and 21.9 to 24.3 nA at 90 degrees, and the split by path is in doc/ripple_budget.md. The copy error is almost all a gain error from T5's charge on C4, which the model splits into its parts (doc/datasheet.md). The model leaves out settling, both loop margins and power, and its offset is the systematic part alone.
 
-The run took 26.0 minutes of wall time with eight decks at a time on this 8-core machine, and its 79 decks took 139.0 run-minutes of one core each, read from the times of each run folder's files. The longest deck was the settle deck at slow and -20 C (319 s), then the model bench at tt (290 s) and the settle deck at slow and 85 C (285 s). The copy, vout, ripple, settle and model decks run at reltol 1e-5, and `make precision` reruns them at a tighter one. The ripple deck runs eight periods and the offset deck three, read where the sign-off runs show start-up settled. The loop, noise and model benches solve each case's operating point once and start their ac and noise runs from it. The solver setting `noopiter` makes the cold runs as fast as tt (doc/failures.md).
+The run took 26.0 minutes of wall time with eight decks at a time on this 8-core machine, and its 79 decks took 139.0 run-minutes of one core each, read from the times of each run folder's files. The longest deck was the settle deck at slow and -20 C (319 s), then the model bench at tt (290 s) and the settle deck at slow and 85 C (285 s). The copy, vout, ripple, settle and model decks run at reltol 1e-5, and `make precision` reruns them at a tighter one. The ripple deck runs eight periods and the offset deck three, read where the sign-off runs show start-up settled. The loop and noise benches, and the model bench's noise runs, solve each case's operating point once and start their ac and noise runs from it. The solver setting `noopiter` makes the cold runs as fast as tt (doc/failures.md).
 
 The behavioural model (`slimcopy/model.py`) takes its parameters from block runs of the cells at the corner of the run (`slimcopy/modelbench.py`), and the model bench compares it with the copy record of the whole stage, which it reruns on transistors. The SNDR record of the model at tt (`make sndr`, doc/sndr.md, on the cells of 1500609) reads 48.9 dB SNDR and 72.6 dB SFDR for one stage and 45.9 dB and 67.8 dB for two stages chained, limited by the sampled noise estimate. `make model-corners` on the same cells gives model_agreement 0.79 to 6.89 nA over the five corners (2.43 nA at tt, where the row is judged).
 

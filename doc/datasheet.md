@@ -53,7 +53,7 @@ The sign-off runs every row at the five corners below. The settling row runs at 
 
 Each cell gives the least and the greatest figure over the corners of its row, with the typical corner in brackets. The offset cell gives mean - 3 sigma and mean + 3 sigma of 30 mismatch samples at tt. The model_agreement row compares the model with the extracted stage, so its figure stands in both columns. The columns come from these runs:
 
-- **Extracted core**: one `signoff run signoff/slimcopy.toml` on the cells of commit 1500609, with both memory cells drawn and extracted (C only) and the other cells as schematics with estimated wire loads. The `.ci/run` of commit 661a967 on the same cells, with the ripple deck at eight periods and the offset deck at three, read every current row within 0.07 nA of it and vout_sensitivity within 0.0003 nA/mV (ripple 25.93 nA at slow, offset -2.25 to 1.83 nA; README).
+- **Extracted core**: one `signoff run signoff/slimcopy.toml` on the cells of commit 1500609, with both memory cells drawn and extracted (C only) and the other cells as schematics with estimated wire loads. The `.ci/run` of commit 661a967 on the same cells, with the ripple deck at eight periods and the offset deck at three, read every current row within 0.1 nA of it and vout_sensitivity within 0.0003 nA/mV (ripple 25.93 nA at slow, offset -2.25 to 1.83 nA; README).
 - **Model**: the model bench of the same run at tt, and `make model-corners` on the same cells at the other corners (sc_memcell extracted). The model_agreement row stands at tt only. A schematic-only run was not made on this circuit.
 
 The model leaves out settling, both loop margins and power. Its offset is the systematic part alone, because its block runs use no mismatch. The noise figures are estimates from .noise of the frozen sample, not a transient noise simulation.

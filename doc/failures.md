@@ -238,7 +238,7 @@ Fix: the copy, vout and ripple decks run at reltol 1e-5, as the settle and model
 
 ## Run-minutes after the reltol fix
 
-In the `.ci/run` on a clean clone of commit 01f2a31 with an empty HOME (eight decks at a time on this 8-core machine, 32.1 minutes of wall time), the decks of both configurations still took 167.5 run-minutes over 79 decks: 30 offset samples 19.3 minutes, loop 18.0, ripple 17.8, sine 14.9, copy 14.3, vout 14.0, settle 10.8, model 5.1, noise 4.6, direct 1.6, sc_memcell's copy 8.1, and the fault reruns 38.9 (T6's gate on ripple 19.2, c4_tenth on copy 13.9, transfer_switch_length on sine 3.6, slave_track_on_phi1 on direct 2.2). The longest deck was settle at slow and -20 C, 341 s.
+Every run in this note has sc_memcell extracted and the other cells as schematics. In the `.ci/run` on a clean clone of commit 01f2a31 with an empty HOME (eight decks at a time on this 8-core machine, 32.1 minutes of wall time), the decks of both configurations still took 167.5 run-minutes over 79 decks: 30 offset samples 19.3 minutes, loop 18.0, ripple 17.8, sine 14.9, copy 14.3, vout 14.0, settle 10.8, model 5.1, noise 4.6, direct 1.6, sc_memcell's copy 8.1, and the fault reruns 38.9 (T6's gate on ripple 19.2, c4_tenth on copy 13.9, transfer_switch_length on sine 3.6, slave_track_on_phi1 on direct 2.2). The longest deck was settle at slow and -20 C, 341 s.
 
 Cause: the loop bench took 221 to 274 s a corner for 60 ac sweeps of 0.5 s each. Every ac run solves its own operating point first, and under the configuration's noopiter that is a gmin stepping from every device off: in a scratch run of the loop deck at sf an op took 4.9 s and each ac after it 5.5 s. Without noopiter the direct iteration from zero fails and the op takes 19 s. The noise and model benches solve the same deck's operating point twice a case. The offset deck ran seven periods for a figure read from window 4 on.
 
@@ -249,8 +249,8 @@ Not taken: a longer maximum time step. On the offset deck at tt, 1714 of 4972 ac
 The `.ci/run` on a clean clone of commit e38cd8d, which has that fix, took 31.1 minutes of wall time and 157.1 run-minutes over the same 79 decks: loop 5.0 minutes, noise 2.9, model 5.0 and the offset samples 16.7, but the decks that did not change ran 5 to 13 % longer than in the run on 01f2a31 (copy 16.2 against 14.3, c4_tenth 15.5 against 13.9, T6's gate on ripple 21.2 against 19.2), so the same deck's time moves with the machine's load, and the margin under 150 was too thin. Cause: the ripple deck ran four periods of start-up ahead of its six scored windows, and the offset deck two more periods than its figure needs.
 
 Second fix, read from the sign-off runs before it was made:
-- The ripple deck runs eight periods and its post skips two. In the ten-period ripple runs of that CI, windows 2 and 3 read within 0.07 nA of windows 8 and 9, which hold the same level at the same ripple polarity, at every corner. `signoff sim` runs at eight periods read 25.93 nA at slow (25.99 at ten) and 23.18 nA at tt (23.17), in 169 s and 154 s (`build/runs/rip8_slow`, `rip8_tt`).
-- The offset deck runs three periods and its post reads window 2. In the 30 samples of the run on 01f2a31, windows 2 to 6 read within 0.032 nA of each other. A `signoff sim` run of the 30 samples at three periods read -2.2489 / +1.8344 nA against -2.2517 / +1.8372 nA at five, in 9.7 run-minutes against 12.9 (`build/runs/off3`, `off5`).
+- The ripple deck runs eight periods and its post skips two. In the ten-period ripple runs of that CI, windows 2 and 3 read within 0.08 nA of windows 8 and 9, which hold the same level at the same ripple polarity, at every corner. `signoff sim` runs at eight periods read 25.93 nA at slow (25.99 at ten) and 23.18 nA at tt (23.17), in 169 s and 154 s (`build/runs/rip8_slow`, `rip8_tt`).
+- The offset deck runs three periods and its post reads window 2. In the 30 samples of the run on 01f2a31, windows 2 to 6 read within 0.035 nA of each other. A `signoff sim` run of the 30 samples at three periods read -2.2489 / +1.8344 nA against -2.2517 / +1.8372 nA at five, in 9.7 run-minutes against 12.9 (`build/runs/off3`, `off5`).
 - The ripple post now refuses a record with fewer than six scored windows, so that every level meets both ripple polarities.
 
 The `.ci/run` on a clean clone of commit 661a967, which has the second fix, passed in 26.0 minutes of wall time, and its 79 decks took 139.0 run-minutes: copy 15.7, sine 15.8, ripple 13.9, vout 13.2, offset 10.3, settle 10.1, sc_memcell's copy 8.3, loop 4.9, model 4.8, noise 3.1, direct 1.5, and the fault reruns 37.3 (T6's gate on ripple 15.9, c4_tenth on copy 15.1, transfer_switch_length on sine 3.9, slave_track_on_phi1 on direct 2.4). The longest deck was settle at slow and -20 C, 319 s. The decks that did not change ran about as long as in the run on e38cd8d (copy at tt 183 s, sine at tt 196 s), and every row read within 0.07 nA of it.
