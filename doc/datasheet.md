@@ -12,7 +12,7 @@ These notes are for the designers of the ADC. Every figure names the run that ma
 | vss | ground | 0 V | |
 | iin | current input | ±20 uA in phi1 | a high-impedance source, normally the previous stage's iout. The pin sits at VBR (1.065 V at fast to 1.175 V at slow) within ±0.15 V at the end of each phase (copy bench of the sign-off run of 1500609) |
 | iout | current output | ±20 uA in phi1 | a node held within VBR ± 0.3 V, normally the next stage's iin. Positive current leaves the pin when positive current entered iin |
-| iref | bias input | 10 uA into the pin | a current from vdd. The pin sits at 0.85 to 0.99 V over the corners (a .op of the stage with both cells extracted and phi1 high) |
+| iref | bias input | 10 uA into the pin | a current from vdd into the common source of the reference split. The pin sits one pMOS gate-source voltage above the sink line vgn, so a source from vdd has its least room at 3.0 V |
 | phi1, phi2 | clock inputs | 0 V to vdd | non-overlapping at 2 MHz. The benches drive them through 200 Ohm with 1 ns edges and 4 ns gaps, and no other timing has been run |
 
 Positive current at iin flows into the stage. The bus voltage VBR is the track voltage of a memory cell at zero input, read on the copy bench at the end of phi1 window 3 in the sign-off run.
