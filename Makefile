@@ -43,10 +43,11 @@ planted: venv gds
 ripple-split: venv gds
 	$(PYTHON) scripts/ripple_split.py --corner tt,slow
 
-# Operating margins at every corner, tables for doc/margins.md
+# Operating margins at every corner and at 3.0 V and 85 C, tables for doc/margins.md
 margins: venv gds
 	signoff sim signoff/slimcopy.toml margins --corner tt,slow,fast,sf,fs -j 5 --out build/margins
-	$(PYTHON) scripts/margins_tables.py build/margins
+	signoff sim signoff/slimcopy.toml margins --corner slow,tt,fast --at vdd=3.0 --at temp=85 -j 3 --out build/margins_hot
+	$(PYTHON) scripts/margins_tables.py build/margins build/margins_hot
 
 # DATASHEET CURVES
 plots: venv gds

@@ -13,11 +13,11 @@ xps7 boost vgn iref iref sg13_hv_pmos w=1u l=4u ng=1      ; as xps1, the booster
 
 * REFERENCE
 xn0 n0 vgn vss vss sg13_hv_nmos w=4.1u l=8u ng=1          ; 2.9 uA at 0.69 uA/um, L = 8 um for the sinks' output resistance
-xn0c vgn vbc n0 vss sg13_hv_nmos w=1.25u l=2u ng=1        ; at the sink cascodes' density, so the reference runs at the sinks' VDS
+xn0c vgn vbc n0 vss sg13_hv_nmos w=5u l=1u ng=1           ; at the sink cascodes' density, so the reference runs at the sinks' VDS
 
 * CASCODE LINE
-xnb2 vbc vbc nb vss sg13_hv_nmos w=0.62u l=2u ng=1        ; at the sink cascodes' density
-xnb1 nb vbc vss vss sg13_hv_nmos w=0.5u l=10u ng=1        ; triode, sets the sinks' VDS near VDSsat + 0.1 V at slow
+xnb2 vbc vbc nb vss sg13_hv_nmos w=2.48u l=1u ng=1        ; at the sink cascodes' density
+xnb1 nb vbc vss vss sg13_hv_nmos w=0.5u l=6u ng=1         ; triode, sets the sinks' VDS near VDSsat + 0.1 V at slow
 
 * VCN STACK
 * vcn is left without a decoupling capacitor. One holds the T3 cascodes' gate kicks for tens of ns, into
@@ -33,11 +33,11 @@ xn1b s1 vgn vss vss sg13_hv_nmos w=18u l=8u ng=2          ; as xn1
 xn1c pd boost s1 vss sg13_hv_nmos w=6u l=0.5u ng=2        ; short, the booster gives the gain; two fingers on one drain stripe keep pd small and 0.1 V above VDSsat at the ripple trough
 xcx1 s1 vdd cap_cmim w=2.5u l=2.5u                        ; 9.4 fF, set by the I0 block run over the corners (source_ripple)
 xn2 s2 vgn vss vss sg13_hv_nmos w=14.4u l=8u ng=2         ; 10 uA into the vcp stack
-xn2c vcp vbc s2 vss sg13_hv_nmos w=4.4u l=2u ng=1         ; as xn1c
-xcx2 s2 vdd cap_cmim w=2.75u l=2.75u                      ; 12 fF, as xcx1 for vcp
+xn2c vcp vbc s2 vss sg13_hv_nmos w=17.6u l=1u ng=2        ; 0.57 uA/um, low VDSsat so that it keeps 0.1 V under vcp at 3.0 V and 85 C
+xcx2 s2 vdd cap_cmim w=3.3u l=3.3u                        ; 16 fF, sized on the stage so that vdd - vcp moves least at 1 MHz
 xn3 s3 vgn vss vss sg13_hv_nmos w=7.2u l=8u ng=1          ; 5 uA into the vcl stack
-xn3c vcl vbc s3 vss sg13_hv_nmos w=2.2u l=2u ng=1         ; as xn1c
-xcx3 s3 vdd cap_cmim w=2.2u l=2.2u                        ; 7.6 fF, as xcx1 for vcl
+xn3c vcl vbc s3 vss sg13_hv_nmos w=8.8u l=1u ng=2         ; as xn2c, under vcl
+xcx3 s3 vdd cap_cmim w=3.4u l=3.4u                        ; 17 fF, as xcx2 for vcl, which also carries the overlap of T4's cascodes to D3
 
 * SINK BOOSTER
 * The vbp sink's cascode is regulated, since its drain follows vdd with only 0.7 V of room at slow. The level
@@ -55,11 +55,11 @@ xpu vbp vbp vdd vdd sg13_hv_pmos w=1.6u l=2u ng=1         ; follower current, a 
 xcpd pd vdd cap_cmim w=20u l=20u                          ; 0.6 pF on vdd, dominant pole of the line loop (lines bench)
 
 * VCP STACK
-xpc1 midp vcp vdd vdd sg13_hv_pmos w=0.8u l=2u ng=1       ; triode, sets the I0 device's VSD near 0.7 V
+xpc1 midp vcp vdd vdd sg13_hv_pmos w=0.8u l=1.9u ng=1     ; triode, sets the I0 device's VSD near 0.6 V
 xpc2 vcp vcp midp vdd sg13_hv_pmos w=2.4u l=1u ng=1       ; at the I0 cascode's density
 
 * VCL STACK
-xpl1 midl vcl vdd vdd sg13_hv_pmos w=0.4u l=2.6u ng=1     ; triode, sets T4's VSD; vcl 0.87 V at slow keeps xn3c 0.1 V above VDSsat at the ripple trough
+xpl1 midl vcl vdd vdd sg13_hv_pmos w=0.4u l=2.3u ng=1     ; triode, sets T4's VSD; leaves 0.1 V over VDSsat to xn3c at 3.0 V and 85 C and to T4 at slow
 xpl2 vcl vcl midl vdd sg13_hv_pmos w=1.05u l=0.4u ng=1    ; at T4's cascode density at 95 uA
 
 * VB6 STACK

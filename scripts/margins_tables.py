@@ -4,6 +4,8 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "slow", "fast", "sf", "fs")
+# The hot crossings at 3.0 V, from a second run of the bench with --at vdd=3.0 --at temp=85
+HOT = {"slow": "ss, 3.0 V, 85 C", "tt": "tt, 3.0 V, 85 C", "fast": "ff, 3.0 V, 85 C"}
 FIGURE_LINE = re.compile(r"^([a-z]\w*) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$", re.M | re.I)
 CASES = (30, 70)
 
@@ -39,15 +41,27 @@ STRAYS = (
 )
 
 
+def read_log(path):
+    if not path.exists():
+        raise SystemExit(f"margins_tables: no {path}")
+    figures = {name: float(value) for name, value in FIGURE_LINE.findall(path.read_text())}
+    if not figures:
+        raise SystemExit(f"margins_tables: {path} holds no figure")
+    return figures
+
+
 def read_run(folder):
+    return {corner: read_log(Path(folder) / "spec" / "margins" / corner / "command.log") for corner in CORNERS}
+
+
+def read_hot(folder):
+    # Run folders are named after the corner and the values that --at changed, as slow_temp_85.0
     figures = {}
-    for corner in CORNERS:
-        path = Path(folder) / "spec" / "margins" / corner / "command.log"
-        if not path.exists():
-            raise SystemExit(f"margins_tables: no {path}")
-        figures[corner] = {name: float(value) for name, value in FIGURE_LINE.findall(path.read_text())}
-        if not figures[corner]:
-            raise SystemExit(f"margins_tables: {path} holds no figure")
+    for corner, label in HOT.items():
+        found = sorted((Path(folder) / "spec" / "margins").glob(f"{corner}_*/command.log"))
+        if len(found) != 1:
+            raise SystemExit(f"margins_tables: {len(found)} runs of {corner} in {folder}, one expected")
+        figures[label] = read_log(found[0])
     return figures
 
 
@@ -80,12 +94,28 @@ def biasgen_table(figures):
     return lines
 
 
+def hot_table(figures):
+    names = [name for name in figures[HOT["slow"]] if name.startswith("biasgen_")]
+    columns = list(HOT.values())
+    lines = ["| Device | " + " | ".join(columns) + " |", "|---|" + "---|" * len(columns),
+             "| every biased device | " + " | ".join(number(figures[column]["saturation_mv"]) for column in columns)
+             + " |"]
+    for name in names:
+        values = [figures[column].get(name) for column in columns]
+        if None in values:
+            raise SystemExit(f"margins_tables: no {name} at some hot crossing")
+        lines.append(f"| {name[len('biasgen_'):-len('_mv')]} | " + " | ".join(number(value) for value in values) + " |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/margins_tables.py",
                                      description="Tables of doc/margins.md from one margins run at every corner.")
     parser.add_argument("folder", help="the --out folder of `signoff sim signoff/slimcopy.toml margins`")
+    parser.add_argument("hot", help="the --out folder of the same bench at slow, tt and fast with 3.0 V and 85 C")
     arguments = parser.parse_args(argv)
     figures = read_run(arguments.folder)
+    hot = read_hot(arguments.hot)
 
     blocks = [
         ["| Least VDS - VDSsat (mV) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS),
@@ -94,6 +124,7 @@ def main(argv=None):
         table(figures, HOLD, "Slave's load after 500 ns of hold"),
         table(figures, STRAYS, "Strays (fF)"),
         biasgen_table(figures),
+        hot_table(hot),
     ]
     sys.stdout.write("\n\n".join("\n".join(block) for block in blocks) + "\n")
     return 0

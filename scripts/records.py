@@ -23,6 +23,18 @@ CROSSINGS = (
     ("ff with wcs passives", "ff_wcs", {}),
 )
 CROSSING_BENCHES = ("copy", "vout", "loop", "margins", "source_ripple")
+
+# Held ripple at both ends of the supply and temperature ranges, on slow, typical and fast
+# transistors, with each corner's own passives.
+RIPPLE_CROSSINGS = (
+    ("ss, 3.0 V, 85 C", "slow", {"temp": "85"}),
+    ("tt, 3.0 V, 85 C", "tt", {"vdd": "3.0", "temp": "85"}),
+    ("ff, 3.0 V, 85 C", "fast", {"vdd": "3.0"}),
+    ("ss, 3.6 V, -20 C", "slow", {"vdd": "3.6"}),
+    ("tt, 3.6 V, -20 C", "tt", {"vdd": "3.6", "temp": "-20"}),
+    ("ff, 3.6 V, -20 C", "fast", {"temp": "-20"}),
+)
+RIPPLE_FIGURES = ("ripple.ripple_na", "ripple.ripple_0_na", "ripple.ripple_90_na")
 SHOWN = ("copy.error_na", "vout.sensitivity_na_per_mv", "loop.pm_track_deg", "loop.pm_hold_deg",
          "loop.pm_booster_deg", "margins.saturation_mv", "margins.t5_overdrive_mv",
          "source_ripple.i0_ripple_na")
@@ -118,6 +130,9 @@ def crossings(jobs, reuse=False):
     for title, corner, at in CROSSINGS:
         name = corner + "".join(f"_{key}{value}" for key, value in at.items())
         tasks += [(title, corner, at, bench, BUILD / name / bench) for bench in CROSSING_BENCHES]
+    for title, corner, at in RIPPLE_CROSSINGS:
+        name = corner + "".join(f"_{key}{value}" for key, value in at.items())
+        tasks.append((title, corner, at, "ripple", BUILD / name / "ripple"))
     for task in tasks:
         task[4].parent.mkdir(parents=True, exist_ok=True)
 
@@ -144,7 +159,7 @@ def crossings(jobs, reuse=False):
     for title, _, _ in CROSSINGS:
         figures, states = {}, {}
         for task, (found, state) in zip(tasks, results):
-            if task[0] == title:
+            if task[0] == title and task[3] != "ripple":
                 figures.update(found)
                 states.update(state)
         lines += [f"## {title}", "", "| Figure | Value | Row |", "|---|---|---|"]
@@ -152,7 +167,25 @@ def crossings(jobs, reuse=False):
             if figure in figures:
                 lines.append(f"| {figure} | {figures[figure]:.4g} | {judged(figure, figures[figure], bounds)} |")
         lines += ["", *[f"- {row}: {state}" for row, state in states.items() if "stretch" not in row], ""]
-    (ROOT / "doc" / "crossings.md").write_text("\n".join(lines))
+
+    lines += [
+        "## Held ripple",
+        "",
+        "The ripple bench with 100 mV, 1 MHz on the stage's vdd, at both ends of the supply and temperature",
+        "ranges. Slow transistors run with wcs passives and fast ones with bcs, as in their corners.",
+        "",
+        "| Crossing | ripple_na | ripple_0_na | ripple_90_na | Row |",
+        "|---|---|---|---|---|",
+    ]
+    for title, _, _ in RIPPLE_CROSSINGS:
+        found = {}
+        for task, (figures, _) in zip(tasks, results):
+            if task[0] == title and task[3] == "ripple":
+                found = figures
+        shown = [f"{found[name]:.4g}" if name in found else "no figure" for name in RIPPLE_FIGURES]
+        state = judged(RIPPLE_FIGURES[0], found[RIPPLE_FIGURES[0]], bounds) if RIPPLE_FIGURES[0] in found else ""
+        lines.append(f"| {title} | " + " | ".join(shown) + f" | {state} |")
+    (ROOT / "doc" / "crossings.md").write_text("\n".join(lines) + "\n")
 
 
 def precision(jobs, reuse=False):
