@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it by hand. Each finding below is a failing case that was shown in that reading, with the fix that went into the circuit or the benches and the run that covers it. A second reading of the plan added N1 to N3, and the review of the plan's revision added R14 to R18. The circuit designed for that revision (a D3 loop, bias-line loops and a regulated storage cascode) was read once more before it was built in full, by working cases through it with the gm/ID tables and block runs, which added R19 to R21. The plan's revision after the drawn core added R22 to R26, and its circuit (the track-regulated load and the quiet bias lines), once sized, was read by working cases through it with `signoff sim` runs and scratch decks, which added R27 to R31. Its first build was taken back, and the runs that traced why added R32 to R36. The restored load, once sized again, was read by working cases through it (headroom at slow and fast, both step directions, the gaps, start-up from a supply ramp, each loop, the strays, power and run time), which added R37 to R41. R42 to R46 belong to the plan's noise step, which is not built yet, and R47 came from the datasheet's pins table.
+The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it by hand. Each finding below is a failing case that was shown in that reading, with the fix that went into the circuit or the benches and the run that covers it. A second reading of the plan added N1 to N3, and the review of the plan's revision added R14 to R18. The circuit designed for that revision (a D3 loop, bias-line loops and a regulated storage cascode) was read once more before it was built in full, by working cases through it with the gm/ID tables and block runs, which added R19 to R21. The plan's revision after the drawn core added R22 to R26, and its circuit (the track-regulated load and the quiet bias lines), once sized, was read by working cases through it with `signoff sim` runs and scratch decks, which added R27 to R31. Its first build was taken back, and the runs that traced why added R32 to R36. The restored load, once sized again, was read by working cases through it (headroom at slow and fast, both step directions, the gaps, start-up from a supply ramp, each loop, the strays, power and run time), which added R37 to R41. R42 to R46 belong to the plan's noise step, which is not built yet. R47 came from the datasheet's pins table and R48 from the ripple bench at slow, 3.0 V and 85 C.
 
 The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, and the states from R22 on those of the sign-off run of the cells of commit 1500609 described in the README (sc_memcell extracted, the other cells as schematics) or of the margins run in doc/margins.md, except where another run is named. No limit was eased for any fix.
 
@@ -267,6 +267,12 @@ The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, 
      - The pins table says so, without a figure.
      - datasheet pins table
      - fixed
+   * - R48
+     - At ss, 3.0 V, 85 C xn2c and xn3c sit in triode and the ripple bench reads 76.5 nA.
+     - high
+     - Sink cascodes at a quarter density, vcl and vcp raised, xcx2 and xcx3 resized.
+     - ripple_slow_hot, margins run
+     - fixed, 31.6 nA
    * - N1
      - 100 mV, 1 MHz ripple in track moves D3 with vdd, since T4 is a diode to vdd. CM then carries about 126 nA into G, which is stored, and T4 keeps the same excess when T5 opens, so each cell holds about (1 + k) x 126 nA and the output about 300 nA.
      - high

@@ -254,3 +254,25 @@ Second fix, read from the sign-off runs before it was made:
 - The ripple post now refuses a record with fewer than six scored windows, so that every level meets both ripple polarities.
 
 The `.ci/run` on a clean clone of commit 661a967, which has the second fix, passed in 26.0 minutes of wall time, and its 79 decks took 139.0 run-minutes: copy 15.7, sine 15.8, ripple 13.9, vout 13.2, offset 10.3, settle 10.1, sc_memcell's copy 8.3, loop 4.9, model 4.8, noise 3.1, direct 1.5, and the fault reruns 37.3 (T6's gate on ripple 15.9, c4_tenth on copy 15.1, transfer_switch_length on sine 3.9, slave_track_on_phi1 on direct 2.4). The longest deck was settle at slow and -20 C, 319 s. The decks that did not change ran about as long as in the run on e38cd8d (copy at tt 183 s, sine at tt 196 s), and every row read within 0.07 nA of it.
+
+## Held ripple with slow transistors at 3.0 V and 85 C
+
+The locked corners run slow transistors at 3.0 V only at -20 C. With the ripple bench run at slow and 85 C (`signoff sim` on the cells of commit 5d08727, sc_memcell extracted), the row read 76.5 nA against 40 nA: 70.4 nA at 0 degrees and 31.7 nA at 90 degrees, with part of the ripple rectified into a shift. The margins bench there put the vcp and vcl sinks' cascodes, xn2c and xn3c, 57 and 145 mV inside triode (xn2c already 36 mV short with typical transistors at 3.0 V and 85 C). vcp and vcl hang from vdd through pMOS stacks and fall by about 0.2 V from -20 to 85 C, while vbc is referenced to ground. The sink cascodes ran at VGS - VT near 0.4 V, so they took about 0.33 V of VDSsat out of a vcl of 0.63 V. With the cascodes in triode the sinks' currents follow vdd, and vcp and vcl carry the ripple into the I0, Ib and T4 cascodes. Neither the crossings record nor the margins run had a slow corner at 3.0 V and 85 C. The row ripple_slow_hot in signoff/slimcopy.toml now holds the ripple bench there.
+
+Fix, in sc_biasgen:
+- The cascodes at the sinks' cascode density (xn0c, xnb2, xn2c, xn3c) run at L = 1 um and four times the width, and xnb1 is 6 um long instead of 10 um, so that the sinks keep 0.11 to 0.13 V over VDSsat while the cascodes lose about 0.15 V of VDSsat.
+- xpl1 is 2.3 um long instead of 2.6 um, which raises vcl by about 0.1 V, and xpc1 1.9 um instead of 2.0 um, which raises vcp by about 35 mV.
+- The wider cascodes' overlap to vbc loads vcl and vcp. With the old xcx2 and xcx3 the 1 MHz error of vdd - vcp in the stage rose from 32 to 227 uV at tt. xcx2 (16 fF) and xcx3 (17 fF) are sized on a scratch copy of the stage's ripple deck (the 1 MHz part of the line error, the run with ripple against the run without), where vdd - vcl now moves 51 to 74 uV at tt, slow and ss, 3.0 V, 85 C against 717 to 991 uV before.
+
+A lower T4 VSD costs held ripple at the cold corners, so vcl is raised no further than every device of the bias generator needs for 0.1 V. Scratch copies of the project (`signoff sim`, nothing of them kept) read the ripple bench at tt, slow and ss, 3.0 V, 85 C as follows, in nA:
+
+| Change | tt | slow | ss, 3.0 V, 85 C |
+|---|---|---|---|
+| cells of 5d08727 (tt and slow from the `.ci/run` of 661a967, on the same cells) | 23.2 | 25.9 | 76.5 |
+| cascodes widened, xcx sized, no raise | 23.1 | 26.4 | 36.6 |
+| and vcp raised | 22.9 | 26.3 | 35.6 |
+| cascodes widened, xcx sized, xpl1 2.4 um, vcp not raised | 23.9 | 27.6 | 32.5 |
+| cascodes widened, xcx sized, xpl1 2.2 um, vcp raised | 24.9 | 29.2 | 31.9 |
+| cascodes widened, old xcx, xpl1 2.2 um, vcp raised | 28.6 | 31.8 | 33.7 |
+
+On the cells of commit de1af61 (`signoff sim` of the ripple bench) the row reads 24.5 nA at tt, 28.0 nA at slow and 23.5 to 25.8 nA at fast, sf and fs, and ripple_slow_hot reads 31.6 nA. The margins run at the five corners and at ss, tt and ff with 3.0 V and 85 C keeps xn2c at 129 mV and xn3c at 104 mV at their least (doc/margins.md), and the ripple bench reads 25.1 to 31.6 nA at ss, tt and ff at 3.0 V, 85 C and at 3.6 V, -20 C (doc/crossings.md). T4 keeps 189 mV over VSDsat at slow (255 mV before), and Ib's cascode at fast 40 mV (12 mV before, R29).
