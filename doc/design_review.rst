@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it by hand. Each finding below is a failing case that was shown in that reading, with the fix that went into the circuit or the benches and the run that covers it. A second reading of the plan added N1 to N3, and the review of the plan's revision added R14 to R18. The circuit designed for that revision (a D3 loop, bias-line loops and a regulated storage cascode) was read once more before it was built in full, by working cases through it with the gm/ID tables and block runs, which added R19 to R21. The plan's revision after the drawn core added R22 to R26, and its circuit (the track-regulated load and the quiet bias lines), once sized, was read by working cases through it with `signoff sim` runs and scratch decks, which added R27 to R31. Its first build was taken back, and the runs that traced why added R32 to R36. The restored load, once sized again, was read by working cases through it (headroom at slow and fast, both step directions, the gaps, start-up from a supply ramp, each loop, the strays, power and run time), which added R37 to R41. R42 to R46 belong to the plan's noise step, which is not built yet. R47 came from the datasheet's pins table and R48 from the ripple bench at slow, 3.0 V and 85 C.
 
-The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, and the states from R22 on those of the sign-off run of the cells of commit 1500609 described in the README (sc_memcell extracted, the other cells as schematics) or of the margins run in doc/margins.md, except where another run is named. No limit was eased for any fix.
+The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, and the states from R22 on those of the sign-off run of the cells of commit 1500609 (sc_memcell extracted, the other cells as schematics) or of the margins run in doc/margins.md, except where another run is named. The runs on the cells of de1af61 are the `signoff sim` runs described in the README. No limit was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +152,7 @@ The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, 
      - high
      - T4's cascode narrowed, D3 on its middle stripe, Ib's cascode, Sb and T5 at minimum, wire loads of 0.2 fF on g4, 1 fF on Y and 3 fF on D3.
      - ripple bench at every corner, strays printed by the margins bench
-     - fixed for the row, ripple 22.2 to 26.0 nA (the sign-off run of 1500609). The stray targets themselves are still missed (R40)
+     - fixed for the row, ripple 23.5 to 28.0 nA (runs on the cells of de1af61). The stray targets themselves are still missed (R40)
    * - R24
      - Most of T5's charge lands on C4 once T5 opens onto Y, so the signal-dependent gain error grows 1.5 to 2 times (45 to 60 nA at fast), and Sb on the raw phase would pass Y's swing into D3 while G still tracks.
      - high
@@ -164,7 +164,7 @@ The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, 
      - high
      - T5's pMOS half conducts where the nMOS half is weak, so T4 widens to 8/1 um.
      - margins bench: T6's window and each half of T5 at both signal ends
-     - fixed. T6's window reads at least 0.21 V (slow, 70 uA), and T5 conducts through its better half by at least 0.50 V at every corner (margins run)
+     - fixed. T6's window reads at least 0.20 V (slow, 70 uA), and T5 conducts through its better half by at least 0.50 V at every corner (margins run)
    * - R26
      - vcl and vcp cannot use a pMOS follower at 3.0 V, and vcl's 3.7 mV per 100 mV reaches I4 in hold.
      - medium
@@ -188,13 +188,13 @@ The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, 
      - low
      - Give Ib's cascode a lower gate or more width, so that it keeps 0.1 V at fast at 30 uA.
      - margins bench at fast, copy bench at fast
-     - open. Ib's cascode keeps 12 mV at fast (margins run), and the copy row reads 7.2 nA at fast (the sign-off run of 1500609)
+     - open. Ib's cascode keeps 40 mV at fast (margins run), and the copy row reads 8.3 nA at fast (runs on the cells of de1af61)
    * - R30
      - At slow the vcl sink's cascode xn3c sits 74 mV inside triode and its sink keeps 90 mV, since vcl sits at 0.57 V.
      - low
      - vcl is raised (xpl1 2.6 um long, xpl2 1.05/0.4 um) to about 0.87 V at slow.
      - margins bench at slow, line_ripple at slow
-     - fixed. xn3c keeps at least 0.22 V above VDSsat at slow (margins run)
+     - fixed. xn3c keeps at least 0.43 V above VDSsat at slow, and 0.10 V with slow transistors at 3.0 V and 85 C (margins run, R48)
    * - R31
      - Y carries 2.75 fF of device capacitance to ground-referenced nodes at slow, 3.75 fF with its wire, against 3 fF, about 3.2 nA of held ripple against a 2.5 nA share.
      - low
@@ -212,7 +212,7 @@ The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, 
      - high
      - vcl is raised until every sink and cascode of the generator keeps 0.1 V above VDSsat at slow across the ripple's trough, and T4's cascode is shortened to 20/0.4 um so that T4 keeps its headroom.
      - margins bench prints xn3c and every sink at slow; ripple bench at every corner
-     - fixed. Ripple reads 26.0 nA at slow and 22.2 to 24.3 nA at the other corners (the sign-off run of 1500609), and T4 keeps at least 0.25 V at slow (margins run)
+     - fixed. Ripple reads 28.0 nA at slow and 23.5 to 25.8 nA at the other corners (runs on the cells of de1af61), and T4 keeps at least 0.19 V at slow (margins run)
    * - R34
      - With the lines ideal, tt and slow still read 25 to 26 nA at 90 degrees, three times the 8 nA budgeted for vcl and T4's gate in hold.
      - high
@@ -236,7 +236,7 @@ The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, 
      - medium
      - Raise C4 no further. Split the 90 degree part at slow with ideal stand-ins for vcn, Ib's source lines and D3's strays in hold, since T3 near triode (R39) makes I3 follow vcn.
      - ripple bench at every corner, the path split at tt and slow
-     - open. The row is met with 14 nA of margin (ripple runs at slow with C4 at 2.5 and 1.5 pF on the cells of 1500609)
+     - open. The row is met with 12.0 nA of margin and ripple_slow_hot with 8.4 nA (runs on the cells of de1af61)
    * - R38
      - The delay resistors make phi1d lag phi1 by only 0.41 ns at fast, 0.51 ns at fs and 0.62 ns at slow at half swing, against about 1 ns in the plan. With 1 ns edges T5's pMOS half stops conducting only 0.35 to 0.41 ns before the track switch opens, and with 3 ns edges at slow only 0.16 ns.
      - medium
@@ -278,7 +278,7 @@ The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, 
      - high
      - D3 must be held at a ground-referenced level in track while T4's gate follows vdd, and CD3 x dVdd/dt belongs in the ripple budget.
      - ripple bench at every corner
-     - fixed by the track-regulated load, ripple 22.2 to 26.0 nA over the corners (sign-off run of 1500609)
+     - fixed by the track-regulated load, ripple 23.5 to 28.0 nA over the corners (runs on the cells of de1af61)
    * - N2
      - The 1 MHz ripple is half the clock, so one ripple phase locked to the clock can read near zero at the sampling instants.
      - high

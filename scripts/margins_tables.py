@@ -83,27 +83,16 @@ def table(figures, rows, title):
     return lines
 
 
-def biasgen_table(figures):
-    names = [name for name in figures["tt"] if name.startswith("biasgen_")]
-    lines = ["| Device | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for name in names:
-        values = [figures[corner].get(name) for corner in CORNERS]
-        if None in values:
-            raise SystemExit(f"margins_tables: no {name} at some corner")
-        lines.append(f"| {name[len('biasgen_'):-len('_mv')]} | " + " | ".join(number(value) for value in values) + " |")
-    return lines
-
-
-def hot_table(figures):
-    names = [name for name in figures[HOT["slow"]] if name.startswith("biasgen_")]
-    columns = list(HOT.values())
-    lines = ["| Device | " + " | ".join(columns) + " |", "|---|" + "---|" * len(columns),
-             "| every biased device | " + " | ".join(number(figures[column]["saturation_mv"]) for column in columns)
-             + " |"]
+def biasgen_table(figures, columns, least=False):
+    names = [name for name in figures[columns[0]] if name.startswith("biasgen_")]
+    lines = ["| Device | " + " | ".join(columns) + " |", "|---|" + "---|" * len(columns)]
+    if least:
+        lines.append("| every biased device | "
+                     + " | ".join(number(figures[column]["saturation_mv"]) for column in columns) + " |")
     for name in names:
         values = [figures[column].get(name) for column in columns]
         if None in values:
-            raise SystemExit(f"margins_tables: no {name} at some hot crossing")
+            raise SystemExit(f"margins_tables: no {name} at some corner")
         lines.append(f"| {name[len('biasgen_'):-len('_mv')]} | " + " | ".join(number(value) for value in values) + " |")
     return lines
 
@@ -123,8 +112,8 @@ def main(argv=None):
         table(figures, TRACK, "Miller load in track"),
         table(figures, HOLD, "Slave's load after 500 ns of hold"),
         table(figures, STRAYS, "Strays (fF)"),
-        biasgen_table(figures),
-        hot_table(hot),
+        biasgen_table(figures, CORNERS),
+        biasgen_table(hot, list(HOT.values()), least=True),
     ]
     sys.stdout.write("\n\n".join("\n".join(block) for block in blocks) + "\n")
     return 0

@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/slimcopy.toml"
 CORNERS = ("tt", "slow", "fast", "sf", "fs")
 VOUT_CORNERS = ("tt", "fast")  # fast is the worst corner of the vout row
-SKIP = 4  # start-up windows, as in the measurements
+SKIP = 4  # start-up windows of the copy deck, as in its measurement
+RIPPLE_SKIP = 2  # start-up windows of the eight-period ripple deck, as in slimcopy.ripple
 
 # The ripple deck runs its second ripple case at rphase = 90 whatever rphase is set to. Output
 # windows alternate by 180 degrees of ripple, so these three runs cover every multiple of 45 degrees.
@@ -182,9 +183,9 @@ def ripple_points(folder, rphase):
         ripple.check_same_record(clean, samples, name)
 
         # Output window n holds the input of window n-1.
-        errors = (samples.outputs - clean.outputs)[SKIP:]
-        levels = clean.inputs[SKIP - 1 : -1]
-        phases = np.round(phase + 360 * RIPPLE_FREQUENCY * (rise[SKIP:] - rise[0])) % 360
+        errors = (samples.outputs - clean.outputs)[RIPPLE_SKIP:]
+        levels = clean.inputs[RIPPLE_SKIP - 1 : -1]
+        phases = np.round(phase + 360 * RIPPLE_FREQUENCY * (rise[RIPPLE_SKIP:] - rise[0])) % 360
         points += zip(phases, levels, errors)
     return points
 
@@ -253,7 +254,8 @@ def main(argv=None):
     try:
         simulate("copy", CORNERS, out / "copy", reuse=arguments.reuse)
         simulate("vout", VOUT_CORNERS, out / "vout", reuse=arguments.reuse)
-        simulate("ripple", ("tt",), out / "ripple", at={"rphase": ",".join(map(str, RIPPLE_PHASES))},
+        # The temperature is set, since signoff sim otherwise adds the 85 C of the ripple_slow_hot row.
+        simulate("ripple", ("tt",), out / "ripple", at={"rphase": ",".join(map(str, RIPPLE_PHASES)), "temp": "27"},
                  reuse=arguments.reuse)
 
         table = plot_copy(out / "copy", doc / "copy_error.png")

@@ -25,23 +25,25 @@ CROSSINGS = (
 CROSSING_BENCHES = ("copy", "vout", "loop", "margins", "source_ripple")
 
 # Held ripple at both ends of the supply and temperature ranges, on slow, typical and fast
-# transistors, with each corner's own passives.
+# transistors, with each corner's own passives. Supply and temperature are both given, since
+# signoff sim adds the 85 C of the ripple_slow_hot row to a ripple run that sets no temperature.
 RIPPLE_CROSSINGS = (
-    ("ss, 3.0 V, 85 C", "slow", {"temp": "85"}),
+    ("ss, 3.0 V, 85 C", "slow", {"vdd": "3.0", "temp": "85"}),
     ("tt, 3.0 V, 85 C", "tt", {"vdd": "3.0", "temp": "85"}),
-    ("ff, 3.0 V, 85 C", "fast", {"vdd": "3.0"}),
-    ("ss, 3.6 V, -20 C", "slow", {"vdd": "3.6"}),
+    ("ff, 3.0 V, 85 C", "fast", {"vdd": "3.0", "temp": "85"}),
+    ("ss, 3.6 V, -20 C", "slow", {"vdd": "3.6", "temp": "-20"}),
     ("tt, 3.6 V, -20 C", "tt", {"vdd": "3.6", "temp": "-20"}),
-    ("ff, 3.6 V, -20 C", "fast", {"temp": "-20"}),
+    ("ff, 3.6 V, -20 C", "fast", {"vdd": "3.6", "temp": "-20"}),
 )
 RIPPLE_FIGURES = ("ripple.ripple_na", "ripple.ripple_0_na", "ripple.ripple_90_na")
 SHOWN = ("copy.error_na", "vout.sensitivity_na_per_mv", "loop.pm_track_deg", "loop.pm_hold_deg",
          "loop.pm_booster_deg", "margins.saturation_mv", "margins.t5_overdrive_mv",
          "source_ripple.i0_ripple_na")
 
-# Precision decks, rerun at a tighter reltol. Settling is judged at slow only.
-PRECISION = (("copy", "tt", {}), ("vout", "tt", {}), ("ripple", "tt", {}), ("settle", "slow", {"temp": "85"}),
-             ("model", "tt", {}))
+# Precision decks, rerun at a tighter reltol. Settling is judged at slow only. Every ripple run sets
+# its temperature, since signoff sim otherwise adds the 85 C of the ripple_slow_hot row.
+PRECISION = (("copy", "tt", {}), ("vout", "tt", {}), ("ripple", "tt", {"temp": "27"}),
+             ("settle", "slow", {"temp": "85"}), ("model", "tt", {}))
 PRECISION_FIGURES = {"copy": "error_na", "vout": "sensitivity_na_per_mv", "ripple": "ripple_na",
                      "settle": "settle_ns", "model": "agreement_na"}
 # Each precision deck's own reltol, and the tighter one that it is rerun at
@@ -51,7 +53,7 @@ RELTOL = {"copy": ("1e-5", "2e-7"), "vout": ("1e-5", "2e-7"), "ripple": ("1e-5",
 # Planted cases, each a deliberate test bug under tests/faults that must miss the named row.
 PLANTED = (
     ("unsettled_t4", "settling", "slow", {"temp": "85"}),
-    ("c4_reversed", "ripple", "tt", {}),
+    ("c4_reversed", "ripple", "tt", {"temp": "27"}),
 )
 
 
@@ -252,6 +254,8 @@ def planted(jobs, reuse=False):
         "and the other cells as schematics. Each case is",
         "a deliberate test bug under tests/faults, applied to a copy of the project, and its bench must",
         "miss the row that it guards.",
+        *(["Runs already in build/records were read (`--reuse`), each made by a `signoff sim` command",
+           "like the script's (one corner, the same --at values), whose command line heads its log."] if reuse else []),
         "",
         "| Case | Row | Figure | Corner | Clean figure | Planted figure | State |",
         "|---|---|---|---|---|---|---|",

@@ -3,11 +3,13 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "build" / "records" / "ripple_split"
+LIMITS = ROOT / "signoff" / "slimcopy.limits.toml"
 FIGURE_LINE = re.compile(r"^(ripple\w*) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$", re.M | re.I)
 VDD_LINES = ("vbp", "vcp", "vcl")  # held against vdd
 GROUND_LINES = ("vcn", "vb6")  # held against ground
@@ -165,15 +167,23 @@ def study_cells(text, gate=()):
 
 # RUNS
 
+def corner_temperature(corner):
+    corners = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    if corner not in corners:
+        raise SplitError(f"no corner {corner} in {LIMITS}")
+    return corners[corner]["temp"]
+
+
 def bench_run(build, corner, jobs):
+    # The temperature is set, since signoff sim otherwise adds the 85 C of the ripple_slow_hot row.
     out = build / f"{corner}_bench"
     command = ["signoff", "sim", "signoff/slimcopy.toml", "ripple", "--corner", corner, "--out", str(out),
-               "-j", str(jobs)]
+               "-j", str(jobs), "--at", f"temp={corner_temperature(corner)}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    folder = out / "spec" / "ripple" / corner
-    if not (folder / "run.sp").exists():
-        raise SplitError(f"{' '.join(command)} left no run.sp: {result.stdout[-400:]}{result.stderr[-400:]}")
-    return out, folder
+    folders = sorted((out / "spec" / "ripple").glob(f"{corner}*/run.sp"))
+    if len(folders) != 1:
+        raise SplitError(f"{' '.join(command)} left {len(folders)} run.sp: {result.stdout[-400:]}{result.stderr[-400:]}")
+    return out, folders[0].parent
 
 
 def bench_figures(folder):

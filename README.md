@@ -35,42 +35,43 @@ The sizes come from the gm/ID tables in `sizing/tables`, which `sizing/gmid.py` 
 
 ## Results
 
-The stage has the track-regulated Miller load, a regulated storage cascode in sc_memcell, C4 at 2.5 pF and the quiet-line bias generator with vcl raised. The figures come from the `.ci/run` on a clean clone of commit 661a967 with an empty HOME (run folder `build/signoff`, not kept), with both memory cells extracted from the drawn layout (C only) and the other cells as schematics with estimated wire loads. The cells are those of commit 1500609. That run met every binding row at every corner, and `signoff run signoff/slimcopy.toml` ended in SIGNOFF OPEN with only the listed transfer_switch_length fault open. The sign-off run of 1500609, with the ripple and offset decks at ten periods and the copy, vout, ripple and offset decks at reltol 1e-6, read the same current rows within 0.1 nA and vout_sensitivity within 0.0003 nA/mV. The circuit of commit 966044a (the first circuit's Miller amplifier with the same bias generator) is given beside it.
+The stage has the track-regulated Miller load, a regulated storage cascode in sc_memcell, C4 at 2.5 pF and the quiet-line bias generator, whose vcp and vcl sinks have low-density cascodes that stay saturated at 3.0 V and 85 C. The figures come from `signoff sim` runs of every bench of the stage's rows on the cells of commit de1af61, each at the corners of its rows (run folders under `build/runs`, not kept), with both memory cells extracted from the drawn layout (C only) and the other cells as schematics with estimated wire loads. They meet every binding row at every corner, and the project's own row ripple_slow_hot (the ripple bench with slow transistors at 3.0 V and 85 C) as well. The circuit of commit 966044a (the first circuit's Miller amplifier with an earlier bias generator) is given beside it.
 
-| Row | Limit | Extracted core, 661a967 | Extracted core, 966044a | Status |
+| Row | Limit | Extracted core, de1af61 | Extracted core, 966044a | Status |
 |---|---|---|---|---|
-| copy_error | at most 40 nA | 3.54 to 7.47 (tt 5.56) | 19.9 to 29.4 (tt 24.0) | met |
-| offset | -100 to 100 nA | -2.25 to 1.83 | -3.14 to 2.89 | met |
-| vout_sensitivity | at most 0.1 nA/mV | 0.0062 to 0.0265 (tt 0.0062) | 0.0058 to 0.0263 (tt 0.0058) | met |
+| copy_error | at most 40 nA | 3.46 to 8.28 (tt 4.47) | 19.9 to 29.4 (tt 24.0) | met |
+| offset | -100 to 100 nA | -2.23 to 1.83 | -3.14 to 2.89 | met |
+| vout_sensitivity | at most 0.1 nA/mV | 0.0071 to 0.0280 (tt 0.0071) | 0.0058 to 0.0263 (tt 0.0058) | met |
 | settling | at most 200 ns | 120 (-20 C) and 150 (85 C) | 130 and 150 | met |
-| ripple | at most 40 nA | 22.2 to 25.9 (tt 23.2) | 319 to 381 (tt 348) | met |
-| pm_track | at least 50 deg | 68.7 to 69.5 (tt 69.2) | 76.6 to 80.0 (tt 78.2) | met |
-| pm_hold | at least 50 deg | 79.0 to 85.4 (tt 81.4) | 70.6 to 71.9 (tt 71.1) | met |
+| ripple | at most 40 nA | 23.5 to 28.0 (tt 24.5) | 319 to 381 (tt 348) | met |
+| ripple_slow_hot (own row) | at most 40 nA | 31.6 (slow, 85 C) | not run | met |
+| pm_track | at least 50 deg | 68.9 to 69.7 (tt 69.4) | 76.6 to 80.0 (tt 78.2) | met |
+| pm_hold | at least 50 deg | 79.2 to 82.8 (tt 80.0) | 70.6 to 71.9 (tt 71.1) | met |
 | power | at most 1.3 mW | 1.123 | 1.114 | met |
-| function_tt | at most 100 nA | 5.43 | 23.6 | met |
-| function | at most 100 nA | 3.26 to 7.34 (tt 5.43) | 19.6 to 28.8 (tt 23.6) | met |
-| model_agreement | at most 10 nA | 2.43 | 1.00 | met |
-| direct_function (own row) | at most 100 nA | 7.28 (tt) | 26.8 (tt) | met |
+| function_tt | at most 100 nA | 4.35 | 23.6 | met |
+| function | at most 100 nA | 3.33 to 7.61 (tt 4.35) | 19.6 to 28.8 (tt 23.6) | met |
+| model_agreement | at most 10 nA | 2.48 | 1.00 | met |
+| direct_function (own row) | at most 100 nA | 6.11 (tt) | 26.8 (tt) | met |
 | direct_bus (own row) | at most 0.5 V | 0.133 (tt) | 0.133 (tt) | met |
-| copy_error_stretch (stretch) | at most 20 nA | 3.54 to 7.47 | 19.9 to 29.4 | met (stretch) |
-| noise (stretch) | at most 20 nA | 49.1 to 54.1 (tt 51.8) | 52.5 to 58.5 (tt 55.8) | missed (stretch) |
+| copy_error_stretch (stretch) | at most 20 nA | 3.46 to 8.28 | 19.9 to 29.4 | met (stretch) |
+| noise (stretch) | at most 20 nA | 48.9 to 54.0 (tt 51.7) | 52.5 to 58.5 (tt 55.8) | missed (stretch) |
 
-Each cell gives the range over the corners of the row, with tt in brackets, and the offset cells give mean ± 3 sigma of 30 mismatch samples at tt. Settling is judged at slow only. The model_agreement row compares the model with the extracted stage. The loop bench also prints the booster loop of the regulated cascode at 81.5 to 81.9 degrees and the vbp line loop at 61.5 to 66.9 degrees. The held ripple reads 6.1 to 9.1 nA at 0 degrees and 21.9 to 24.3 nA at 90 degrees, and the split by path is in doc/ripple_budget.md. The copy error is almost all a gain error from T5's charge on C4, which the model splits into its parts (doc/datasheet.md). The model leaves out settling, both loop margins and power, and its offset is the systematic part alone.
+Each cell gives the range over the corners of the row, with tt in brackets, and the offset cells give mean ± 3 sigma of 30 mismatch samples at tt. Settling is judged at slow only. The model_agreement row compares the model with the extracted stage. The loop bench also prints the booster loop of the regulated cascode at 81.6 to 81.9 degrees and the vbp line loop at 61.5 to 66.9 degrees. At the five corners the held ripple reads 5.5 to 12.4 nA at 0 degrees and 22.7 to 27.8 nA at 90 degrees, and at slow, 3.0 V and 85 C 19.6 and 30.4 nA. The split by path, made on the cells before the bias generator's change, is in doc/ripple_budget.md. The copy error is almost all a gain error from T5's charge on C4, which the model splits into its parts (doc/datasheet.md). The model leaves out settling, both loop margins and power, and its offset is the systematic part alone.
 
-The run took 26.0 minutes of wall time with eight decks at a time on this 8-core machine, and its 79 decks took 139.0 run-minutes of one core each, read from the times of each run folder's files. The longest deck was the settle deck at slow and -20 C (319 s), then the model bench at tt (290 s) and the settle deck at slow and 85 C (285 s). The copy, vout, ripple, settle and model decks run at reltol 1e-5, and `make precision` reruns them at a tighter one. The ripple deck runs eight periods and the offset deck three, read where the sign-off runs show start-up settled. The loop and noise benches, and the model bench's noise runs, solve each case's operating point once and start their ac and noise runs from it. The solver setting `noopiter` makes the cold runs as fast as tt (doc/failures.md).
+The `.ci/run` of commit 661a967, on the cells before the bias generator's change, took 26.0 minutes of wall time with eight decks at a time on this 8-core machine, and its 79 decks took 139.0 run-minutes of one core each, read from the times of each run folder's files (doc/failures.md). The row ripple_slow_hot adds one ripple deck, which took 163 s in the runs above. The longest deck in those runs was the settle deck at slow and -20 C, 404 s with eight decks at a time. A plain ngspice run of the same deck with two runs at a time took 351 s with the cells of de1af61 and 378 s with the cells before, over the same 43060 and 43047 accepted time points. The copy, vout, ripple, settle and model decks run at reltol 1e-5, and `make precision` reruns them at a tighter one. The ripple deck runs eight periods and the offset deck three, read where the sign-off runs show start-up settled. The loop and noise benches, and the model bench's noise runs, solve each case's operating point once and start their ac and noise runs from it. The solver setting `noopiter` makes the cold runs as fast as tt (doc/failures.md).
 
-The behavioural model (`slimcopy/model.py`) takes its parameters from block runs of the cells at the corner of the run (`slimcopy/modelbench.py`), and the model bench compares it with the copy record of the whole stage, which it reruns on transistors. The SNDR record of the model at tt (`make sndr`, doc/sndr.md, on the cells of 1500609) reads 48.9 dB SNDR and 72.6 dB SFDR for one stage and 45.9 dB and 67.8 dB for two stages chained, limited by the sampled noise estimate. `make model-corners` on the same cells gives model_agreement 0.79 to 6.89 nA over the five corners (2.43 nA at tt, where the row is judged).
+The behavioural model (`slimcopy/model.py`) takes its parameters from block runs of the cells at the corner of the run (`slimcopy/modelbench.py`), and the model bench compares it with the copy record of the whole stage, which it reruns on transistors. The SNDR record of the model at tt (scripts/sndr.py on the tt parameters of `make model-corners`, doc/sndr.md, on the cells of de1af61) reads 49.0 dB SNDR and 72.6 dB SFDR for one stage and 45.9 dB and 67.8 dB for two stages chained, limited by the sampled noise estimate. `make model-corners` on the same cells gives model_agreement 0.83 to 7.04 nA over the five corners (2.48 nA at tt, where the row is judged).
 
-Four planted faults of the stage run in CI:
+Four planted faults of the stage run in CI. The figures below come from `signoff sim` runs of each fault's bench on a patched copy of the cells of de1af61, at the corners of its row:
 
-- T6's gate on vdd in place of vb6 fails the ripple row (4840 to 6742 nA over the corners in the run above, 6503 nA at tt).
-- C4 drawn 12.9 um square, a tenth of its area, fails copy_error (86.9 to 138.6 nA over the corners in the run above, 128.4 nA at tt).
-- The slave's track switch on phi1 fails direct_function (22395 nA at tt in the same run). The sine bench cannot catch it, because the rig's source stage carries the same fault and hands over no input, so the direct bench feeds the stage from the steered source alone (`benches/direct.sp`, at tt only).
-- The transfer switch drawn 15 um long failed function_tt with the first bias generator (289 nA at tt). It now reads 27.3 nA there (5.4 nA clean), so it is not caught and is listed in signoff/pending with its cause: the master bus must rise to 2.3 to 2.7 V to pass a negative full-scale sample, the master's I0 source runs out of headroom and the transfer clips, and on the sine bench the stage ahead clips the input in the same way. The direct bench, which has no stage ahead, read 1726 nA on a patched copy.
+- T6's gate on vdd in place of vb6 fails the ripple row (4845 to 6766 nA over the corners, 6522 nA at tt).
+- C4 drawn 12.9 um square, a tenth of its area, fails copy_error (83.5 to 135.0 nA over the corners, 124.9 nA at tt).
+- The slave's track switch on phi1 fails direct_function (22395 nA at tt). The sine bench cannot catch it, because the rig's source stage carries the same fault and hands over no input, so the direct bench feeds the stage from the steered source alone (`benches/direct.sp`, at tt only).
+- The transfer switch drawn 15 um long failed function_tt with the first bias generator (289 nA at tt). It now reads 31.5 nA there (4.35 nA clean), so it is not caught and is listed in signoff/pending with its cause: the master bus must rise to 2.3 to 2.7 V to pass a negative full-scale sample, the master's I0 source runs out of headroom and the transfer clips, and on the sine bench the stage ahead clips the input in the same way. The direct bench, which has no stage ahead, read 1726 nA on a patched copy.
 
 A fifth, the bus strap's via dropped onto the track switch's gate in the layout script, fails LVS of sc_memcell.
 
-Runs outside CI are recorded in doc/: the precision decks at a tighter reltol (`make precision`, doc/precision.md) and the planted unsettled-T4 and reversed-C4 cases (`make planted`, doc/planted.md) were rerun on the restored load, with the operating margins at every corner (`make margins`, doc/margins.md) and the held ripple split by path (`make ripple-split`, doc/ripple_budget.md). The crossings of supply, temperature and passives (doc/crossings.md), the model at every corner (`make model-corners`), the SNDR record (doc/sndr.md) and the datasheet's curves (doc/plots.md) were rerun on the cells of 1500609, and each of those files names its run. All of these ran before the ripple deck went to eight periods and the offset deck to three (doc/failures.md). The headroom of the storage stack is in doc/headroom.md.
+Runs outside CI are recorded in doc/, and each file names its run. On the cells of de1af61 we ran the operating margins at every corner and at 3.0 V and 85 C (`make margins`, doc/margins.md), the crossings of supply, temperature and passives with the ripple bench at both ends of the supply and temperature ranges (`make crossings`, doc/crossings.md), the planted unsettled-T4 and reversed-C4 cases (`make planted`, doc/planted.md), the model at every corner (`make model-corners`), the SNDR record (doc/sndr.md) and the datasheet's curves (doc/plots.md). The precision decks at a tighter reltol (`make precision`, doc/precision.md) and the held ripple split by path (`make ripple-split`, doc/ripple_budget.md) ran on the cells before the bias generator's change, with the ripple deck at ten periods. The headroom of the storage stack is in doc/headroom.md.
 
 The specification asks for an own script that measures LU.b and the wide-metal spacing rules. It is not built, because the kit's DRC deck, which the sign-off runs on sc_memcell, checks both rules, and the project writes no check that the sign-off makes. The `kit-rules` row of `signoff/pending` says so too.
 

@@ -297,3 +297,7 @@ We took one step against these parts. C4 grows from 1.5 to 2.5 pF (40.8 um squar
 | pm_track / pm_hold (deg) | not run | 69.5 / 85.4 | 68.7 / 79.0 | not run | not run |
 
 T4's gate parts fell by about the ratio of the two capacitors, from 14.7 to 9.8 nA at tt and from 13.0 to 8.6 nA at slow, and the row fell from 27.9 to 23.2 nA at tt and from 29.4 to 26.0 nA at slow. It is now under the 30 nA aim at every corner and above the 20 nA stretch aim at every corner. The path left once every stand-in is in place (D3 and Y in track, D3 in hold) is the largest one, 11.9 nA at tt and 15.3 nA at slow. Settling at slow reads 120 ns at -20 C and 150 ns at 85 C (`settle_c25_s20`, `settle_c25_s85`), the same as with 1.5 pF. The ripple figures at tt and slow are the bench runs of `split_c25`, the others are `ripple_c25_CORNER`, the copy figures `copy_c25_CORNER` and the loop margins `loop_c25_CORNER`. With C4 at 2.0 pF settling read 150 ns at 85 C (`settle_c2_s85`), and at 3.0 pF 190 ns (`settle_c3_s85`).
+
+### vcp and vcl at 3.0 V and 85 C
+
+The splits above ran before the sink cascodes of vcp and vcl were widened and vcl raised by about 0.1 V (commit de1af61, doc/failures.md), and they were not rerun. On the cells of de1af61 the 1 MHz part of vdd - vcl reads 51 to 74 uV in the stage at tt, slow and ss, 3.0 V, 85 C, and that of vdd - vcp 16 to 67 uV (scratch copies of the ripple deck). The row reads 23.5 to 28.0 nA at the five corners and 31.6 nA with slow transistors at 3.0 V and 85 C. T4 keeps about 66 mV less VSD at slow, and in scratch runs the raise of vcl added about 1.7 nA to the row at slow.
