@@ -180,10 +180,16 @@ def bench_run(build, corner, jobs):
     command = ["signoff", "sim", "signoff/slimcopy.toml", "ripple", "--corner", corner, "--out", str(out),
                "-j", str(jobs), "--at", f"temp={corner_temperature(corner)}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    folders = sorted((out / "spec" / "ripple").glob(f"{corner}*/run.sp"))
-    if len(folders) != 1:
-        raise SplitError(f"{' '.join(command)} left {len(folders)} run.sp: {result.stdout[-400:]}{result.stderr[-400:]}")
-    return out, folders[0].parent
+    folder = bench_folder(out, corner)
+    if folder is None:
+        raise SplitError(f"{' '.join(command)} left no single run.sp: {result.stdout[-400:]}{result.stderr[-400:]}")
+    return out, folder
+
+
+def bench_folder(out, corner):
+    # Named after the corner and the temperature set, as tt_temp_27.0
+    found = sorted((out / "spec" / "ripple").glob(f"{corner}_temp_*/run.sp"))
+    return found[0].parent if len(found) == 1 else None
 
 
 def bench_figures(folder):
@@ -228,8 +234,9 @@ def split(corners, jobs, build=RECORDS, reuse=False):
     templates = {}
 
     def template(corner):
-        out, folder = build / f"{corner}_bench", build / f"{corner}_bench" / "spec" / "ripple" / corner
-        if reuse and (folder / "post.log").exists():
+        out = build / f"{corner}_bench"
+        folder = bench_folder(out, corner)
+        if reuse and folder is not None and (folder / "post.log").exists():
             return out, folder
         return bench_run(build, corner, 1)
 

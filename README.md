@@ -56,9 +56,9 @@ The stage has the track-regulated Miller load, a regulated storage cascode in sc
 | copy_error_stretch (stretch) | at most 20 nA | 3.46 to 8.28 | 19.9 to 29.4 | met (stretch) |
 | noise (stretch) | at most 20 nA | 48.9 to 54.0 (tt 51.7) | 52.5 to 58.5 (tt 55.8) | missed (stretch) |
 
-Each cell gives the range over the corners of the row, with tt in brackets, and the offset cells give mean ± 3 sigma of 30 mismatch samples at tt. Settling is judged at slow only. The model_agreement row compares the model with the extracted stage. The loop bench also prints the booster loop of the regulated cascode at 81.6 to 81.9 degrees and the vbp line loop at 61.5 to 66.9 degrees. At the five corners the held ripple reads 5.5 to 12.4 nA at 0 degrees and 22.7 to 27.8 nA at 90 degrees, and at slow, 3.0 V and 85 C 19.6 and 30.4 nA. The split by path, made on the cells before the bias generator's change, is in doc/ripple_budget.md. The copy error is almost all a gain error from T5's charge on C4, which the model splits into its parts (doc/datasheet.md). The model leaves out settling, both loop margins and power, and its offset is the systematic part alone.
+Each cell gives the range over the corners of the row, with tt in brackets, and the offset cells give mean ± 3 sigma of 30 mismatch samples at tt. Settling is judged at slow only. The model_agreement row compares the model with the extracted stage. The loop bench also prints the booster loop of the regulated cascode at 81.6 to 81.9 degrees and the vbp line loop at 61.5 to 66.9 degrees. At the five corners the held ripple reads 5.5 to 12.4 nA at 0 degrees and 22.7 to 27.8 nA at 90 degrees, and at slow, 3.0 V and 85 C 19.6 and 30.4 nA. The split by path, on the cells before and after the bias generator's change, is in doc/ripple_budget.md. The copy error is almost all a gain error from T5's charge on C4, which the model splits into its parts (doc/datasheet.md). The model leaves out settling, both loop margins and power, and its offset is the systematic part alone.
 
-The `.ci/run` of commit 661a967, on the cells before the bias generator's change, took 26.0 minutes of wall time with eight decks at a time on this 8-core machine, and its 79 decks took 139.0 run-minutes of one core each, read from the times of each run folder's files (doc/failures.md). The row ripple_slow_hot adds one ripple deck, which took 163 s in the runs above. The longest deck in those runs was the settle deck at slow and -20 C, 404 s with eight decks at a time. A plain ngspice run of the same deck with two runs at a time took 351 s with the cells of de1af61 and 378 s with the cells before, over the same 43060 and 43047 accepted time points. The copy, vout, ripple, settle and model decks run at reltol 1e-5, and `make precision` reruns them at a tighter one. The ripple deck runs eight periods and the offset deck three, read where the sign-off runs show start-up settled. The loop and noise benches, and the model bench's noise runs, solve each case's operating point once and start their ac and noise runs from it. The solver setting `noopiter` makes the cold runs as fast as tt (doc/failures.md).
+The `.ci/run` of commit 661a967, on the cells before the bias generator's change, took 26.0 minutes of wall time with eight decks at a time on this 8-core machine, and its 79 decks took 139.0 run-minutes of one core each, read from the times of each run folder's files (doc/failures.md). The row ripple_slow_hot adds one ripple deck, which took 163 s in the runs above. The `.ci/run` of commit 3b38cd4 on a clean clone read every figure of the table the same and passed, but on a machine that then ran the same settle deck 1.6 times slower its 80 decks took 228.3 run-minutes and two decks passed 8 minutes (the sign-off-time line of signoff/pending). The longest deck in those runs was the settle deck at slow and -20 C, 404 s with eight decks at a time. A plain ngspice run of the same deck with two runs at a time took 351 s with the cells of de1af61 and 378 s with the cells before, over the same 43060 and 43047 accepted time points. The copy, vout, ripple, settle and model decks run at reltol 1e-5, and `make precision` reruns them at a tighter one. The ripple deck runs eight periods and the offset deck three, read where the sign-off runs show start-up settled. The loop and noise benches, and the model bench's noise runs, solve each case's operating point once and start their ac and noise runs from it. The solver setting `noopiter` makes the cold runs as fast as tt (doc/failures.md).
 
 The behavioural model (`slimcopy/model.py`) takes its parameters from block runs of the cells at the corner of the run (`slimcopy/modelbench.py`), and the model bench compares it with the copy record of the whole stage, which it reruns on transistors. The SNDR record of the model at tt (scripts/sndr.py on the tt parameters of `make model-corners`, doc/sndr.md, on the cells of de1af61) reads 49.0 dB SNDR and 72.6 dB SFDR for one stage and 45.9 dB and 67.8 dB for two stages chained, limited by the sampled noise estimate. `make model-corners` on the same cells gives model_agreement 0.83 to 7.04 nA over the five corners (2.48 nA at tt, where the row is judged).
 
@@ -71,7 +71,7 @@ Four planted faults of the stage run in CI. The figures below come from `signoff
 
 A fifth, the bus strap's via dropped onto the track switch's gate in the layout script, fails LVS of sc_memcell.
 
-Runs outside CI are recorded in doc/, and each file names its run. On the cells of de1af61 we ran the operating margins at every corner and at 3.0 V and 85 C (`make margins`, doc/margins.md), the crossings of supply, temperature and passives with the ripple bench at both ends of the supply and temperature ranges (`make crossings`, doc/crossings.md), the planted unsettled-T4 and reversed-C4 cases (`make planted`, doc/planted.md), the model at every corner (`make model-corners`), the SNDR record (doc/sndr.md) and the datasheet's curves (doc/plots.md). The precision decks at a tighter reltol (`make precision`, doc/precision.md) and the held ripple split by path (`make ripple-split`, doc/ripple_budget.md) ran on the cells before the bias generator's change, with the ripple deck at ten periods. The headroom of the storage stack is in doc/headroom.md.
+Runs outside CI are recorded in doc/, and each file names its run. On the cells of de1af61 we ran the operating margins at every corner and at 3.0 V and 85 C (`make margins`, doc/margins.md), the crossings of supply, temperature and passives with the ripple bench at both ends of the supply and temperature ranges (`make crossings`, doc/crossings.md), the planted unsettled-T4 and reversed-C4 cases (`make planted`, doc/planted.md), the model at every corner (`make model-corners`), the SNDR record (doc/sndr.md) and the datasheet's curves (doc/plots.md). The held ripple split by path (`make ripple-split`, doc/ripple_budget.md) ran on these cells as well as on the cells before. The precision decks at a tighter reltol (`make precision`, doc/precision.md) ran on the cells before the bias generator's change, with the ripple deck at ten periods. The headroom of the storage stack is in doc/headroom.md.
 
 The specification asks for an own script that measures LU.b and the wide-metal spacing rules. It is not built, because the kit's DRC deck, which the sign-off runs on sc_memcell, checks both rules, and the project writes no check that the sign-off makes. The `kit-rules` row of `signoff/pending` says so too.
 

@@ -262,9 +262,9 @@ The locked corners run slow transistors at 3.0 V only at -20 C. With the ripple 
 Fix, in sc_biasgen:
 - The cascodes at the sinks' cascode density (xn0c, xnb2, xn2c, xn3c) run at L = 1 um and four times the width, and xnb1 is 6 um long instead of 10 um, so that the sinks keep 0.11 to 0.13 V over VDSsat while the cascodes lose about 0.15 V of VDSsat.
 - xpl1 is 2.3 um long instead of 2.6 um, which raises vcl by about 0.1 V, and xpc1 1.9 um instead of 2.0 um, which raises vcp by about 35 mV.
-- The wider cascodes' overlap to vbc loads vcl and vcp. With the old xcx2 and xcx3 the 1 MHz error of vdd - vcp in the stage rose from 32 to 227 uV at tt. xcx2 (16 fF) and xcx3 (17 fF) are sized on a scratch copy of the stage's ripple deck (the 1 MHz part of the line error, the run with ripple against the run without), where vdd - vcl now moves 51 to 74 uV at tt, slow and ss, 3.0 V, 85 C against 717 to 991 uV before.
+- The wider cascodes' overlap to vbc loads vcl and vcp. With the old xcx2 and xcx3 the 1 MHz error of vdd - vcp in the stage rose from 32 to 227 uV at tt. xcx2 (16 fF) and xcx3 (17 fF) are sized on a scratch copy of the stage's ripple deck with sc_memcell extracted (the 1 MHz part of the line error, the run with ripple against the run without), where vdd - vcl now moves 51 to 74 uV at tt, slow and ss, 3.0 V, 85 C against 717 to 991 uV before.
 
-A lower T4 VSD costs held ripple at the cold corners, so vcl is raised no further than every device of the bias generator needs for 0.1 V. Scratch copies of the project (`signoff sim`, nothing of them kept) read the ripple bench at tt, slow and ss, 3.0 V, 85 C as follows, in nA:
+A lower T4 VSD costs held ripple at the cold corners, so vcl is raised no further than every device of the bias generator needs for 0.1 V. Scratch copies of the project (`signoff sim` with sc_memcell extracted and the other cells as schematics, nothing of them kept) read the ripple bench at tt, slow and ss, 3.0 V, 85 C as follows, in nA:
 
 | Change | tt | slow | ss, 3.0 V, 85 C |
 |---|---|---|---|
@@ -276,3 +276,9 @@ A lower T4 VSD costs held ripple at the cold corners, so vcl is raised no furthe
 | cascodes widened, old xcx, xpl1 2.2 um, vcp raised | 28.6 | 31.8 | 33.7 |
 
 On the cells of commit de1af61 (`signoff sim` of the ripple bench) the row reads 24.5 nA at tt, 28.0 nA at slow and 23.5 to 25.8 nA at fast, sf and fs, and ripple_slow_hot reads 31.6 nA. The margins run at the five corners and at ss, tt and ff with 3.0 V and 85 C keeps xn2c at 129 mV and xn3c at 104 mV at their least (doc/margins.md), and the ripple bench reads 25.1 to 31.6 nA at ss, tt and ff at 3.0 V, 85 C and at 3.6 V, -20 C (doc/crossings.md). T4 keeps 189 mV over VSDsat at slow (255 mV before), and Ib's cascode at fast 40 mV (12 mV before, R29).
+
+## Ripple runs at 85 C added by the new row
+
+With ripple_slow_hot in the configuration, `signoff sim` adds its 85 C to every ripple run that sets no temperature. The datasheet's ripple-phase runs at tt came back with a second set of runs at 85 C, and the plot averaged both into one curve (points at the same phase up to 1.6 nA apart). Two crossing runs that set only the supply ran at 85 C as well, where the record read the run it asked for. The plot script also skipped four start-up windows, which the eight-period ripple deck of commit 661a967 no longer has, so it stopped on missing phases.
+
+Fix: every script that runs the ripple bench (plots, crossings, precision, planted and the ripple split) sets the temperature, and the plot skips two windows, as the ripple measurement does. The curves in doc/ were drawn again from runs at 27 C alone.

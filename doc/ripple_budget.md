@@ -300,4 +300,31 @@ T4's gate parts fell by about the ratio of the two capacitors, from 14.7 to 9.8 
 
 ### vcp and vcl at 3.0 V and 85 C
 
-The splits above ran before the sink cascodes of vcp and vcl were widened and vcl raised by about 0.1 V (commit de1af61, doc/failures.md), and they were not rerun. On the cells of de1af61 the 1 MHz part of vdd - vcl reads 51 to 74 uV in the stage at tt, slow and ss, 3.0 V, 85 C, and that of vdd - vcp 16 to 67 uV (scratch copies of the ripple deck). The row reads 23.5 to 28.0 nA at the five corners and 31.6 nA with slow transistors at 3.0 V and 85 C. T4 keeps about 66 mV less VSD at slow, and in scratch runs the raise of vcl added about 1.7 nA to the row at slow.
+The sink cascodes of vcp and vcl were widened, vcl raised by about 0.1 V, vcp by about 35 mV, and xcx2 and xcx3 resized (commit de1af61, doc/failures.md). On those cells the 1 MHz part of vdd - vcl reads 51 to 74 uV in the stage at tt, slow and ss, 3.0 V, 85 C, and that of vdd - vcp 16 to 67 uV (scratch copies of the ripple deck, sc_memcell extracted). The row reads 23.5 to 28.0 nA at the five corners and 31.6 nA with slow transistors at 3.0 V and 85 C.
+
+`make ripple-split` on the cells of de1af61 (commit acf8981 with the script's change for the run folders, sc_memcell extracted, folder `build/records/ripple_split`, not kept):
+
+| Study | tt: ripple_na (0 / 90 deg) | slow: ripple_na (0 / 90 deg) |
+|---|---|---|
+| the ripple bench as built | 24.5 (6.5 / 23.6) | 28.0 (12.4 / 27.8) |
+| vbp and vcp ideal | 19.1 (7.6 / 17.5) | 22.8 (13.9 / 21.5) |
+| every bias line ideal | 18.7 (7.6 / 17.3) | 22.0 (13.0 / 20.7) |
+| every line ideal, T4's gate load moved to vdd | 16.8 (7.0 / 15.5) | 20.1 (12.3 / 18.8) |
+| as above, I0 sources on a clean supply | 19.5 (9.4 / 17.1) | 22.1 (8.2 / 20.6) |
+| as above, T5's junction on T4's gate removed | 18.8 (9.3 / 16.3) | 21.4 (8.2 / 19.8) |
+| as above, T5 cut from T4's gate by an ideal switch in hold | 18.0 (9.2 / 15.4) | 20.6 (8.0 / 19.0) |
+| as above, T5's nMOS half an ideal switch | 17.0 (9.2 / 14.6) | 20.2 (8.5 / 18.5) |
+| as above, T5's pMOS half an ideal switch too | 14.3 (7.3 / 12.7) | 18.0 (7.7 / 16.6) |
+| as above, C4 doubled by a second equal capacitor | 13.6 (5.6 / 12.5) | 17.4 (9.0 / 16.7) |
+
+Against the split of the 2.5 pF cells above (tt / slow, in nA):
+
+| Path | cells before | cells of de1af61 |
+|---|---|---|
+| I0 and Ib sources (vbp, vcp) | 4.0 / 4.0 | 5.4 / 5.2 |
+| vcl, vcn and vb6 lines | 1.9 / 2.0 | 0.4 / 0.8 |
+| T4's gate in hold, wire load to the scaling part | 7.9 / 6.6 | 7.8 / 6.6 |
+| junctions on the buses | -2.5 / -1.9 | -2.7 / -2.0 |
+| D3 and Y in track, D3 in hold, left with every stand-in | 11.9 / 15.3 | 13.6 / 17.4 |
+
+The resized xcx3 takes most of the vcl line's part away. The sources' part grows by about 1.3 nA, and what is left with every line ideal grows by about 1.7 nA at tt and 2.1 nA at slow. That part holds the lines at their DC levels, and we attribute its growth to the lower VSD of T4 (66 mV less at slow) and of the I0 and Ib devices (about 35 mV less) that the raised vcl and vcp give. T4's gate in hold did not move.
