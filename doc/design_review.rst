@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it by hand. Each finding below is a failing case that was shown in that reading, with the fix that went into the circuit or the benches and the run that covers it. A second reading of the plan added N1 to N3, and the review of the plan's revision added R14 to R18. The circuit designed for that revision (a D3 loop, bias-line loops and a regulated storage cascode) was read once more before it was built in full, by working cases through it with the gm/ID tables and block runs, which added R19 to R21. The plan's revision after the drawn core added R22 to R26, and its circuit (the track-regulated load and the quiet bias lines), once sized, was read by working cases through it with `signoff sim` runs and scratch decks, which added R27 to R31. Its first build was taken back, and the runs that traced why added R32 to R36. The restored load, once sized again, was read by working cases through it (headroom at slow and fast, both step directions, the gaps, start-up from a supply ramp, each loop, the strays, power and run time), which added R37 to R41. R42 to R46 belong to the plan's noise step, which is not built yet. R47 came from the datasheet's pins table and R48 from the ripple bench at slow, 3.0 V and 85 C.
+The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it by hand. Each finding below is a failing case that was shown in that reading, with the fix that went into the circuit or the benches and the run that covers it. A second reading of the plan added N1 to N3, and the review of the plan's revision added R14 to R18. The circuit designed for that revision (a D3 loop, bias-line loops and a regulated storage cascode) was read once more before it was built in full, by working cases through it with the gm/ID tables and block runs, which added R19 to R21. The plan's revision after the drawn core added R22 to R26, and its circuit (the track-regulated load and the quiet bias lines), once sized, was read by working cases through it with `signoff sim` runs and scratch decks, which added R27 to R31. Its first build was taken back, and the runs that traced why added R32 to R36. The restored load, once sized again, was read by working cases through it (headroom at slow and fast, both step directions, the gaps, start-up from a supply ramp, each loop, the strays, power and run time), which added R37 to R41. R42 to R46 belong to the plan's noise step, which is not built yet. R47 came from the datasheet's pins table, R48 from the ripple bench at slow, 3.0 V and 85 C, and R49 from that bench's figure there.
 
 The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, and the states from R22 on those of the sign-off run of the cells of commit 1500609 (sc_memcell extracted, the other cells as schematics) or of the margins run in doc/margins.md, except where another run is named. The runs on the cells of de1af61 are the `signoff sim` runs described in the README. No limit was eased for any fix.
 
@@ -236,7 +236,7 @@ The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, 
      - medium
      - Raise C4 no further. Split the 90 degree part at slow with ideal stand-ins for vcn, Ib's source lines and D3's strays in hold, since T3 near triode (R39) makes I3 follow vcn.
      - ripple bench at every corner, the path split at tt and slow
-     - open. The row is met with 12.0 nA of margin and ripple_slow_hot with 8.4 nA (runs on the cells of de1af61)
+     - open. The row is met with 12.0 nA of margin, and ripple_slow_hot reads 31.6 nA, which lies below the peak there, so its margin is less than 8.4 nA (runs on the cells of de1af61)
    * - R38
      - The delay resistors make phi1d lag phi1 by only 0.41 ns at fast, 0.51 ns at fs and 0.62 ns at slow at half swing, against about 1 ns in the plan. With 1 ns edges T5's pMOS half stops conducting only 0.35 to 0.41 ns before the track switch opens, and with 3 ns edges at slow only 0.16 ns.
      - medium
@@ -272,7 +272,13 @@ The states of R1 to R21 give the figures of the sign-off run of commit 8b16196, 
      - high
      - Sink cascodes at a quarter density, vcl and vcp raised, xcx2 and xcx3 resized.
      - ripple_slow_hot, margins run
-     - fixed, 31.6 nA
+     - fixed, 31.6 nA as the 0 and 90 degree figure, below the peak
+   * - R49
+     - The 0 and 90 degree root sum of squares is the peak only for a sinusoid in phase; at ss, 3.0 V, 85 C, 31.6 nA reads below it.
+     - medium
+     - Documents say so, without a figure.
+     - none
+     - fixed
    * - N1
      - 100 mV, 1 MHz ripple in track moves D3 with vdd, since T4 is a diode to vdd. CM then carries about 126 nA into G, which is stored, and T4 keeps the same excess when T5 opens, so each cell holds about (1 + k) x 126 nA and the output about 300 nA.
      - high

@@ -44,7 +44,7 @@ The stage has the track-regulated Miller load, a regulated storage cascode in sc
 | vout_sensitivity | at most 0.1 nA/mV | 0.0071 to 0.0280 (tt 0.0071) | 0.0058 to 0.0263 (tt 0.0058) | met |
 | settling | at most 200 ns | 120 (-20 C) and 150 (85 C) | 130 and 150 | met |
 | ripple | at most 40 nA | 23.5 to 28.0 (tt 24.5) | 319 to 381 (tt 348) | met |
-| ripple_slow_hot (own row) | at most 40 nA | 31.6 (slow, 85 C) | not run | met |
+| ripple_slow_hot (own row) | at most 40 nA | 31.6 (slow, 85 C, below the peak) | not run | met |
 | pm_track | at least 50 deg | 68.9 to 69.7 (tt 69.4) | 76.6 to 80.0 (tt 78.2) | met |
 | pm_hold | at least 50 deg | 79.2 to 82.8 (tt 80.0) | 70.6 to 71.9 (tt 71.1) | met |
 | power | at most 1.3 mW | 1.123 | 1.114 | met |

@@ -42,7 +42,7 @@ The sign-off runs every row at the five corners below. The settling row runs at 
 | vout_sensitivity | at most 0.1 nA/mV | 0.0071 to 0.0280 (tt 0.0071) | 0.0046 to 0.0065 (tt 0.0053) |
 | settling | at most 200 ns | 120 (-20 C) and 150 (85 C) | not modelled |
 | ripple | at most 40 nA | 23.5 to 28.0 (tt 24.5) | 22.9 to 29.1 (tt 25.0) |
-| ripple_slow_hot (own row) | at most 40 nA | 31.6 (slow, 85 C) | not run |
+| ripple_slow_hot (own row) | at most 40 nA | 31.6 (slow, 85 C, below the peak) | not run |
 | pm_track | at least 50 deg | 68.9 to 69.7 (tt 69.4) | not modelled |
 | pm_hold | at least 50 deg | 79.2 to 82.8 (tt 80.0) | not modelled |
 | power | at most 1.3 mW | 1.123 | not modelled |
@@ -59,7 +59,7 @@ Each cell gives the least and the greatest figure over the corners of its row, w
 
 The model leaves out settling, both loop margins and power. Its offset is the systematic part alone, because its block runs use no mismatch. The noise figures are estimates from .noise of the frozen sample, not a transient noise simulation.
 
-The ripple row is met at every corner with at least 12.0 nA of margin (28.0 nA at slow), and the project's own row ripple_slow_hot reads 31.6 nA with slow transistors at 3.0 V and 85 C. T6 holds D3 on the quiet line vb6 in track, so CM no longer carries the supply's slope into the storage gate, and what is left is mostly the 90 degree part, T4's gate in hold (`doc/ripple_budget.md`).
+The ripple row is met at every corner with at least 12.0 nA of margin (28.0 nA at slow), and the project's own row ripple_slow_hot reads 31.6 nA with slow transistors at 3.0 V and 85 C, a figure below the peak there (Supply ripple). T6 holds D3 on the quiet line vb6 in track, so CM no longer carries the supply's slope into the storage gate, and what is left is mostly the 90 degree part, T4's gate in hold (`doc/ripple_budget.md`).
 
 The sine plot at tt comes from the sine bench of the runs above, drawn by `scripts/plot_sine.py`. The other curves below (copying error, output-voltage sensitivity and ripple phase) come from `make plots` on the same cells (doc/plots.md), and the behavioural model's tables from `make model-corners` on the same cells, with the SNDR record made from its tt parameters, each with sc_memcell extracted.
 
@@ -85,7 +85,7 @@ The regulated storage cascode keeps the held current within 0.028 nA/mV over VBR
 
 ![Held-output error against ripple phase at tt](ripple_phase.png)
 
-The held-output error under 100 mV, 1 MHz on vdd is close to a sinusoid in the ripple phase, with its peaks near 90 and 270 degrees at the phi1 rising edge of the output window and at most 23.7 nA over the eight phases (ripple bench at tt with sc_memcell extracted, three runs made for `make plots` on the cells of de1af61). The ripple row reads 24.5 nA at tt and at most 28.0 nA at slow on the same cells, and 31.6 nA with slow transistors at 3.0 V and 85 C, where vcp and vcl sit lowest. At both ends of the supply and temperature ranges, on slow, typical and fast transistors, it reads 25.1 to 31.6 nA (`doc/crossings.md`). What is left is mostly the 90 degree part, T4's gate in hold (`doc/ripple_budget.md`). The model's supply transfer gives 14.9 nA per cell for 100 mV at zero input (the c and s columns below, `make model-corners` at tt).
+The held-output error under 100 mV, 1 MHz on vdd is close to a sinusoid in the ripple phase, with its peaks near 90 and 270 degrees at the phi1 rising edge of the output window and at most 23.7 nA over the eight phases (ripple bench at tt with sc_memcell extracted, three runs made for `make plots` on the cells of de1af61). The ripple row reads 24.5 nA at tt and at most 28.0 nA at slow on the same cells, and 31.6 nA with slow transistors at 3.0 V and 85 C, where vcp and vcl sit lowest. There the held error is not a sinusoid in the ripple phase, because xn3c reaches the edge of saturation at the ripple trough (`doc/margins.md`), so this figure, which combines the 0 and 90 degree runs as a sinusoid, reads below the peak over the ripple phase. At both ends of the supply and temperature ranges, on slow, typical and fast transistors, it reads 25.1 to 31.6 nA (`doc/crossings.md`). What is left is mostly the 90 degree part, T4's gate in hold (`doc/ripple_budget.md`). The model's supply transfer gives 14.9 nA per cell for 100 mV at zero input (the c and s columns below, `make model-corners` at tt).
 
 ## Behavioural model
 

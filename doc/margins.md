@@ -173,4 +173,4 @@ vcp and vcl hang from vdd through pMOS stacks and fall by about 0.2 V from -20 t
 | xn6t | 860 | 796 | 730 |
 | xn6b | 653 | 606 | 556 |
 
-xn3c keeps 104 mV and xn2c 129 mV with slow transistors, so both sinks' cascodes stay saturated at every corner of the specification's ranges. With 100 mV of ripple xn3c's VDS falls by about the ripple at the trough, since vcl moves with vdd while its source is held, so xn3c reaches the edge of saturation there for a moment. The ripple bench reads 31.6 nA at that corner (doc/crossings.md). The least device at ff, 3.0 V, 85 C is Ib's cascode at 30 uA, as at fast (R29).
+xn3c keeps 104 mV and xn2c 129 mV with slow transistors, so both sinks' cascodes stay saturated at every corner of the specification's ranges. With 100 mV of ripple xn3c's VDS falls by about the ripple at the trough, since vcl moves with vdd while its source is held, so xn3c reaches the edge of saturation there for a moment. The ripple bench reads 31.6 nA at that corner as its 0 and 90 degree figure, which lies below the peak (doc/crossings.md). The least device at ff, 3.0 V, 85 C is Ib's cascode at 30 uA, as at fast (R29).

@@ -300,7 +300,7 @@ T4's gate parts fell by about the ratio of the two capacitors, from 14.7 to 9.8 
 
 ### vcp and vcl at 3.0 V and 85 C
 
-The sink cascodes of vcp and vcl were widened, vcl raised by about 0.1 V, vcp by about 35 mV, and xcx2 and xcx3 resized (commit de1af61, doc/failures.md). On those cells the 1 MHz part of vdd - vcl reads 51 to 74 uV in the stage at tt, slow and ss, 3.0 V, 85 C, and that of vdd - vcp 16 to 67 uV (scratch copies of the ripple deck, sc_memcell extracted). The row reads 23.5 to 28.0 nA at the five corners and 31.6 nA with slow transistors at 3.0 V and 85 C.
+The sink cascodes of vcp and vcl were widened, vcl raised by about 0.1 V, vcp by about 35 mV, and xcx2 and xcx3 resized (commit de1af61, doc/failures.md). On those cells the 1 MHz part of vdd - vcl reads 51 to 74 uV in the stage at tt, slow and ss, 3.0 V, 85 C, and that of vdd - vcp 16 to 67 uV (scratch copies of the ripple deck, sc_memcell extracted). The row reads 23.5 to 28.0 nA at the five corners, and ripple_slow_hot 31.6 nA with slow transistors at 3.0 V and 85 C, a figure below the peak there (datasheet, Supply ripple).
 
 `make ripple-split` on the cells of de1af61 (commit acf8981 with the script's change for the run folders, sc_memcell extracted, folder `build/records/ripple_split`, not kept):
 
